@@ -1,0 +1,150 @@
+// spuhold calibration walk
+
+`timescale 1ns / 1ps
+
+module spuhold_cal #(
+    // set when a higher code raises the held output (V(OUT) - V(INP))
+    parameter bit CODE_RAISES_OUTPUT = 1'b1,
+    parameter int STOP_CYCLE = 77
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        dec,
+    output logic [62:0] trim_b,
+    output logic [5:0]  code,
+    output logic        swap,
+    output logic        cmp_en,
+    output logic        ready,
+    output logic        err
+);
+
+    typedef enum logic [2:0] {
+        START1,
+        WALK1,
+        START2,
+        WALK2,
+        SETTLE,
+        DONE
+    } state_t;
+
+    localparam logic [5:0] MID_CODE = 6'd32;
+
+    state_t     state;
+    logic [1:0] release_sync;
+    logic [6:0] cycles;
+    logic       first_high;
+    logic       up1;
+    logic       walk_up;
+    logic [5:0] toggle1;
+    logic       high;
+    logic       start_up;
+    logic       toggled;
+    logic       blocked;
+    logic       timeout;
+    logic [7:0] mid_sum;
+    logic [5:0] mid_code;
+
+    // output too high: DEC compares VOUT with VIN, and SWAP exchanges them
+    assign high = dec ^ swap;
+
+    // move against the error: down when high, if a higher code raises the output
+    assign start_up = high ^ CODE_RAISES_OUTPUT;
+
+    assign toggled = (state == WALK1 || state == WALK2) && high != first_high;
+
+    // a step beyond code 0 or 63 ends the calibration
+    always_comb begin
+        case (state)
+            START1, START2: blocked = start_up ? code == 6'd63 : code == 6'd0;
+            WALK1, WALK2:   blocked = !toggled && (walk_up ? code == 6'd63 : code == 6'd0);
+            default:        blocked = 1'b0;
+        endcase
+    end
+
+    assign timeout = state != SETTLE && state != DONE && cycles == 7'(STOP_CYCLE - 1);
+
+    // Each toggle lies half a step behind its walk, so both walk directions are
+    // taken out before rounding: (c1 + c2 + 2 - up1 - up2) / 2.
+    assign mid_sum = {2'b00, toggle1} + {2'b00, code} + 8'd2 - {7'd0, up1} - {7'd0, walk_up};
+    assign mid_code = mid_sum[7:1] > 7'd63 ? 6'd63 : mid_sum[6:1];
+
+    // reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) release_sync <= 2'b00;
+        else release_sync <= {release_sync[0], 1'b1};
+    end
+
+    // walk state machine
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= START1;
+            code       <= MID_CODE;
+            swap       <= 1'b0;
+            cmp_en     <= 1'b1;
+            ready      <= 1'b0;
+            err        <= 1'b0;
+            cycles     <= 7'd0;
+            first_high <= 1'b0;
+            up1        <= 1'b0;
+            walk_up    <= 1'b0;
+            toggle1    <= MID_CODE;
+        end else if (release_sync[1] && state != DONE) begin
+            cycles <= cycles + 7'd1;
+
+            if (timeout || blocked) begin
+                state  <= DONE;
+                ready  <= 1'b1;
+                cmp_en <= 1'b0;
+                err    <= 1'b1;
+            end else begin
+                case (state)
+                    START1, START2: begin
+                        first_high <= high;
+                        walk_up    <= start_up;
+                        code       <= start_up ? code + 6'd1 : code - 6'd1;
+                        if (state == START1) begin
+                            up1   <= start_up;
+                            state <= WALK1;
+                        end else begin
+                            state <= WALK2;
+                        end
+                    end
+
+                    WALK1: begin
+                        if (toggled) begin
+                            toggle1 <= code;
+                            swap    <= 1'b1;
+                            state   <= START2;
+                        end else begin
+                            code <= walk_up ? code + 6'd1 : code - 6'd1;
+                        end
+                    end
+
+                    WALK2: begin
+                        if (toggled) begin
+                            code  <= mid_code;
+                            state <= SETTLE;
+                        end else begin
+                            code <= walk_up ? code + 6'd1 : code - 6'd1;
+                        end
+                    end
+
+                    // one hold phase at the final code with the comparator still running
+                    SETTLE: begin
+                        state  <= DONE;
+                        ready  <= 1'b1;
+                        cmp_en <= 1'b0;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // thermometer trim lines, active low from the VSS end
+    always_comb begin
+        for (int unit = 0; unit < 63; unit++) trim_b[unit] = !(unit < code);
+    end
+
+endmodule

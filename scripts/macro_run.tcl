@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# make cal and make typ: the macro bench at typical, with its own ramp
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set mode [lindex $argv 0]
+
+# ramp of each run: samples and step
+switch -- $mode {
+    cal { set samples 0;   set step 20m }
+    typ { set samples 285; set step [expr {0.5 / 284}] }
+    default { puts stderr "macro_run: mode must be cal or typ"; exit 2 }
+}
+
+# deck: the macro bench with this run's ramp
+set fh [open benches/macro.sp r]
+set deck [read $fh]
+close $fh
+set count 0
+incr count [regsub -line {^\.param ramp_samples = .*$} $deck ".param ramp_samples = $samples" deck]
+incr count [regsub -line {^\.param ramp_step = .*$} $deck ".param ramp_step = $step" deck]
+if {$count != 2} { puts stderr "macro_run: ramp parameters not found in benches/macro.sp"; exit 1 }
+file mkdir build/$mode
+set fh [open build/$mode/macro_$mode.sp w]
+puts -nonewline $fh $deck
+close $fh
+
+# configuration: the project's, with this one bench added
+set fh [open build/$mode/$mode.toml w]
+puts $fh "# written by scripts/macro_run.tcl"
+puts $fh "include = \"signoff/spuhold.toml\""
+puts $fh "\[\[bench\]\]"
+puts $fh "name = \"macro_$mode\""
+puts $fh "deck = \"build/$mode/macro_$mode.sp\""
+puts $fh "minutes = 60"
+close $fh
+
+puts "macro_run: $mode at tt, $samples ramp samples (schematic, one thread)"
+set start [clock seconds]
+set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner tt --samples 0 >@stdout 2>@stderr}]
+set log build/signoff/$mode.sim.macro_$mode/spec/macro_$mode/tt/run.log
+puts "macro_run: ngspice took [expr {[clock seconds] - $start}] s"
+if {$status || ![file readable $log]} { puts stderr "macro_run: the run failed"; exit 1 }
+
+# what the logic reported, then the figures
+set fh [open $log r]
+set text [read $fh]
+close $fh
+foreach line [split $text "\n"] {
+    if {[string match "spuhold_cal:*" $line]} { puts $line }
+    if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
+        puts [format "%-26s %s" $name $value]
+    }
+}
+if {$mode eq "typ"} {
+    exit [catch {exec tclsh scripts/held_error.tcl $log >@stdout 2>@stderr}]
+}

@@ -1,0 +1,37 @@
+#!/usr/bin/env tclsh
+# every short test of the project
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set passed 0
+set failed 0
+
+proc tally {name output status} {
+    global passed failed
+    puts $output
+    if {[regexp -line {^(\d+) passed, (\d+) failed$} $output - ok bad]} {
+        incr passed $ok
+        incr failed $bad
+        if {$status && $bad == 0} { incr failed }
+    } else {
+        puts "$name: no closing count"
+        incr failed
+    }
+}
+
+# held error script
+puts "== held error script"
+set status [catch {exec tclsh tests/held_error_test.tcl 2>@1} output]
+tally "held error script" $output $status
+
+# calibration walk in Icarus
+puts "== calibration walk"
+file mkdir build
+set status [catch {
+    exec iverilog -g2012 -o build/cal_walk_tb.vvp rtl/spuhold_cal.sv tests/cal_walk_tb.sv 2>@1
+    exec vvp -n build/cal_walk_tb.vvp 2>@1
+} output]
+tally "calibration walk" $output $status
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
