@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal clean
+.PHONY: all build netlist test check typ cal corners mc rtl model layout clean
 
 all: build
 
@@ -48,3 +48,23 @@ cal: build
 # whole macro at typical: calibration, then one sample per converter code
 typ: build
 	tclsh scripts/macro_run.tcl typ
+
+# calibration and the whole macro at the slow and fast corners
+corners: build
+	for corner in ss_cold ff_hot; do \
+	  tclsh scripts/macro_run.tcl cal $$corner || exit 1; \
+	  tclsh scripts/macro_run.tcl typ $$corner || exit 1; \
+	done
+
+# the same at typical over the fixed-seed mismatch run
+mc: build
+	tclsh scripts/macro_run.tcl cal tt 6
+	tclsh scripts/macro_run.tcl typ tt 6
+
+# calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
+rtl: build/spuhold_cal.vvp
+	tclsh tests/run.tcl
+	@echo "make rtl: the logic bench around the model and the OpenROAD flow are not built yet (signoff/pending)"; exit 1
+
+model layout:
+	@echo "make $@: not built yet (signoff/pending)"; exit 1

@@ -50,6 +50,7 @@ let cmpclk_rise_ns = (t_cmp_rise - t_rise)*1e9
 let cmpclk_fall_ns = (t_cmp_fall - t_fall)*1e9
 let sep_bot_trk_ns = trk_fall_ns - bot_fall_ns
 let sep_trk_botrise_ns = bot_rise_ns - trk_fall_ns
+let sep_botrise_lclk_ns = lclk_rise_ns - bot_rise_ns
 let supply_ua = -i_avg*1e6
 echo "bot_fall_ns = $&bot_fall_ns"
 echo "trk_fall_ns = $&trk_fall_ns"
@@ -61,6 +62,7 @@ echo "cmpclk_rise_ns = $&cmpclk_rise_ns"
 echo "cmpclk_fall_ns = $&cmpclk_fall_ns"
 echo "sep_bot_trk_ns = $&sep_bot_trk_ns"
 echo "sep_trk_botrise_ns = $&sep_trk_botrise_ns"
+echo "sep_botrise_lclk_ns = $&sep_botrise_lclk_ns"
 echo "supply_ua = $&supply_ua"
 .endc
 .end

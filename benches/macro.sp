@@ -1,7 +1,8 @@
 spuhold macro: reset, calibration at 0.55 V, then a 0.3 to 0.8 V ramp
 
-* The run follows READY: four hold phases at the calibration level for the residual
-* offset, two to reach the ramp, then one ramp sample per cycle. It stops after the
+* The run follows READY: one hold phase for the comparator to turn off, four at the
+* calibration level for the residual offset, two to reach the ramp, then one ramp
+* sample per cycle. It stops after the
 * last sample, so a short calibration makes a short run.
 .param ramp_samples = 26
 .param ramp_step = 20m
@@ -30,16 +31,16 @@ Xclock clock_in 0 0 vdd_shared vdd_shared clk sky130_fd_sc_hd__buf_2
 Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
 Xreset reset_in 0 0 vdd_shared vdd_shared rst_n sky130_fd_sc_hd__buf_2
 
-* microseconds since READY rose
-Bsince 0 since I = v(ready) > {vdd / 2} ? 1 : 0
+* microseconds since READY rose after the reset release
+Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0
 Csince since 0 1u
 Rsince since 0 1T
 
 * input through the front end's 1 kOhm: the calibration level, then the ramp from the
-* seventh sample after READY
-Binput vin_src 0 V = v(since) < 4.5 ? 0.55 :
-+ v(since) < 5.5 ? 0.55 + (v(since) - 4.5) * ({0.3 - 1.5 * ramp_step} - 0.55) :
-+ {0.3 - 7 * ramp_step} + v(since) * {ramp_step}
+* eighth sample after READY
+Binput vin_src 0 V = v(since) < 5.5 ? 0.55 :
++ v(since) < 6.5 ? 0.55 + (v(since) - 5.5) * ({0.3 - 1.5 * ramp_step} - 0.55) :
++ {0.3 - 8 * ramp_step} + v(since) * {ramp_step}
 Rinput vin_src vin 1k
 
 * bench current for the bias
@@ -63,11 +64,11 @@ set num_threads=1
 * The bridges and the co-simulated logic would cut trtol to 1 for the whole circuit,
 * which doubles the time points; the analog blocks keep the default of 7.
 set xtrtol=7
-save v(vin_src) v(vout) v(ready) v(err) v(since) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
-let since_end = ramp_samples + 6.6
+save v(vin_src) v(vout) v(ready) v(err) v(since) v(xdut.dec) v(xdut.swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
+let since_end = ramp_samples + 7.6
 stop when v(since) > $&since_end
 tran 100n $&t_limit
-let t_end = time[length(time) - 1]
+let t_end = time[length(time) - 1] - 1n
 
 * calibration
 let half = vdd / 2
@@ -98,10 +99,38 @@ echo "offset_before_mv = $&offset_before_mv"
 * sampling edge that READY follows; the hold phase of each sample ends 0.49 us later
 let t_edge = (floor(t_ready / 1u - 0.5) + 0.5) * 1u
 
-* residual offset: the four hold phases after READY
+* walk: code, swap and held offset at the end of each hold phase, and the decision on it
+let t_walk = (floor(t_release / 1u - 0.5) + 0.5) * 1u
+while t_walk < t_edge + 2u
+  let t_held = t_walk + 0.489u
+  let t_decided = t_walk + 0.9u
+  unlet held
+  unlet decided
+  unlet swapped
+  meas tran held find v(vout) at = $&t_held
+  meas tran decided find v(xdut.dec) at = $&t_decided
+  meas tran swapped find v(xdut.swap) at = $&t_held
+  let walk_code = 0
+  let weight = 32
+  foreach bit 5 4 3 2 1 0
+    unlet code_bit
+    meas tran code_bit find v(code$bit) at = $&t_held
+    if code_bit > half
+      let walk_code = walk_code + weight
+    end
+    let weight = weight / 2
+  end
+  let walk_mv = (held - 0.55) * 1000
+  let walk_swap = swapped > half
+  let walk_dec = decided > half
+  echo "walk $&t_walk $&walk_code $&walk_swap $&walk_mv $&walk_dec"
+  let t_walk = t_walk + 1u
+end
+
+* residual offset: four hold phases, once the comparator has turned off
 let residual_sum = 0
-let cycle = 1
-while cycle <= 4
+let cycle = 2
+while cycle <= 5
   let t_held = t_edge + cycle * 1u + 0.489u
   unlet held
   meas tran held find v(vout) at = $&t_held
@@ -111,15 +140,15 @@ end
 let residual_offset_mv = residual_sum / 4 * 1000
 echo "residual_offset_mv = $&residual_offset_mv"
 
-* comparator still running: the hold phase at the final code just before READY
+* comparator still running: the second hold phase at the final code, just before READY
 let t_running = t_edge - 1u + 0.489u
 meas tran held_running find v(vout) at = $&t_running
 let comparator_disturbance_mv = (held_running - 0.55) * 1000 - residual_offset_mv
 echo "comparator_disturbance_mv = $&comparator_disturbance_mv"
 
-* supply current of the macro over the four whole cycles after READY
-let t_from = t_edge + 1u
-let t_to = t_edge + 5u
+* supply current of the macro over the same four whole cycles
+let t_from = t_edge + 2u
+let t_to = t_edge + 6u
 meas tran supply_current avg i(vmacro) from = $&t_from to = $&t_to
 let supply_current_ua = supply_current * 1e6
 echo "supply_current_ua = $&supply_current_ua"
@@ -128,7 +157,7 @@ echo "supply_current_ua = $&supply_current_ua"
 echo "ramp_begin $&ramp_samples $&vdd"
 let sample = 0
 while sample < ramp_samples
-  let t_sample = t_edge + (7 + sample) * 1u + 1n
+  let t_sample = t_edge + (8 + sample) * 1u + 1n
   let t_held = t_sample + 0.488u
   unlet vin_at
   unlet vout_at

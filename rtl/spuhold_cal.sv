@@ -24,8 +24,14 @@ module spuhold_cal #(
         START2,
         WALK2,
         SETTLE,
+        HOLD_FINAL,
         DONE
     } state_t;
+
+    // A downward step moves a unit gate from VDD back onto the mirror gate, and the charge it
+    // brings still shows when the step is judged, so a downward walk stops late. After it
+    // toggles, the walk turns and climbs one code a cycle until the decision toggles back,
+    // and each toggle code is taken on a clean upward step.
 
     localparam logic [5:0] MID_CODE = 6'd32;
 
@@ -33,7 +39,6 @@ module spuhold_cal #(
     logic [1:0] release_sync;
     logic [6:0] cycles;
     logic       first_high;
-    logic       up1;
     logic       walk_up;
     logic [5:0] toggle1;
     logic       high;
@@ -61,12 +66,13 @@ module spuhold_cal #(
         endcase
     end
 
-    assign timeout = state != SETTLE && state != DONE && cycles == 7'(STOP_CYCLE - 1);
+    assign timeout = state != SETTLE && state != HOLD_FINAL && state != DONE &&
+                     cycles == 7'(STOP_CYCLE - 1);
 
-    // Each toggle lies half a step behind its walk, so both walk directions are
-    // taken out before rounding: (c1 + c2 + 2 - up1 - up2) / 2.
-    assign mid_sum = {2'b00, toggle1} + {2'b00, code} + 8'd2 - {7'd0, up1} - {7'd0, walk_up};
-    assign mid_code = mid_sum[7:1] > 7'd63 ? 6'd63 : mid_sum[6:1];
+    // Both toggles are reached upward and lie half a step below their codes, so the mid-code
+    // (c1 + c2) / 2 rounds down.
+    assign mid_sum = {2'b00, toggle1} + {2'b00, code};
+    assign mid_code = mid_sum[6:1];
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -85,7 +91,6 @@ module spuhold_cal #(
             err        <= 1'b0;
             cycles     <= 7'd0;
             first_high <= 1'b0;
-            up1        <= 1'b0;
             walk_up    <= 1'b0;
             toggle1    <= MID_CODE;
         end else if (release_sync[1] && state != DONE) begin
@@ -102,26 +107,21 @@ module spuhold_cal #(
                         first_high <= high;
                         walk_up    <= start_up;
                         code       <= start_up ? code + 6'd1 : code - 6'd1;
-                        if (state == START1) begin
-                            up1   <= start_up;
-                            state <= WALK1;
-                        end else begin
-                            state <= WALK2;
-                        end
+                        if (state == START1) state <= WALK1;
+                        else state <= WALK2;
                     end
 
-                    WALK1: begin
-                        if (toggled) begin
+                    // turn a downward walk at its toggle and climb back
+                    WALK1, WALK2: begin
+                        if (toggled && !walk_up) begin
+                            first_high <= high;
+                            walk_up    <= 1'b1;
+                            code       <= code + 6'd1;
+                        end else if (toggled && state == WALK1) begin
                             toggle1 <= code;
                             swap    <= 1'b1;
                             state   <= START2;
-                        end else begin
-                            code <= walk_up ? code + 6'd1 : code - 6'd1;
-                        end
-                    end
-
-                    WALK2: begin
-                        if (toggled) begin
+                        end else if (toggled) begin
                             code  <= mid_code;
                             state <= SETTLE;
                         end else begin
@@ -129,8 +129,13 @@ module spuhold_cal #(
                         end
                     end
 
-                    // one hold phase at the final code with the comparator still running
+                    // two hold phases at the final code with the comparator still running,
+                    // the first to let a downward jump settle
                     SETTLE: begin
+                        state <= HOLD_FINAL;
+                    end
+
+                    HOLD_FINAL: begin
                         state  <= DONE;
                         ready  <= 1'b1;
                         cmp_en <= 1'b0;

@@ -3,7 +3,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set mode [lindex $argv 0]
+lassign $argv mode corner samples_mc
+if {$corner eq ""} { set corner tt }
+if {$samples_mc eq ""} { set samples_mc 0 }
 
 # ramp of each run: samples and step
 switch -- $mode {
@@ -35,23 +37,30 @@ puts $fh "deck = \"build/$mode/macro_$mode.sp\""
 puts $fh "minutes = 60"
 close $fh
 
-puts "macro_run: $mode at tt, $samples ramp samples (schematic, one thread)"
+set out build/signoff/$mode-$corner
+puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (schematic, one thread a run)"
 set start [clock seconds]
-set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner tt --samples 0 >@stdout 2>@stderr}]
-set log build/signoff/$mode.sim.macro_$mode/spec/macro_$mode/tt/run.log
-puts "macro_run: ngspice took [expr {[clock seconds] - $start}] s"
-if {$status || ![file readable $log]} { puts stderr "macro_run: the run failed"; exit 1 }
+set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner $corner \
+    --samples $samples_mc --out $out >@stdout 2>@stderr}]
+puts "macro_run: took [expr {[clock seconds] - $start}] s"
 
-# what the logic reported, then the figures
-set fh [open $log r]
-set text [read $fh]
-close $fh
-foreach line [split $text "\n"] {
-    if {[string match "spuhold_cal:*" $line]} { puts $line }
-    if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
-        puts [format "%-26s %s" $name $value]
+# what the logic reported, then the figures, for each run
+set failed $status
+set logs [lsort [glob -nocomplain $out/spec/macro_$mode/$corner*/run.log]]
+if {[llength $logs] == 0} { puts stderr "macro_run: no run log under $out"; exit 1 }
+foreach log $logs {
+    puts "== [file tail [file dirname $log]]"
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text "\n"] {
+        if {[string match "spuhold_cal:*" $line]} { puts $line }
+        if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
+            puts [format "%-26s %s" $name $value]
+        }
+    }
+    if {$mode eq "typ" && [catch {exec tclsh scripts/held_error.tcl $log >@stdout 2>@stderr}]} {
+        set failed 1
     }
 }
-if {$mode eq "typ"} {
-    exit [catch {exec tclsh scripts/held_error.tcl $log >@stdout 2>@stderr}]
-}
+exit $failed

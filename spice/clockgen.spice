@@ -2,10 +2,10 @@
 
 .subckt clockgen VDD VSS CLK CMP_EN TRK TRK_B BOT CMPCLK LCLK
 
-* delay the clock for the logic clock and bottom plate
+* delay the clock for the bottom plate
 Xd1 CLK VSS VSS VDD VDD clk_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xd2 clk_d1 VSS VSS VDD VDD clk_d2 sky130_fd_sc_hd__dlygate4sd3_1
-Xlclk clk_d2 VSS VSS VDD VDD LCLK sky130_fd_sc_hd__inv_1
+Xfall clk_d2 VSS VSS VDD VDD clk_fall sky130_fd_sc_hd__inv_1
 
 * delay the clock further for the sampling switch
 Xd3 clk_d2 VSS VSS VDD VDD clk_d3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -24,7 +24,15 @@ Xc20 rc20 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xs20 rc20 VSS VSS VDD VDD slow20 sky130_fd_sc_hd__buf_1
 
 * bottom plate low from the logic clock edge until the 6 ns copy falls
-Xbot LCLK slow6 VSS VSS VDD VDD BOT sky130_fd_sc_hd__nand2_2
+Xbot clk_fall slow6 VSS VSS VDD VDD BOT sky130_fd_sc_hd__nand2_2
+
+* logic clock after the bottom plate is grounded again
+* The code and swap lines switch on this edge. Earlier, at the sampling edge, their kick on VIN
+* and the buffer landed in the sample.
+Xlate slow6 VSS VSS VDD VDD slow6_b sky130_fd_sc_hd__inv_1
+Xlate1 slow6_b VSS VSS VDD VDD slow6_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xlate2 slow6_d1 VSS VSS VDD VDD slow6_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xlclk slow6_d2 VSS VSS VDD VDD LCLK sky130_fd_sc_hd__dlygate4sd3_1
 
 * track ends with the delayed clock and restarts with the 20 ns copy
 Xtrk clk_d6 slow20 VSS VSS VDD VDD TRK sky130_fd_sc_hd__and2_4

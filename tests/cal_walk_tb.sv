@@ -14,6 +14,8 @@ module cal_walk_tb;
     real zero_code;
     real comparator_mv;
     real offset_mv;
+    real kick_mv = 0.0;
+    logic [5:0] code_before;
     int  failures = 0;
     int  cases = 0;
     int  cycles;
@@ -22,9 +24,11 @@ module cal_walk_tb;
 
     always #500 clk = ~clk;
 
-    // offset = step * (code - zero); DEC is INA > INB with INA = VOUT unless swapped
+    // offset = step * (code - zero), plus a kick after each downward step that is still
+    // there when the step is judged; DEC is INA > INB with INA = VOUT unless swapped
+    always @(posedge clk) code_before <= code;
     always @(negedge clk) begin
-        offset_mv = step_mv * (code - zero_code);
+        offset_mv = step_mv * (code - zero_code) + ((code < code_before) ? kick_mv : 0.0);
         dec = swap ? (-offset_mv + comparator_mv > 0.0) : (offset_mv + comparator_mv > 0.0);
     end
 
@@ -70,6 +74,12 @@ module cal_walk_tb;
             for (real comparator = -3.0; comparator <= 3.0; comparator += 1.1)
                 run_case(zero, comparator, (zero - abs_mv(comparator) / 0.3 < 0.0) ||
                                            (zero + abs_mv(comparator) / 0.3 > 63.0));
+        $display("calibration walk: downward steps kicked by 3.8 mV");
+        kick_mv = 3.8;
+        for (real zero = 20.3; zero < 50.0; zero += 4.7)
+            for (real comparator = -2.0; comparator <= 2.0; comparator += 1.3)
+                run_case(zero, comparator, 1'b0);
+        kick_mv = 0.0;
         $display("calibration walk: rails");
         run_case(-5.0, 0.2, 1'b1);
         run_case(70.0, 0.2, 1'b1);

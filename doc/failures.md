@@ -26,6 +26,28 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Crossover below the target.** The mirror's pole-zero doublet halves the gain above it, so 4 pF of Miller capacitance gave 0.9 MHz. With 2.5 pF the buffer crosses over at 1.15 MHz with at least 73 degrees at tt.
 
+## Comparator
+
+**Wrong decisions at ff_hot.** At 0.1 mV every decision came out on the wrong side. The NOR SR latch sat directly on the StrongARM's outputs, so their loads depended on its state, and ngspice ran at its default tolerance. Each output is now buffered by two inverters, and the comparator bench runs at reltol 1e-4. Which of the two carried the fix was not isolated.
+
+**Input kick through the pair's well.** With the preamplifier pair's n-well on its common source, the latch kick reached the gates through the drain-to-well capacitance, 11.4 mV on the inputs. With the well on VDD it is 0.7 mV, at the cost of more input capacitance.
+
+**Latch reset on the sampling edge.** With CMPCLK as CLK and CMP_EN the latch reset at the falling edge, and its kick of 0.55 to 1.36 mV landed in the sample. CMPCLK is now (CLK or the 20 ns copy) and CMP_EN, so the latch resets 25 ns into the hold phase, after the bottom plate is grounded again.
+
+## Clock generator
+
+**Delay cells too fast.** Without junctions a dlygate4sd3_1 gives only 0.37 ns, so 20 ns would need about 55 cells. Two RC stages of kit resistors and MIM capacitors make the 6 ns and 20 ns copies.
+
+## Macro
+
+**Trim and swap lines switching on the sampling edge.** The plan's logic clock rose 1 ns after the falling clock edge, together with the bottom plate. The code and swap lines then switched while the sample was being taken, and the held offset at one code moved by up to 1.2 mV from one cycle to the next (make cal at tt). The logic clock now rises after the bottom plate is grounded again, at falling CLK + 7.2 ns at tt and with 0.7 ns to spare at ss_cold.
+
+**Downward trim steps judged too early.** A downward step moves a unit gate from VDD back onto the mirror gate, and the charge it brings still raised the held offset by about 3.8 mV when the step was judged 480 ns later (make cal at tt, walk 2). The downward walk passed its toggle by ten codes and the residual offset was -1.5 mV. Upward steps showed no such error. The walk now turns at a downward toggle and climbs one code a cycle until the decision toggles back, so each toggle code is taken on an upward step, and the final code is held for two hold phases before READY.
+
+**Comparator switched off in the first hold phase after READY.** CMP_EN falls at the logic clock edge that raises READY, and the held offset of that hold phase moved by about 0.5 mV. The residual offset is measured over the four hold phases after it.
+
 ## Calibration logic in ngspice
 
 **Co-simulation hang.** The first macro runs never left the operating point. The Icarus shim of d_cosim handles a port as one 32-bit word, so a 73-bit output vector made it loop forever once an output above the ninth bit changed. The logic's outputs are now three ports of at most 32 bits, which the bridge sees in declaration order.
+
+**Macro bench too slow.** The first macro bench took about 20 s of CPU a simulated microsecond at tt, so a run of 116 us would have taken 40 minutes. ngspice cuts its truncation tolerance to 1 for the whole circuit when XSPICE devices are present, which doubled the time points; `set xtrtol=7` keeps the analog default. KLU cut the matrix time by a quarter, and the bench now follows READY and stops after the last ramp sample instead of waiting for the slowest calibration.
