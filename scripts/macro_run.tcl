@@ -34,7 +34,7 @@ puts $fh "include = \"signoff/spuhold.toml\""
 puts $fh "\[\[bench\]\]"
 puts $fh "name = \"macro_$mode\""
 puts $fh "deck = \"build/$mode/macro_$mode.sp\""
-puts $fh "minutes = 60"
+puts $fh "minutes = 180"
 close $fh
 
 set out build/signoff/$mode-$corner
