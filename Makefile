@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc rtl model layout clean
+.PHONY: all build netlist test check typ cal corners mc rtl model layout plots clean
 
 all: build
 
@@ -68,3 +68,9 @@ rtl: build/spuhold_cal.vvp
 
 model layout:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1
+
+# datasheet plots: the trim bench at tt, and the last make typ (needs gnuplot)
+plots: build
+	signoff sim signoff/spuhold.toml trim --corner tt --out build/signoff/plots-trim
+	tclsh scripts/plots.tcl build/signoff/plots-trim/spec/trim/tt/run.log \
+	  build/signoff/typ-tt/spec/macro_typ/tt/run.log

@@ -137,13 +137,15 @@ while cycle <= 5
   let residual_sum = residual_sum + held - 0.55
   let cycle = cycle + 1
 end
-let residual_offset_mv = residual_sum / 4 * 1000
+let residual_signed_mv = residual_sum / 4 * 1000
+let residual_offset_mv = abs(residual_signed_mv)
+echo "residual_signed_mv = $&residual_signed_mv"
 echo "residual_offset_mv = $&residual_offset_mv"
 
 * comparator still running: the second hold phase at the final code, just before READY
 let t_running = t_edge - 1u + 0.489u
 meas tran held_running find v(vout) at = $&t_running
-let comparator_disturbance_mv = (held_running - 0.55) * 1000 - residual_offset_mv
+let comparator_disturbance_mv = (held_running - 0.55) * 1000 - residual_signed_mv
 echo "comparator_disturbance_mv = $&comparator_disturbance_mv"
 
 * supply current of the macro over the same four whole cycles

@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification raised four more cases. Each was checked against the first-cut circuit with the shortest run that shows it.
+A second reading of the plan and the specification raised four more cases. S4 was checked against the first-cut circuit with the macro bench at tt. S1 to S3 were not simulated yet, and they stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,6 @@ A second reading of the plan and the specification raised four more cases. Each 
      - Listed as ``dac_window`` in ``signoff/pending``.
    * - S4
      - A downward trim step moves a unit gate from VDD back to the mirror node and puts its charge there, which opposes the step when it is judged, so the walk may pass the true toggle by a code or two.
-     - moderate
-     - To be checked against the trim bench's offset curve in the mismatch run.
-     - Listed as ``walk_overshoot`` in ``signoff/pending``.
+     - serious
+     - The case held, and worse than estimated: at tt the charge still raised the held offset by about 3.8 mV when each downward step was judged, and walk 2 passed its toggle by ten codes. The walk now turns at a downward toggle and climbs one code a cycle until the decision toggles back, so both toggle codes are taken on upward steps, and the final code is held for two hold phases before READY.
+     - ``walk_downward_kick`` row (the walk test with each downward step kicked by 3.8 mV), the macro bench's walk trace (``make cal``), and the ``residual_offset`` rows.
