@@ -66,8 +66,8 @@ module spuhold_cal #(
         endcase
     end
 
-    assign timeout = state != SETTLE && state != HOLD_FINAL && state != DONE &&
-                     cycles == 7'(STOP_CYCLE - 1);
+    // the stop cycle ends even the final hold phases, so READY never comes late
+    assign timeout = cycles == 7'(STOP_CYCLE - 1);
 
     // Both toggles are reached upward and lie half a step below their codes, so the mid-code
     // (c1 + c2) / 2 rounds down.
@@ -100,7 +100,7 @@ module spuhold_cal #(
                 state  <= DONE;
                 ready  <= 1'b1;
                 cmp_en <= 1'b0;
-                err    <= 1'b1;
+                err    <= !(state == SETTLE || state == HOLD_FINAL) || blocked;
             end else begin
                 case (state)
                     START1, START2: begin

@@ -60,15 +60,71 @@ The buffer's first-stage load is a current mirror built wholly from one unit dev
 
 The logic clock comes after the bottom plate is grounded again, so the kick of the trim and swap lines never reaches the sample. The latch resets after the sample is held for the same reason. Figures are from `benches/clockgen.sp` at each corner (schematic).
 
+## Changes from the plan
+
+| Change | Reason |
+|---|---|
+| Trim units are 56 µm wide, not 24 µm | the mirror gate sat too high for the input pair at 0.3 V and ff_hot |
+| Miller capacitor 2.5 pF, second stage nfet_01v8_lvt W 30 µm L 4 µm | 4 pF put the crossover at 0.9 MHz behind the mirror doublet; a short second stage lost gain to DIBL |
+| Sampling switch 2.5 µm wide, not 5 µm | the constant pedestal of a 5 µm switch (-3.4 mV) used trim range |
+| Buffer has an INN port | the stability bench breaks the loop there; the macro ties it to VOUT |
+| CMPCLK is (CLK or the 20 ns copy) and CMP_EN | the latch resets 25 ns into the hold phase, after the sample is held |
+| LCLK rises after the bottom plate is grounded again | code and swap changes on the sampling edge disturbed the sample by up to 1.2 mV |
+| A downward walk turns at its toggle and climbs back | a downward step still raises the held offset by about 3.8 mV when it is judged |
+| The final code is held for two hold phases before READY | a downward jump to the mid-code settles before READY |
+
+The design failures behind these changes are in `doc/failures.md`, and the review's findings in `doc/design_review.rst`.
+
 ## Results
 
-RESULTS_TABLE
+The table is signoff's `spec/table.md` from `signoff run signoff/spuhold.toml`, run by `.ci/run` on a fresh clone of commit fab1d15 on 2026-12-25 (37 minutes on 8 cores; the verdict was SIGNOFF OPEN). The logic has changed since only at its 77-cycle stop, which no run reached. Every transistor figure is from the schematic netlists with estimated wire loads; nothing is extracted yet. Rows of the model, the logic bench and the flow are not measured because those parts are not built.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Held error after trim, 0.3 to 0.8 V, typical corner | at most 1.5 | 0.975 | mV | tt | 0.975 | 0.975 | met on the schematic |
+| Held error after trim, 0.3 to 0.8 V, 500 ns track phase | at most 1.5 | 1.265 | mV | ss_cold | 0.975 | 1.265 | met on the schematic |
+| Held error after trim, fixed-seed mismatch run at the typical corner | at most 1.5 | 0.888 | mV | tt sample 2 | 0.301 | 0.888 | met on the schematic |
+| Residual offset after calibration | at most 0.8 | 0.61445 | mV | ss_cold | 0.2719 | 0.61445 | met on the schematic |
+| Residual offset after calibration, every corner and mismatch sample | at most 0.8 | 3.7688 | mV | ff_hot sample 6 | 0.0225 | 3.7688 | missed on the schematic |
+| Residual offset after calibration, stretch goal | at most 0.3 | 3.7688 | mV | ff_hot sample 6 | 0.0225 | 3.7688 | missed on the schematic (stretch) |
+| Offset before trim, at the reset code (reported) | no limit | -2.2452 | mV | tt | -2.6431 | -0.4142 | measured on the schematic (stretch) |
+| Offset before trim over the mismatch run (reported) | no limit | -2.1122 | mV | tt sample 1 | -3.3158 | 1.339 | measured on the schematic (stretch) |
+| Ready flag after reset is released | at most 80 | 38 | cycles | ss_cold | 37 | 38 | met on the schematic |
+| Supply current at 1 MS/s after calibration | at most 200 | 68.672 | uA | tt | 68.672 | 68.672 | met on the schematic |
+| Largest offset step between adjacent trim codes | at most 0.5 | 0.43664 | mV | tt | 0.39595 | 0.43664 | met on the schematic |
+| Trim steps against the direction of the code | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
+| Held-output rejection of a 100 kHz supply ripple in hold, from .ac | at least 40 | 41.863 | dB | ff_hot | 41.863 | 43.635 | met on the schematic |
+| Hold buffer phase margin into 1 pF, worst trim code | at least 55 | 72.442 | deg | ss_cold | 72.442 | 74.205 | met on the schematic |
+| Bias and hold buffer settled after the supply ramp | at most 10 | 5.6069 | us | ff_hot | 5.2255 | 5.6069 | met on the schematic |
+| Comparator input-referred noise, rms, estimated from .noise | at most 300 | 107.62 | uV | ff_hot | 68.862 | 107.62 | met on the schematic |
+| Model against transistors: held error across the ramp | at most 0.3 |  | mV |  |  |  | not measured |
+| SFDR at 1 MS/s near Nyquist, on the model | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| Calibration logic bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Calibration walk cases that miss their code, including downward steps kicked by 3.8 mV | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Bottom plate opens before the sampling switch | at least 0.5 | 1.3237 | ns | ff_hot | 1.3237 | 1.6764 | met on the schematic |
+| Sampling switch opens before the bottom plate is grounded again | at least 0.5 | 2.5551 | ns | ff_hot | 2.5551 | 6.665 | met on the schematic |
+| Bottom plate grounded again before the code and swap lines switch | at least 0.5 | 0.7256 | ns | ss_cold | 0.7256 | 1.1126 | met on the schematic |
+| Capacitance from the hold node to VDD in hold | at most 20 | 0.0010523 | fF | ss_cold | 0.00081375 | 0.0010523 | met on the schematic |
+| Rejection of a 100 kHz supply ripple at VNW | at least 25 | 25.612 | dB | ss_cold | 25.612 | 27.85 | met on the schematic |
+
+The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and it is not counted until the logic's power comes from its own flow.
+
+The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, five hold phases at that level and a 0.3 to 0.8 V ramp of 26 samples, and it follows READY so that a short calibration makes a short run. On one thread a run took 7.5 to 13.3 minutes at ss_cold with mismatch (six samples and the nominal one, in a `signoff run` of commit 0d69bbc with nine ngspice processes on eight cores), against the plan's 8 minutes. The cost was cut by `set xtrtol=7`, KLU and the READY-following timeline. The circuit and the stand-in for the converter's logic are unchanged.
 
 ## What is not met yet
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-PENDING_SUMMARY
+- Residual offset over the mismatch run: three of 18 samples miss 0.8 mV (worst 3.77 mV at ff_hot). The comparator's decisions in those samples move by millivolts from one cycle to the next, which is not explained yet.
+- The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow.
+- The drawn core, DRC, LVS, extraction, and every row on extracted transistors. All figures here are from schematics.
+- `make drift`, the runs at the crossings of the ranges, and the planted faults of the model, the layout and the logic.
+- Three cases of the plan's second review: full-scale steps between consecutive samples do not settle in one hold phase, the held error is judged at the end of hold rather than when the converter takes VOUT, and drift under supply and temperature together.
+- The macro bench's run time is above the plan's 8 minutes.
 
 ## Using it
 
@@ -93,4 +149,12 @@ To build everything and pass the tests and the sign-off run:
 | `make mc` | `make cal` and `make typ` at typical over six fixed-seed mismatch samples |
 | `make rtl`, `make model`, `make layout` | not built yet; they say so and fail |
 
-TYP_RESULT
+## Last make typ
+
+`make typ` at tt, on the schematics, with the circuit and logic of commit f21e6e3, took 58 minutes on one thread. The circuit is unchanged since, and the logic has changed only at its 77-cycle stop, which this run did not reach. READY rose at cycle 38 of the logic's count (37 whole cycles by the bench's count from the release of reset), with ERR low and code 39. The offset before trim was -2.25 mV and the residual offset 0.27 mV. Over the 285 codes from 0.30 to 0.80 V the held error lay between -0.02 and +0.36 mV, and the worst was 0.362 mV at 0.80 V. It rises with the input, from about 0.1 mV at 0.3 V, which is the signal-dependent pedestal and the buffer's common-mode error. A few isolated codes stand 0.1 to 0.35 mV off the curve.
+
+On the signoff bench's faster ramp (20 mV a sample) the held error at tt is 0.5 to 0.7 mV larger (0.79 to 0.98 mV). The extra part grows with the ramp's slope, which points to the buffer's slow settling of its tracking lag within the hold phase; it was not isolated.
+
+![Held error against converter code, make typ at tt, schematic](doc/held_error_typ.png)
+
+![Offset against trim code, trim bench at tt, schematic](doc/trim_offset.png)
