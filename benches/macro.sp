@@ -76,7 +76,10 @@ meas tran t_ready when v(ready) = half rise = 1
 let ready_cycles = ceil((t_ready - t_release) / 1u)
 echo "ready_cycles = $&ready_cycles"
 meas tran err_end find v(err) at = $&t_end
-let err_flag = err_end > half
+let err_flag = 0
+if err_end > half
+  let err_flag = 1
+end
 echo "err = $&err_flag"
 let code = 0
 let weight = 32
@@ -121,8 +124,14 @@ while t_walk < t_edge + 2u
     let weight = weight / 2
   end
   let walk_mv = (held - 0.55) * 1000
-  let walk_swap = swapped > half
-  let walk_dec = decided > half
+  let walk_swap = 0
+  if swapped > half
+    let walk_swap = 1
+  end
+  let walk_dec = 0
+  if decided > half
+    let walk_dec = 1
+  end
   echo "walk $&t_walk $&walk_code $&walk_swap $&walk_mv $&walk_dec"
   let t_walk = t_walk + 1u
 end

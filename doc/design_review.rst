@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification raised four more cases. S4 was checked against the first-cut circuit with the macro bench at tt, and S1 with a block run of the buffer. S2 and S3 were not simulated yet. S1 to S3 stand in ``signoff/pending``.
+A second reading of the plan and the specification raised four more cases. S4 was checked against the first-cut circuit with the macro bench at tt, and S1 with a scratch copy of the buffer bench. S2 and S3 were not simulated yet. S1 to S3 stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ A second reading of the plan and the specification raised four more cases. S4 wa
    * - S1
      - Consecutive samples near 0.5 V apart (a sine near 500 kHz) need the buffer to slew for about 0.5 us and then settle at its 1.2 MHz crossover within one hold phase, which the planned buffer cannot do. The ramp moves 20 mV a sample, so no row sees it.
      - serious
-     - Not fixed in the first cut. A block run of the buffer at tt took about 555 ns to settle a 0.3 to 0.8 V step within 1 mV, longer than the 480 ns hold phase, so the case holds. The faster first stage (stacks in parallel with main load devices, or a folded stage) is the planned change.
+     - Not fixed in the first cut. A scratch copy of the buffer bench (schematic, tt, ideal bias) took about 555 ns to settle a 0.3 to 0.8 V step within 1 mV, longer than the 480 ns hold phase, so the case holds. The faster first stage (stacks in parallel with main load devices, or a folded stage) is the planned change.
      - Listed as ``settling_full_scale`` in ``signoff/pending``.
    * - S2
      - A part calibrated at -20 C and 1.71 V and held at 85 C and 1.89 V: the trim also cancels the constant pedestal, whose correction grows with I/gm, and the supply change shifts the pedestal and the trimmed gates. The total can exceed 1.5 mV, and ``make drift`` as planned changes only temperature.

@@ -26,11 +26,7 @@ tally "held error script" $output $status
 
 # calibration walk in Icarus
 puts "== calibration walk"
-file mkdir build
-set status [catch {
-    exec iverilog -g2012 -o build/cal_walk_tb.vvp rtl/spuhold_cal.sv tests/cal_walk_tb.sv 2>@1
-    exec vvp -n build/cal_walk_tb.vvp 2>@1
-} output]
+set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
 tally "calibration walk" $output $status
 
 puts "$passed passed, $failed failed"
