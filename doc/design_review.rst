@@ -105,3 +105,86 @@ A second reading of the plan and the specification raised four more cases. S4 wa
      - serious
      - The case held, and worse than estimated: at tt the charge still raised the held offset by about 3.8 mV when each downward step was judged, and walk 2 passed its toggle by ten codes. The walk now turns at a downward toggle and climbs one code a cycle until the decision toggles back, so both toggle codes are taken on upward steps, and the final code is held for two hold phases before READY.
      - ``walk_downward_kick`` row (the walk test with each downward step kicked by 3.8 mV), the macro bench's walk trace (``make cal``), and the ``residual_offset`` rows.
+
+Review of the first-cut macro
+-----------------------------
+
+The first-cut macro was read as a designer reads it: its schematics, its benches, the walk lines and figures of a ``.ci/run`` on a clean clone, and two block runs at tt of the sampler, hold capacitor and buffer at code 32 with steps between consecutive samples. Its findings changed the plan to a folded first stage and a defined converter interface.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The input alternates between 0.3 and 0.8 V from one sample to the next, as a multiplexed front end or a tone near Nyquist makes it. The held error was +20 to +27 mV after each upward step and -32 to -35 mV after each downward one (block run at tt, code 32). The buffer had not settled when the sample was taken, and its unbalanced input pair then moved its channel charge onto H. The locked rows passed because the ramp moved only 20 mV a sample.
+     - serious
+     - A folded-cascode first stage whose current sinks, trim stack included, sit on a decoupled VBN off the signal path, and the plan's buffer targets (settled within 0.1 mV at the sampling instant after a full-scale step). The macro bench's sequence gained full-scale alternation and pseudo-random levels.
+     - ``held_error`` rows with the new sequence, and the settling bench's rows (``settle_sample_up``, ``settle_sample_down``, ``settle_hold_up``, ``settle_hold_down``) at every corner.
+   * - M2
+     - Every bench loaded VOUT with a fixed 1 pF and the converter's stand-in switched only in hold. A real DAC is switched, and it comes back from its conversion near the converter's threshold, so each connection takes up to 0.25 pC from VOUT.
+     - serious
+     - The converter interface: the DAC is connected from 0.55 V at falling CLK + 10 ns until the rising edge, and the conversion switches the shared supply during track (``benches/converter.spice``, in every bench that drives VOUT).
+     - ``held_error`` rows and the settling bench's end-of-hold figures.
+   * - M3
+     - In the ss_cold walk the decision toggled at +0.3 to +0.65 mV of held offset in both swap states, so that threshold belonged to the nodes and stayed in the mid-code. In ss_cold sample 2 the held offset at the final code alternated by about 0.8 mV between hold phases, and in ff_hot sample 1 a further -1.6 mV stayed with the nodes after the comparator's own offset had flipped with the swap. Three of 18 mismatch samples missed 0.8 mV.
+     - serious
+     - Find the cause in the failing samples and remove it there (see ``doc/failures.md``). The macro bench prints the spread of the held offset over the four hold phases at the final code.
+     - ``residual_offset_mismatch`` at every corner, and ``held_offset_spread`` (at most 0.1 mV) as a row of the project's own.
+   * - M4
+     - A downward trim step raised the held offset by about 3 mV for as long as the downward walk lasted (ss_cold walk), and in ff_hot sample 1 the walk ran 16 codes down before it toggled. Each step's charge landed on the trim mirror's gate, about 20 pF in the signal path, faster than the mirror could discharge it.
+     - serious
+     - The trim stacks are DC current sinks on VBN, which is decoupled and shared by both sinks.
+     - The macro bench's walk lines, the trim bench and ``residual_offset_mismatch``.
+   * - M5
+     - Supply rejection in hold was 41.9 dB at ff_hot against 40 dB, and VNW's rejection 25.6 dB at ss_cold against 25 dB, before any layout coupling.
+     - moderate
+     - At least 43 dB and 28 dB on the schematic at every corner, so that the drawn core keeps a margin.
+     - ``supply_rejection`` row and the project's ``vnw_rejection`` row at 28 dB.
+   * - M6
+     - A part calibrated at 1.71 V and held at 1.89 V moves its pedestal and its trimmed gates with VDD, and the planned drift run changed only temperature. One macro run took 7.5 to 13.3 minutes at ss_cold with mismatch, and CI 37 minutes.
+     - moderate
+     - ``make drift`` changes temperature and supply together over mismatch samples. The macro run's budget is 6 minutes on one thread, with at most 30 samples after calibration.
+     - ``make drift`` (``doc/runs/drift.txt``) and the run times in the README.
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - By the long-device law the trim stack's current at a fixed gate grows as 178/(178 - k), so the step would grow by 2.4 from code 0 to 63 and reach 0.85 mV at ff_hot. The first cut measured far flatter steps, but the new stack had to be checked.
+     - moderate
+     - The stack is sized from the trim bench, the largest step judged at ff_hot and the range at ss_cold.
+     - ``trim_step`` and ``trim_monotonic`` at every corner, and the trim bench's range figures.
+   * - P2
+     - A twin stack with every gate on VBN matches the trim stack only at code 0. At code 32 the trim sink would carry 22 % more stack current, about 12 mV of built-in offset at ss_cold, and a part that needs a correction of the other sign walks to code 0 and ends in ERR.
+     - serious
+     - The twin keeps the same drawn units with the gates of its lowest 32 switchable positions on VDD, so both sinks balance at code 32.
+     - ``offset_before_trim`` rows, the trim bench's range figures and ``ready_cycles`` over the mismatch run.
+   * - P3
+     - A DAC connected at the falling edge pulls VOUT by 0.1 to 0.2 V while H is still joined to VIN. The input device on H nearly cuts off, its channel charge is refilled from VIN and returns to H as the buffer recovers, which leaves 1.5 to 7 mV with the sign of the input's distance from 0.55 V.
+     - serious
+     - The DAC is connected at falling CLK + 10 ns, after the bottom plate is grounded again.
+     - ``held_error`` rows with the switched DAC, at both ends of the input range.
+   * - P4
+     - 20 fF from H to VDD against about 2.05 pF on H gives 40.3 dB by itself, which leaves nothing of the 40 dB row for the buffer, VBP and VNW paths.
+     - serious
+     - At most 5 fF from H to VDD in the drawn core, with H shielded by VSS metal. The psrr bench reports the path through H apart.
+     - The project's ``hold_node_to_vdd`` row at 5 fF on the extracted core, and ``supply_rejection``.
+   * - P5
+     - With about 900 devices and about 30 edges a cycle, each ringing the 1 nH supply, a cycle costs about 4 s, so calibration at ss_cold takes about 4 minutes and every 100 further samples about 7 minutes.
+     - moderate
+     - At most 30 samples after calibration on transistors, the long records on the model, and fewer devices where they carry no function.
+     - The run times in the README, against 6 minutes at ss_cold.
