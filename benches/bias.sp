@@ -13,7 +13,7 @@ ireference reference ibias 10u
 
 * sense the supply current of the bias cell
 vsense vdda vdd_bias 0
-xbias vdd_bias 0 ibias vbp vnw bias
+xbias vdd_bias 0 ibias vbp vbn vnw bias
 
 * load VBP with the buffer tail, second stage and preamplifier tail
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

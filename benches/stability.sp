@@ -1,21 +1,22 @@
 stability of the hold buffer
-* Loop gain of the buffer in unity gain at trim codes 0, 32 and 63, and the pair's headroom at 0.3 V
+* Loop gain at trim codes 0, 32 and 63, slew, open-loop gain and common-mode error
 
-.param code=32 vin=0.55
+.param code=32 vin=0.55 step_low=0.55 step_high=0.55
 
 * supply and bias
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
 Ibias vdd ibias 10u
-Xbias vdd 0 ibias vbp vnw bias
+Xbias vdd 0 ibias vbp vbn vnw bias
 
-* input through the front-end resistance
-Vin vin 0 {vin}
+* input through the front-end resistance, a full-scale pulse for the slew test
+Vin vin 0 pulse({vin} {vin + step_high - step_low} 0.2u 1n 1n 0.8u 2u)
 Rin vin inp 1k
-Xdut vdd 0 inp inn out vbp vnw trim_b62 trim_b61 trim_b60 trim_b59 trim_b58 trim_b57 trim_b56 trim_b55 trim_b54 trim_b53 trim_b52 trim_b51 trim_b50 trim_b49 trim_b48 trim_b47 trim_b46 trim_b45 trim_b44 trim_b43 trim_b42 trim_b41 trim_b40 trim_b39 trim_b38 trim_b37 trim_b36 trim_b35 trim_b34 trim_b33 trim_b32 trim_b31 trim_b30 trim_b29 trim_b28 trim_b27 trim_b26 trim_b25 trim_b24 trim_b23 trim_b22 trim_b21 trim_b20 trim_b19 trim_b18 trim_b17 trim_b16 trim_b15 trim_b14 trim_b13 trim_b12 trim_b11 trim_b10 trim_b9 trim_b8 trim_b7 trim_b6 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 buffer
+Xdut vdd 0 inp inn out vbp vbn vnw trim_b62 trim_b61 trim_b60 trim_b59 trim_b58 trim_b57 trim_b56 trim_b55 trim_b54 trim_b53 trim_b52 trim_b51 trim_b50 trim_b49 trim_b48 trim_b47 trim_b46 trim_b45 trim_b44 trim_b43 trim_b42 trim_b41 trim_b40 trim_b39 trim_b38 trim_b37 trim_b36 trim_b35 trim_b34 trim_b33 trim_b32 trim_b31 trim_b30 trim_b29 trim_b28 trim_b27 trim_b26 trim_b25 trim_b24 trim_b23 trim_b22 trim_b21 trim_b20 trim_b19 trim_b18 trim_b17 trim_b16 trim_b15 trim_b14 trim_b13 trim_b12 trim_b11 trim_b10 trim_b9 trim_b8 trim_b7 trim_b6 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 buffer
 
-* converter DAC, and the comparator running as in calibration, its other input on VIN
-Cload out 0 1p
+* converter DAC on VOUT through its switch, and the comparator running as in calibration
+XMconnect out vdd dac 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdac dac 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 Vcmp_on cmp_on 0 {vdd}
 Vcmp_off cmp_off 0 0
 Xcompare vdd 0 out inp vbp cmp_off cmp_on cmp_off compare_dec comparator
@@ -186,17 +187,48 @@ foreach c 0 32 63
   end
 end
 
-* find the headroom of the INP device at the low end of the input range
+* time full-scale steps up and down, slew taken from 30 % to 70 % of the swing
 alterparam code = 32
+alterparam vin = 0.3
+alterparam step_low = 0.3
+alterparam step_high = 0.8
+reset
+tran 0.2n 2u
+meas tran up_start when v(out)=0.45 rise=1
+meas tran up_end when v(out)=0.65 rise=1
+meas tran down_start when v(out)=0.65 fall=1
+meas tran down_end when v(out)=0.45 fall=1
+let slew_up = 0.2 / (up_end - up_start) / 1e6
+let slew_down = 0.2 / (down_end - down_start) / 1e6
+echo "slew up $&slew_up V/us, down $&slew_down V/us"
+let slew_v_per_us = slew_up
+if slew_down < slew_v_per_us
+  let slew_v_per_us = slew_down
+end
+
+* sweep the input over the hold range for the common-mode error
+alterparam step_low = 0.55
+alterparam step_high = 0.55
+alterparam vin = 0.55
+reset
+dc vin 0.3 0.8 0.01
+let offset_mv = 1000 * (v(out) - v(inp))
+let spread_mv = vecmax(offset_mv) - vecmin(offset_mv)
+let cmrr_db = 20 * log10(500 / spread_mv)
+echo "offset over 0.3 to 0.8 V: $&spread_mv mV from end to end of its range"
+
+* find the headroom of the INP device at the low end of the input range
 alterparam vin = 0.3
 reset
 op
-let vsd_pair_mv = 1000 * (v(xdut.tail) - v(xdut.first))
-let vsd_mirror_mv = 1000 * (v(xdut.tail) - v(xdut.mirror))
+let vsd_pair_mv = 1000 * (v(xdut.tail) - v(xdut.fold_p))
+let fold_mv = 1000 * v(xdut.fold_p)
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
+echo "slew_v_per_us = $&slew_v_per_us"
 echo "gain_db = $&gain_db"
+echo "cmrr_db = $&cmrr_db"
 echo "vsd_pair_mv = $&vsd_pair_mv"
-echo "INN device at 0.3 V: $&vsd_mirror_mv mV"
+echo "folding node at 0.3 V: $&fold_mv mV"
 .endc
 .end

@@ -4,12 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=IBIAS}
-C {devices/opin.sym} -200 120 0 0 {name=p4 lab=VBP}
-C {devices/opin.sym} -200 160 0 0 {name=p5 lab=VNW}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1
+T {Bias mirror, VBN and the n-well supply} -400 -300 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=IBIAS}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=VBP}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VBN}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=VNW}
+T {Reference mirror} 0 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=2
 W=5
 nf=1
@@ -20,12 +23,12 @@ nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=IBIAS}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=IBIAS}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {W 5u L 2u: diode for 10 uA, 0.2 V overdrive} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN2
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {W 5 L 2: diode for the 10 uA bench current} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN2
 L=2
 W=5
 nf=1
@@ -36,12 +39,12 @@ nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l5 lab=VBP}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l6 lab=IBIAS}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l8 lab=VSS}
-T {same as MN1: 10 uA into the PMOS diode} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MP1
+C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=VBP}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=IBIAS}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
+T {matched to MN1: 10 uA into the PMOS diode} 60 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1
 L=1
 W=50
 nf=1
@@ -52,86 +55,143 @@ nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l9 lab=VBP}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l10 lab=VBP}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l12 lab=VDD}
-T {W 50u L 1u: diode at 10 uA, 5u per uA rule} 1120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MP2
+C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=VBP}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=VBP}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
+T {W 50 L 1: VBP at 5 um per uA, the density every VBP device copies} 60 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 600 0 0 {name=Cest_vbp
+m=1
+value=50f}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l13 lab=VBP}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l14 lab=VSS}
+T {wire estimate: VBP to its consumers} 20 640 0 0 0.2 0.2 {}
+T {VBN: diode of 88 trim units} 900 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3
+L=1
+W=50
+nf=1
+mult=1
+ad=14.5 as=14.5
+pd=100.58 ps=100.58
+nrd=0.0058 nrs=0.0058
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l16 lab=VBP}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=VBN}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=VDD}
+T {W 50 L 1: 10 uA into the unit diode} 960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[87:0]
+L=0.15
+W=56
+nf=1
+mult=1
+ad=16.24 as=16.24
+pd=112.58 ps=112.58
+nrd=0.005179 nrs=0.005179
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[87:1]}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l20 lab=VBN}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[87:1],VSS}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=VSS}
+T {88 trim units in series: each sink stack (146 active units) carries 88/146 of 10 uA} 960 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCB
+L=10
+W=30
+nf=1
+mult=1
+ad=8.7 as=8.7
+pd=60.58 ps=60.58
+nrd=0.009667 nrs=0.009667
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l24 lab=VBN}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l26 lab=VSS}
+T {W 30 L 10: 2.5 pF on VBN beside the 25 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 600 0 0 {name=Cest_vbn
+m=1
+value=100f}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l27 lab=VBN}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l28 lab=VSS}
+T {wire estimate: VBN along both stacks} 920 640 0 0 0.2 0.2 {}
+T {VNW: follower on VBN, decoupled} 1800 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP2
 L=4
 W=120
 nf=1
 mult=1
 ad=34.8 as=34.8
 pd=240.58 ps=240.58
-nrd=0.0024 nrs=0.0024
+nrd=0.002417 nrs=0.002417
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1540 30 0 0 {name=l13 lab=VNW}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l14 lab=VBP}
-C {devices/lab_pin.sym} 1540 -30 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l16 lab=VDD}
-T {W 120u L 4u: 3.7 uA into the VNW diode, L 4u for 25 dB at 100 kHz} 1560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=MS1
-L=14
-W=0.6
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 lab=VBP}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l31 lab=VNW}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l32 lab=VDD}
+T {W 120 L 4: 3.7 uA into the follower, long for supply rejection} 1860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MF
+L=1
+W=8
 nf=1
 mult=1
-ad=0.174 as=0.174
-pd=1.78 ps=1.78
-nrd=0.4833 nrs=0.4833
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 -30 0 0 {name=l17 lab=VNW}
-C {devices/lab_pin.sym} 1940 0 0 0 {name=l18 lab=VNW}
-C {devices/lab_pin.sym} 1980 30 0 0 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l20 lab=VSS}
-T {W 0.6u L 14u: 1.52 V at 3.7 uA, deep inversion where the corners cancel} 2000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MS2
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l33 lab=VNW}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l34 lab=VBN}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l36 lab=VNW}
+T {W 8 L 1: VNW one Vsg above VBN, 11 kOhm at its source} 1860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MS2
 L=1
 W=0.42
 nf=1
 mult=1
 ad=0.1218 as=0.1218
 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 180 260 0 0 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 220 290 0 0 {name=l23 lab=VNW}
-C {devices/lab_pin.sym} 220 260 0 0 {name=l24 lab=VSS}
-T {start-up: lifts VNW to VDD - Vth, then off} 240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MC1
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l39 lab=VNW}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l40 lab=VSS}
+T {start-up: lifts VNW to VDD - Vth, then off} 1860 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MC1
 L=16
 W=60
 nf=1
 mult=1
 ad=17.4 as=17.4
 pd=120.58 ps=120.58
-nrd=0.0048 nrs=0.0048
+nrd=0.004833 nrs=0.004833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 660 230 0 0 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l26 lab=VNW}
-C {devices/lab_pin.sym} 660 290 0 0 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 660 260 0 0 {name=l28 lab=VSS}
-T {W 60u L 16u: 8 pF MOS decoupling of VNW} 680 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 260 0 0 {name=Cest_vbp
-m=1
-value=50f}
-C {devices/lab_pin.sym} 1080 230 0 0 {name=l29 lab=VBP}
-C {devices/lab_pin.sym} 1080 290 0 0 {name=l30 lab=VSS}
-T {estimate: VBP routing to consumers} 1120 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1520 260 0 0 {name=Cest_vnw
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l42 lab=VNW}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l44 lab=VSS}
+T {W 60 L 16: 8 pF MOS decoupling of VNW} 1860 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 800 0 0 {name=Cest_vnw
 m=1
 value=30f}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l31 lab=VNW}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l32 lab=VSS}
-T {estimate: VNW routing to buffer well} 1560 300 0 0 0.2 0.2 {}
-T {Bias mirror and n-well supply} -200 -100 0 0 0.25 0.25 {}
-T {MS2 lifts VNW to VDD - Vth at power-up and is off in operation.} -200 -130 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l45 lab=VNW}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l46 lab=VSS}
+T {wire estimate: VNW to the pair's well} 1820 840 0 0 0.2 0.2 {}
+T {MF holds VNW with a low source impedance, so the charge that a full-scale input step couples into the} -400 1000 0 0 0.2 0.2 {}
+T {pair's well has decayed before the sampling instant. A diode-only VNW recovered over a microsecond} -400 1025 0 0 0.2 0.2 {}
+T {and moved the held sample through the pair's body effect.} -400 1050 0 0 0.2 0.2 {}

@@ -4,16 +4,319 @@ K {}
 V {}
 S {}
 E {}
+T {Folded-cascode hold buffer} -400 -300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=VBP}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VNW}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=TRIM_B[62:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MTAIL
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VBN}
+C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=VNW}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=TRIM_B[62:0]}
+T {Input pair} 0 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MTAIL
 L=1
+W=65
+nf=1
+mult=1
+ad=18.85 as=18.85
+pd=130.58 ps=130.58
+nrd=0.004462 nrs=0.004462
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=l4 lab=VDD}
+T {W 65 L 1: 13 uA tail, slew 13 uA into the Miller capacitor} 360 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINP
+L=1
+W=74
+nf=1
+mult=1
+ad=21.46 as=21.46
+pd=148.58 ps=148.58
+nrd=0.003919 nrs=0.003919
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=INP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=fold_p}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=VNW}
+T {W 74 L 1: IC about 2, 1.8 mV pair sigma, 0.4 pF of Cgs against 2 pF} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MINN
+L=1
+W=74
+nf=1
+mult=1
+ad=21.46 as=21.46
+pd=148.58 ps=148.58
+nrd=0.003919 nrs=0.003919
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=tail}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=fold_n}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VNW}
+T {matched to MINP} 660 -10 0 0 0.2 0.2 {}
+T {Folding sinks on VBN} 0 250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MMAINP
+L=8
+W=5
+nf=1
+mult=1
+ad=1.45 as=1.45
+pd=10.58 ps=10.58
+nrd=0.058 nrs=0.058
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=fold_p}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=VBN}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
+T {W 5 L 8: main sink, about 8 uA, low gm for matching} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MMAINN
+L=8
+W=5
+nf=1
+mult=1
+ad=1.45 as=1.45
+pd=10.58 ps=10.58
+nrd=0.058 nrs=0.058
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l17 lab=fold_n}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l18 lab=VBN}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l20 lab=VSS}
+T {matched to MMAINP} 660 390 0 0 0.2 0.2 {}
+C {trim_stack.sym} 300 650 0 0 {name=xstack}
+C {devices/lab_pin.sym} 200 650 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 200 690 0 0 {name=l23 lab=VBN}
+C {devices/lab_pin.sym} 400 650 0 1 {name=l24 lab=fold_p}
+C {devices/lab_pin.sym} 400 670 0 1 {name=l25 lab=fold_n}
+C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
+T {trim stack on the output side, twin on the mirror side: about 6 uA each at code 32} 150 800 0 0 0.2 0.2 {}
+T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
+L=0.5
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l27 lab=first}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l28 lab=VCN}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l29 lab=fold_p}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l30 lab=VSS}
+T {W 10 L 0.5: cascode, pole at the folding node near 100 MHz} 1360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 400 0 0 {name=MCASN
+L=0.5
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 370 0 0 {name=l31 lab=mirror}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l32 lab=VCN}
+C {devices/lab_pin.sym} 1920 430 0 0 {name=l33 lab=fold_n}
+C {devices/lab_pin.sym} 1920 400 0 0 {name=l34 lab=VSS}
+T {matched to MCASP} 1960 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 150 0 0 {name=MPCP
+L=0.5
+W=8
+nf=1
+mult=1
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 120 0 0 {name=l35 lab=top_p}
+C {devices/lab_pin.sym} 1280 150 0 0 {name=l36 lab=VCP}
+C {devices/lab_pin.sym} 1320 180 0 0 {name=l37 lab=first}
+C {devices/lab_pin.sym} 1320 150 0 0 {name=l38 lab=VDD}
+T {W 8 L 0.5: cascode} 1360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 150 0 0 {name=MPCN
+L=0.5
+W=8
+nf=1
+mult=1
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 120 0 0 {name=l39 lab=top_n}
+C {devices/lab_pin.sym} 1880 150 0 0 {name=l40 lab=VCP}
+C {devices/lab_pin.sym} 1920 180 0 0 {name=l41 lab=mirror}
+C {devices/lab_pin.sym} 1920 150 0 0 {name=l42 lab=VDD}
+T {matched to MPCP} 1960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=MMIRP
+L=2.5
+W=7.5
+nf=1
+mult=1
+ad=2.175 as=2.175
+pd=15.58 ps=15.58
+nrd=0.038667 nrs=0.038667
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 0 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l44 lab=mirror}
+C {devices/lab_pin.sym} 1320 -70 0 0 {name=l45 lab=top_p}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l46 lab=VDD}
+T {W 7.5 L 2.5: 0.4 V overdrive keeps its gm and mismatch low, pole near 40 MHz} 1360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -100 0 0 {name=MMIRN
+L=2.5
+W=7.5
+nf=1
+mult=1
+ad=2.175 as=2.175
+pd=15.58 ps=15.58
+nrd=0.038667 nrs=0.038667
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -130 0 0 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l48 lab=mirror}
+C {devices/lab_pin.sym} 1920 -70 0 0 {name=l49 lab=top_n}
+C {devices/lab_pin.sym} 1920 -100 0 0 {name=l50 lab=VDD}
+T {matched to MMIRP, gate on the cascode drain} 1960 -110 0 0 0.2 0.2 {}
+T {Cascode gates} 2700 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -100 0 0 {name=MGNS
+L=1
+W=7.5
+nf=1
+mult=1
+ad=2.175 as=2.175
+pd=15.58 ps=15.58
+nrd=0.038667 nrs=0.038667
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -130 0 0 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 2680 -100 0 0 {name=l52 lab=VBP}
+C {devices/lab_pin.sym} 2720 -70 0 0 {name=l53 lab=VCN}
+C {devices/lab_pin.sym} 2720 -100 0 0 {name=l54 lab=VDD}
+T {W 7.5 L 1: 1.5 uA} 2760 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 150 0 0 {name=MGN1
+L=1
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 120 0 0 {name=l55 lab=VCN}
+C {devices/lab_pin.sym} 2680 150 0 0 {name=l56 lab=VCN}
+C {devices/lab_pin.sym} 2720 180 0 0 {name=l57 lab=vcn_low}
+C {devices/lab_pin.sym} 2720 150 0 0 {name=l58 lab=VSS}
+T {W 1 L 1: cascode replica} 2760 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 400 0 0 {name=MGN2
+L=14
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 370 0 0 {name=l59 lab=vcn_low}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l60 lab=VCN}
+C {devices/lab_pin.sym} 2720 430 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 2720 400 0 0 {name=l62 lab=VSS}
+T {W 1 L 14: sets the folding nodes near 0.35 V, above the sinks' saturation} 2760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 400 0 0 {name=MGPS
+L=8
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3320 370 0 0 {name=l63 lab=VCP}
+C {devices/lab_pin.sym} 3280 400 0 0 {name=l64 lab=VBN}
+C {devices/lab_pin.sym} 3320 430 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 3320 400 0 0 {name=l66 lab=VSS}
+T {W 1 L 8: about 1.4 uA from VBN} 3360 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 150 0 0 {name=MGP1
+L=1
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3320 120 0 0 {name=l67 lab=vcp_high}
+C {devices/lab_pin.sym} 3280 150 0 0 {name=l68 lab=VCP}
+C {devices/lab_pin.sym} 3320 180 0 0 {name=l69 lab=VCP}
+C {devices/lab_pin.sym} 3320 150 0 0 {name=l70 lab=VDD}
+T {W 1 L 1: cascode replica} 3360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -100 0 0 {name=MGP2
+L=8
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -130 0 0 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 3280 -100 0 0 {name=l72 lab=VCP}
+C {devices/lab_pin.sym} 3320 -70 0 0 {name=l73 lab=vcp_high}
+C {devices/lab_pin.sym} 3320 -100 0 0 {name=l74 lab=VDD}
+T {W 1 L 8: keeps the mirror 0.1 V out of triode} 3360 -110 0 0 0.2 0.2 {}
+T {Second stage} 4000 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MLOAD
+L=1
+W=300
+nf=1
+mult=1
+ad=87 as=87
+pd=600.58 ps=600.58
+nrd=0.000967 nrs=0.000967
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -130 0 0 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 3980 -100 0 0 {name=l76 lab=VBP}
+C {devices/lab_pin.sym} 4020 -70 0 0 {name=l77 lab=OUT}
+C {devices/lab_pin.sym} 4020 -100 0 0 {name=l78 lab=VDD}
+T {W 300 L 1: 60 uA} 4060 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 400 0 0 {name=MSTAGE
+L=0.5
 W=20
 nf=1
 mult=1
@@ -21,106 +324,54 @@ ad=5.8 as=5.8
 pd=40.58 ps=40.58
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l2 lab=VBP}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l3 lab=tail}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l4 lab=VDD}
-T {W 20 L 1: tail 4 uA from VBP (5 um per uA)} 260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MINP
-L=2.1
-W=95
-nf=1
-mult=1
-ad=27.55 as=27.55
-pd=190.6 ps=190.6
-nrd=0.003053 nrs=0.003053
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 -180 0 0 {name=l5 lab=tail}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 lab=INP}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l7 lab=first}
-C {devices/lab_pin.sym} 20 -150 0 0 {name=l8 lab=VNW}
-T {W 95 L 2.1: IC about 1 at 2 uA, 200 um2 for matching} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MINN
-L=2.1
-W=95
-nf=1
-mult=1
-ad=27.55 as=27.55
-pd=190.6 ps=190.6
-nrd=0.003053 nrs=0.003053
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 -180 0 0 {name=l9 lab=tail}
-C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=INN}
-C {devices/lab_pin.sym} 420 -120 0 0 {name=l11 lab=mirror}
-C {devices/lab_pin.sym} 420 -150 0 0 {name=l12 lab=VNW}
-T {W 95 L 2.1: matched to MINP} 460 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MSTAGE
-L=4
-W=30
-nf=1
-mult=1
-ad=8.7 as=8.7
-pd=60.58 ps=60.58
-nrd=0.009667 nrs=0.009667
-sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=OUT}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=first}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W 30 L 4: 40 uA with VGS near the mirror gate, low DIBL for gain} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MLOAD
-L=1
-W=200
-nf=1
-mult=1
-ad=58 as=58
-pd=400.6 ps=400.6
-nrd=0.00145 nrs=0.00145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l18 lab=VBP}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l19 lab=OUT}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l20 lab=VDD}
-T {W 200 L 1: second stage 40 uA from VBP} 960 -310 0 0 0.2 0.2 {}
-C {trim_stack.sym} 300 100 0 0 {name=xstack}
-C {devices/lab_pin.sym} 200 100 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 200 120 0 0 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 200 140 0 0 {name=l23 lab=mirror}
-C {devices/lab_pin.sym} 200 160 0 0 {name=l24 lab=first}
-C {devices/lab_pin.sym} 200 180 0 0 {name=l25 lab=TRIM_B[62:0]}
-T {Mirror load of unit nfet_01v8_lvt devices, generated by trim_stack.tcl} 150 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 -150 0 0 {name=RZERO
-L=4
+C {devices/lab_pin.sym} 4020 370 0 0 {name=l79 lab=OUT}
+C {devices/lab_pin.sym} 3980 400 0 0 {name=l80 lab=first}
+C {devices/lab_pin.sym} 4020 430 0 0 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 4020 400 0 0 {name=l82 lab=VSS}
+T {W 20 L 0.5: gm near 0.9 mS, second pole near 100 MHz} 4060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=RZ
+L=2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -180 0 0 {name=l26 lab=first}
-C {devices/lab_pin.sym} 700 -120 0 0 {name=l27 lab=zero}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=l28 lab=VSS}
-T {L 4: 4.9 kohm, zero above the second pole} 720 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -50 0 0 {name=CMILLER model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -80 0 0 {name=l29 lab=zero}
-C {devices/lab_pin.sym} 700 -20 0 0 {name=l30 lab=OUT}
-T {35 x 35: 2.5 pF, crossover 1.1 MHz, slew 1.6 V/us} 720 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 150 0 0 {name=Cest_mirror m=1 value=100f}
-C {devices/lab_pin.sym} 1200 120 0 0 {name=l31 lab=mirror}
-C {devices/lab_pin.sym} 1200 180 0 0 {name=l32 lab=VSS}
-T {wire estimate: gate line along both stacks} 1210 200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 150 0 0 {name=Cest_first m=1 value=20f}
-C {devices/lab_pin.sym} 1400 120 0 0 {name=l33 lab=first}
-C {devices/lab_pin.sym} 1400 180 0 0 {name=l34 lab=VSS}
-T {wire estimate: pair drain to second stage} 1410 200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 150 0 0 {name=Cest_out m=1 value=30f}
-C {devices/lab_pin.sym} 1600 120 0 0 {name=l35 lab=OUT}
-C {devices/lab_pin.sym} 1600 180 0 0 {name=l36 lab=VSS}
-T {wire estimate: output to the hold path} 1610 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4600 -30 0 0 {name=l83 lab=first}
+C {devices/lab_pin.sym} 4600 30 0 0 {name=l84 lab=zero}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l85 lab=VSS}
+T {L 2: about 2.6 kOhm, zero near the second pole} 4620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 250 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4600 220 0 0 {name=l86 lab=zero}
+C {devices/lab_pin.sym} 4600 280 0 0 {name=l87 lab=OUT}
+T {32 x 32: 2 pF, crossover near 7.5 MHz} 4620 240 0 0 0.2 0.2 {}
+T {Wire estimates} 0 1000 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 1100 0 0 {name=Cest_fold_p
+m=1
+value=20f}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l88 lab=fold_p}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l89 lab=VSS}
+T {folding node} 20 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 1100 0 0 {name=Cest_fold_n
+m=1
+value=20f}
+C {devices/lab_pin.sym} 400 1070 0 0 {name=l90 lab=fold_n}
+C {devices/lab_pin.sym} 400 1130 0 0 {name=l91 lab=VSS}
+T {folding node} 420 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1100 0 0 {name=Cest_first
+m=1
+value=15f}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=l92 lab=first}
+C {devices/lab_pin.sym} 800 1130 0 0 {name=l93 lab=VSS}
+T {first-stage output} 820 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1100 0 0 {name=Cest_mirror
+m=1
+value=15f}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l94 lab=mirror}
+C {devices/lab_pin.sym} 1200 1130 0 0 {name=l95 lab=VSS}
+T {mirror gate} 1220 1140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 1100 0 0 {name=Cest_out
+m=1
+value=30f}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l96 lab=OUT}
+C {devices/lab_pin.sym} 1600 1130 0 0 {name=l97 lab=VSS}
+T {output to the hold path} 1620 1140 0 0 0.2 0.2 {}

@@ -30,8 +30,11 @@ L 4 -80 80 -100 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=VBP dir=in}
 T {VBP} -75 74 0 0 0.2 0.2 {}
 L 4 -80 100 -100 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VNW dir=in}
-T {VNW} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VBN dir=in}
+T {VBN} -75 94 0 0 0.2 0.2 {}
+L 4 -80 120 -100 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VNW dir=in}
+T {VNW} -75 114 0 0 0.2 0.2 {}
 L 4 -80 140 -100 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=TRIM_B[62:0] dir=in}
 T {TRIM_B[62:0]} -75 134 0 0 0.2 0.2 {}
