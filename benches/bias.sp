@@ -1,5 +1,4 @@
 bias cell operating point, supply current and VNW rejection
-.param vdd=1.8
 
 * ramp the supply through its package
 vsupply supply 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})

@@ -1,5 +1,4 @@
 bootstrapped sampler with hold capacitor, pedestal and on-resistance
-.param vdd=1.8
 .param vin=0.55
 .options reltol=1e-5 abstol=1e-14 chgtol=1e-17
 
