@@ -66,15 +66,15 @@ value=50f}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l13 lab=VBP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l14 lab=VSS}
 T {wire estimate: VBP to its consumers} 20 640 0 0 0.2 0.2 {}
-T {VBN: diode of 88 trim units} 900 -200 0 0 0.25 0.25 {}
+T {VBN: diode of 64 trim units} 900 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3
 L=1
-W=50
+W=125
 nf=1
 mult=1
-ad=14.5 as=14.5
-pd=100.58 ps=100.58
-nrd=0.0058 nrs=0.0058
+ad=36.25 as=36.25
+pd=250.58 ps=250.58
+nrd=0.00232 nrs=0.00232
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -82,23 +82,23 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l16 lab=VBP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=VBN}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=VDD}
-T {W 50 L 1: 10 uA into the unit diode} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[87:0]
+T {W 125 L 1: 25 uA into the unit diode} 960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[63:0]
 L=0.15
-W=56
+W=10
 nf=1
 mult=1
-ad=16.24 as=16.24
-pd=112.58 ps=112.58
-nrd=0.005179 nrs=0.005179
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[87:1]}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[63:1]}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l20 lab=VBN}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[87:1],VSS}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[63:1],VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=VSS}
-T {88 trim units in series: each sink stack (146 active units) carries 88/146 of 10 uA} 960 190 0 0 0.2 0.2 {}
+T {64 units in series, saturated, against stacks in triode at the folding node (0.35 V): each stack carries about 9 uA. Fewer units would need more current} 960 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCB
 L=10
 W=30
@@ -114,14 +114,14 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l26 lab=VSS}
-T {W 30 L 10: 2.5 pF on VBN beside the 25 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
+T {W 30 L 10: 2.5 pF on VBN beside about 4.5 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 600 0 0 {name=Cest_vbn
 m=1
 value=100f}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l27 lab=VBN}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l28 lab=VSS}
 T {wire estimate: VBN along both stacks} 920 640 0 0 0.2 0.2 {}
-T {VNW: follower on VBN, decoupled} 1800 -200 0 0 0.25 0.25 {}
+T {VNW: follower on a VSS-referenced vref, decoupled} 1800 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP2
 L=4
 W=120
@@ -137,39 +137,23 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l31 lab=VNW}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l32 lab=VDD}
-T {W 120 L 4: 3.7 uA into the follower, long for supply rejection} 1860 -10 0 0 0.2 0.2 {}
+T {W 120 L 4: 3.6 uA into the follower, long for supply rejection and headroom at 1.71 V} 1860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MF
 L=1
-W=8
+W=30
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.03625 nrs=0.03625
+ad=8.7 as=8.7
+pd=60.58 ps=60.58
+nrd=0.009667 nrs=0.009667
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l33 lab=VNW}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l34 lab=VBN}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l34 lab=vref}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l36 lab=VNW}
-T {W 8 L 1: VNW one Vsg above VBN, 11 kOhm at its source} 1860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MS2
-L=1
-W=0.42
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l39 lab=VNW}
-C {devices/lab_pin.sym} 1820 400 0 0 {name=l40 lab=VSS}
-T {start-up: lifts VNW to VDD - Vth, then off} 1860 390 0 0 0.2 0.2 {}
+T {W 30 L 1: weak inversion, VNW one pair-like Vsg above vref, tracking the tail at 0.85 V in} 1860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MC1
 L=16
 W=60
@@ -192,6 +176,55 @@ value=30f}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l45 lab=VNW}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l46 lab=VSS}
 T {wire estimate: VNW to the pair's well} 1820 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MPR
+L=1
+W=7.5
+nf=1
+mult=1
+ad=2.175 as=2.175
+pd=15.58 ps=15.58
+nrd=0.038667 nrs=0.038667
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l201 lab=VBP}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l202 lab=vref}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l203 lab=VDD}
+T {W 7.5 L 1: 1.5 uA from VBP for vref} 2660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 200 0 0 {name=MNR1
+L=1
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 170 0 0 {name=l210 lab=vref}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l211 lab=vref}
+C {devices/lab_pin.sym} 2620 230 0 0 {name=l212 lab=vref_low}
+C {devices/lab_pin.sym} 2620 200 0 0 {name=l213 lab=VSS}
+T {W 1 L 1: diode, with MNR2 below it a VSS-referenced gate that moves little over the corners} 2660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 400 0 0 {name=MNR2
+L=6
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 370 0 0 {name=l220 lab=vref_low}
+C {devices/lab_pin.sym} 2580 400 0 0 {name=l221 lab=vref}
+C {devices/lab_pin.sym} 2620 430 0 0 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 2620 400 0 0 {name=l223 lab=VSS}
+T {W 1 L 6: vref about 0.8 V at every corner, so VNW keeps 0.2 V of headroom at 1.71 V} 2660 390 0 0 0.2 0.2 {}
+T {vref: VSS-referenced gate for the VNW follower} 2600 -200 0 0 0.25 0.25 {}
 T {MF holds VNW with a low source impedance, so the charge that a full-scale input step couples into the} -400 1000 0 0 0.2 0.2 {}
 T {pair's well has decayed before the sampling instant. A diode-only VNW recovered over a microsecond} -400 1025 0 0 0.2 0.2 {}
 T {and moved the held sample through the pair's body effect.} -400 1050 0 0 0.2 0.2 {}
