@@ -17,12 +17,12 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=TRIM_B[62:0]}
 T {Input pair} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MTAIL
 L=1
-W=65
+W=50
 nf=1
 mult=1
-ad=18.85 as=18.85
-pd=130.58 ps=130.58
-nrd=0.004462 nrs=0.004462
+ad=14.5 as=14.5
+pd=100.58 ps=100.58
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l4 lab=VDD}
-T {W 65 L 1: 13 uA tail, slew 13 uA into the Miller capacitor} 360 -210 0 0 0.2 0.2 {}
+T {W 50 L 1: 10 uA tail at the VBP density of 5 um/uA; slew 10 uA into the 1.3 pF Miller capacitor} 360 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINP
 L=1
 W=74
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=fold_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=VNW}
-T {W 74 L 1: IC about 2, 1.8 mV pair sigma, 0.4 pF of Cgs against 2 pF} 60 -10 0 0 0.2 0.2 {}
+T {W 74 L 1: IC about 1 at 5 uA (I/gm near 59 mV), 1.8 mV pair sigma, 0.4 pF of Cgs against 2 pF} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MINN
 L=1
 W=74
@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VNW}
 T {matched to MINP} 660 -10 0 0 0.2 0.2 {}
 T {Folding sinks on VBN} 0 250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MMAINP
-L=8
-W=5
+L=15
+W=1.4
 nf=1
 mult=1
-ad=1.45 as=1.45
-pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058
+ad=0.406 as=0.406
+pd=3.38 ps=3.38
+nrd=0.207143 nrs=0.207143
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -79,15 +79,15 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=fold_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
-T {W 5 L 8: main sink, about 8 uA, low gm for matching} 60 390 0 0 0.2 0.2 {}
+T {W 1.4 L 15: main sink, about 3.7 uA, so each sink (about 12.6 uA) exceeds the 10 uA tail and no folding branch cuts off in a slew} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MMAINN
-L=8
-W=5
+L=15
+W=1.4
 nf=1
 mult=1
-ad=1.45 as=1.45
-pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058
+ad=0.406 as=0.406
+pd=3.38 ps=3.38
+nrd=0.207143 nrs=0.207143
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 200 690 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 400 650 0 1 {name=l24 lab=fold_p}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l25 lab=fold_n}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
-T {trim stack on the output side, twin on the mirror side: about 6 uA each at code 32} 150 800 0 0 0.2 0.2 {}
+T {trim stack on the output side, twin on the mirror side: about 9 uA each at code 32, 1.8 times the pair current per side, for about +-8 mV of range} 150 800 0 0 0.2 0.2 {}
 T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
 L=0.5
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 1320 370 0 0 {name=l27 lab=first}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l28 lab=VCN}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l29 lab=fold_p}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l30 lab=VSS}
-T {W 10 L 0.5: cascode, pole at the folding node near 100 MHz} 1360 390 0 0 0.2 0.2 {}
+T {W 10 L 0.5: cascode, short so that its Vgs leaves the folding node near 0.35 V; folding pole near 100 MHz} 1360 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 400 0 0 {name=MCASN
 L=0.5
 W=10
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1320 120 0 0 {name=l35 lab=top_p}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l36 lab=VCP}
 C {devices/lab_pin.sym} 1320 180 0 0 {name=l37 lab=first}
 C {devices/lab_pin.sym} 1320 150 0 0 {name=l38 lab=VDD}
-T {W 8 L 0.5: cascode} 1360 140 0 0 0.2 0.2 {}
+T {W 8 L 0.5: cascode, short for a low drain capacitance at the mirror node} 1360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 150 0 0 {name=MPCN
 L=0.5
 W=8
@@ -171,12 +171,12 @@ C {devices/lab_pin.sym} 1920 150 0 0 {name=l42 lab=VDD}
 T {matched to MPCP} 1960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=MMIRP
 L=2.5
-W=7.5
+W=2
 nf=1
 mult=1
-ad=2.175 as=2.175
-pd=15.58 ps=15.58
-nrd=0.038667 nrs=0.038667
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -184,15 +184,15 @@ C {devices/lab_pin.sym} 1320 -130 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l44 lab=mirror}
 C {devices/lab_pin.sym} 1320 -70 0 0 {name=l45 lab=top_p}
 C {devices/lab_pin.sym} 1320 -100 0 0 {name=l46 lab=VDD}
-T {W 7.5 L 2.5: 0.4 V overdrive keeps its gm and mismatch low, pole near 40 MHz} 1360 -110 0 0 0.2 0.2 {}
+T {W 2 L 2.5: about 0.5 V overdrive keeps its gm low (1.8 mV referred sigma) with its pole near 3 times the crossover} 1360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -100 0 0 {name=MMIRN
 L=2.5
-W=7.5
+W=2
 nf=1
 mult=1
-ad=2.175 as=2.175
-pd=15.58 ps=15.58
-nrd=0.038667 nrs=0.038667
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 2720 -130 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 2680 -100 0 0 {name=l52 lab=VBP}
 C {devices/lab_pin.sym} 2720 -70 0 0 {name=l53 lab=VCN}
 C {devices/lab_pin.sym} 2720 -100 0 0 {name=l54 lab=VDD}
-T {W 7.5 L 1: 1.5 uA} 2760 -110 0 0 0.2 0.2 {}
+T {W 7.5 L 1: 1.5 uA from VBP} 2760 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 150 0 0 {name=MGN1
 L=1
 W=1
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 2720 430 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l62 lab=VSS}
 T {W 1 L 14: sets the folding nodes near 0.35 V, above the sinks' saturation} 2760 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 400 0 0 {name=MGPS
-L=8
+L=20
 W=1
 nf=1
 mult=1
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 3320 370 0 0 {name=l63 lab=VCP}
 C {devices/lab_pin.sym} 3280 400 0 0 {name=l64 lab=VBN}
 C {devices/lab_pin.sym} 3320 430 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 3320 400 0 0 {name=l66 lab=VSS}
-T {W 1 L 8: about 1.4 uA from VBN} 3360 390 0 0 0.2 0.2 {}
+T {W 1 L 20: about 2 uA from VBN (VBN near 1.1 V)} 3360 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 150 0 0 {name=MGP1
 L=1
 W=1
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 3320 180 0 0 {name=l69 lab=VCP}
 C {devices/lab_pin.sym} 3320 150 0 0 {name=l70 lab=VDD}
 T {W 1 L 1: cascode replica} 3360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -100 0 0 {name=MGP2
-L=8
+L=20
 W=1
 nf=1
 mult=1
@@ -297,7 +297,7 @@ C {devices/lab_pin.sym} 3320 -130 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 3280 -100 0 0 {name=l72 lab=VCP}
 C {devices/lab_pin.sym} 3320 -70 0 0 {name=l73 lab=vcp_high}
 C {devices/lab_pin.sym} 3320 -100 0 0 {name=l74 lab=VDD}
-T {W 1 L 8: keeps the mirror 0.1 V out of triode} 3360 -110 0 0 0.2 0.2 {}
+T {W 1 L 20: sets VCP low enough that the high-overdrive mirror stays 0.1 V out of triode} 3360 -110 0 0 0.2 0.2 {}
 T {Second stage} 4000 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MLOAD
 L=1
@@ -316,13 +316,13 @@ C {devices/lab_pin.sym} 4020 -70 0 0 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 4020 -100 0 0 {name=l78 lab=VDD}
 T {W 300 L 1: 60 uA} 4060 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 400 0 0 {name=MSTAGE
-L=0.5
-W=20
+L=1
+W=10
 nf=1
 mult=1
-ad=5.8 as=5.8
-pd=40.58 ps=40.58
-nrd=0.0145 nrs=0.0145
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 4020 370 0 0 {name=l79 lab=OUT}
 C {devices/lab_pin.sym} 3980 400 0 0 {name=l80 lab=first}
 C {devices/lab_pin.sym} 4020 430 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 4020 400 0 0 {name=l82 lab=VSS}
-T {W 20 L 0.5: gm near 0.9 mS, second pole near 100 MHz} 4060 390 0 0 0.2 0.2 {}
+T {W 10 L 1: Vgs puts the first-stage output midway between the NMOS and PMOS cascodes at every corner (gain at ff_hot)} 4060 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=RZ
 L=2
 model=res_high_po_0p35
@@ -340,10 +340,10 @@ C {devices/lab_pin.sym} 4600 -30 0 0 {name=l83 lab=first}
 C {devices/lab_pin.sym} 4600 30 0 0 {name=l84 lab=zero}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l85 lab=VSS}
 T {L 2: about 2.6 kOhm, zero near the second pole} 4620 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 250 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 250 0 0 {name=CC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4600 220 0 0 {name=l86 lab=zero}
 C {devices/lab_pin.sym} 4600 280 0 0 {name=l87 lab=OUT}
-T {32 x 32: 2 pF, crossover near 7.5 MHz} 4620 240 0 0 0.2 0.2 {}
+T {25 x 25: about 1.3 pF, crossover near 8.5 MHz, slew near 6 V/us} 4620 240 0 0 0.2 0.2 {}
 T {Wire estimates} 0 1000 0 0 0.25 0.25 {}
 C {devices/capa.sym} 0 1100 0 0 {name=Cest_fold_p
 m=1

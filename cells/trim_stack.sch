@@ -17,12 +17,12 @@ C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=TRIM_B[62:0]}
 T {Trim stack: 115 fixed units above 63 switchable units} 200 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MF[177:63]
 L=0.15
-W=56
+W=10
 nf=1
 mult=1
-ad=16.24 as=16.24
-pd=112.58 ps=112.58
-nrd=0.005179 nrs=0.005179
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -42,12 +42,12 @@ T {unit k between trim[k+1] and trim[k], trim[0] is VSS} 360 240 0 0 0.2 0.2 {}
 T {Twin: 146 units on VBN above 32 units on VDD} 900 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MT[177:32]
 L=0.15
-W=56
+W=10
 nf=1
 mult=1
-ad=16.24 as=16.24
-pd=112.58 ps=112.58
-nrd=0.005179 nrs=0.005179
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 lab=VSS}
 T {same units as the trim stack} 1060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 160 0 0 {name=MV[31:0]
 L=0.15
-W=56
+W=10
 nf=1
 mult=1
-ad=16.24 as=16.24
-pd=112.58 ps=112.58
-nrd=0.005179 nrs=0.005179
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
