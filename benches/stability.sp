@@ -157,6 +157,15 @@ set num_threads=1
 let phase_margin_deg = 360
 let crossover_mhz = 1e3
 let gain_db = 1e3
+let doublet_ratio = 1e3
+let offset_low_mv = 0
+let offset_mid_mv = 0
+let offset_high_mv = 0
+let slew_v_per_us = 0
+let cmrr_db = 0
+let spread_mv = 0
+let vsd_pair_mv = 0
+let fold_mv = 0
 let margin = 0
 let crossing = 0
 let gain = 0
@@ -172,6 +181,10 @@ foreach c 0 32 63
   meas ac fc when loop_db=0
   meas ac phase find loop_deg at=fc
   meas ac dc_db find loop_db at=10
+  let mirror_gain = db(v(xdut.mirror) / v(inn))
+  meas ac mirror_dc find mirror_gain at=1e4
+  let mirror_3db = mirror_dc - 3
+  meas ac fmirror when mirror_gain=mirror_3db fall=1
   let margin = 180 + phase
   let crossing = fc / 1e6
   let gain = dc_db
@@ -181,6 +194,11 @@ foreach c 0 32 63
   end
   if crossing < crossover_mhz
     let crossover_mhz = crossing
+  end
+  let doublet = fmirror / fc
+  echo "code $c: mirror pole $&fmirror Hz, $&doublet times the crossover"
+  if doublet < doublet_ratio
+    let doublet_ratio = doublet
   end
   if gain < gain_db
     let gain_db = gain
@@ -206,16 +224,25 @@ if slew_down < slew_v_per_us
   let slew_v_per_us = slew_down
 end
 
-* sweep the input over the hold range for the common-mode error
+* the input at the ends and the middle of the hold range for the common-mode error
+* (three operating points: a DC sweep needs gmin stepping at every point and takes many minutes)
 alterparam step_low = 0.55
 alterparam step_high = 0.55
+alterparam vin = 0.3
+reset
+op
+let offset_low_mv = 1000 * (v(out) - v(inp))
 alterparam vin = 0.55
 reset
-dc vin 0.3 0.8 0.01
-let offset_mv = 1000 * (v(out) - v(inp))
-let spread_mv = vecmax(offset_mv) - vecmin(offset_mv)
+op
+let offset_mid_mv = 1000 * (v(out) - v(inp))
+alterparam vin = 0.8
+reset
+op
+let offset_high_mv = 1000 * (v(out) - v(inp))
+let spread_mv = max(max(offset_low_mv, offset_mid_mv), offset_high_mv) - min(min(offset_low_mv, offset_mid_mv), offset_high_mv)
 let cmrr_db = 20 * log10(500 / spread_mv)
-echo "offset over 0.3 to 0.8 V: $&spread_mv mV from end to end of its range"
+echo "offset at 0.3, 0.55 and 0.8 V: $&offset_low_mv, $&offset_mid_mv, $&offset_high_mv mV"
 
 * find the headroom of the INP device at the low end of the input range
 alterparam vin = 0.3
@@ -227,6 +254,7 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
 echo "slew_v_per_us = $&slew_v_per_us"
 echo "gain_db = $&gain_db"
+echo "doublet_ratio = $&doublet_ratio"
 echo "cmrr_db = $&cmrr_db"
 echo "vsd_pair_mv = $&vsd_pair_mv"
 echo "folding node at 0.3 V: $&fold_mv mV"
