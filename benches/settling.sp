@@ -173,7 +173,9 @@ foreach n 1 3 4 6
   meas tran out_end find v(vout) at=$&t_end
   let track_$n = 1000 * (out_sample - h_sample)
   let held_$n = 1000 * (out_end - in_sample)
-  echo "cycle $n: input $&in_sample V, tracking error $&track_$n mV, held error $&held_$n mV"
+  let track_now = track_$n
+  let held_now = held_$n
+  echo "cycle $n: input $&in_sample V, tracking error $&track_now mV, held error $&held_now mV"
 end
 
 * compare each step with the same level two cycles later
