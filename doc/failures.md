@@ -26,6 +26,26 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Crossover below the target.** The mirror's pole-zero doublet halves the gain above it, so 4 pF of Miller capacitance gave 0.9 MHz (scratch copy of the stability bench). With 2.5 pF the buffer crosses over at 1.15 MHz with at least 73 degrees at tt (stability bench).
 
+## Folded-cascode buffer (second revision)
+
+**Trim bench too slow with 56 um units.** One trim run took 5.5 minutes at tt with the stacks of the first draft (56 um units, 178 per stack, 88 in the VBN diode). The number of units, not their width, sets the step, so the units are now 10 um wide: narrow units run in strong inversion, and there the step law is flatter (largest over mean step 1.28 at 8 um against 1.42 at 56 um with 115 fixed units, scratch stack-only DC sweep at tt). The diode has 64 units.
+
+**Narrow units with a short diode lost range.** Shrinking the VBN diode from 64 to 52 units of 8 um (same 20 uA) raised VBN and put the stacks deeper into triode at the 0.35 V folding node, and the range at ss_cold fell from -6.8/+6.8 mV to -5.8/+6.5 mV (trim bench, ss_cold) although the stacks carried more current. The stack current was raised at the same current density instead: 10 um units, 64 in the diode at 25 uA. Range -7.3/+9.4 mV at ss_cold, largest step 0.436 mV at ff_hot (trim bench). A diode of a few units cannot set the stacks' current within the budget, since it is saturated while the stacks are in triode: the stacks' current is about (M/n)(2 Vds/Vov) of the diode's.
+
+**VNW without headroom.** With the VNW follower's gate on VBN, which the narrow units lift to 1.1 V, VNW sat at 1.65 V at tt and 1.71 V at ss_cold against a 1.71 V supply (scratch operating-point deck). The follower's gate is now vref, a VSS-referenced diode pair near 0.8 V at every corner, and the follower (W 30, L 1) runs in weak inversion. VNW is 1.26, 1.45 and 1.05 V at tt, ss_cold and ff_hot, 1.28 V at ss, 85 C and 1.71 V (bias bench), and stays above the tail at 0.8 V in within 0.03 V.
+
+**VNW rejection of 16 dB at ff_hot.** Once VNW was lowered, the start-up device (gate and drain on VDD, source on VNW) conducted at ff_hot, where VDD - VNW exceeded its threshold, and carried the ripple into VNW (16.1 dB, bias bench at ff_hot). It is removed: VNW now settles within 1.4 to 2.4 us of the ramp from the follower's current source alone, and its rejection is 32.6 to 34.3 dB over the corners and 32.9 dB at ss, 85 C and 1.71 V (bias bench).
+
+**Slew rate of 2.8 to 3.3 V/us.** Each sink (stack and main device) carried 7.2 uA against a 10 uA tail, so in a full-scale step the pair pulled one folding node out of its cascode's range and the first stage slewed with the sink's current, not the tail's (scratch transient of the stability bench at tt). The main devices now carry 3.7 uA, each sink 12.6 uA, and the slew rate is 5.6 to 8.1 V/us over the corners (stability bench).
+
+**Mirror pole at 2.1 to 2.4 times the crossover.** The top mirror of W 7.5, L 2.5 put its pole, and so the pole-zero doublet, at 16 to 18 MHz against a 7.5 MHz crossover (stability bench, tt). At W 2, L 2.5 (about 0.5 V of overdrive, 1.8 mV of input-referred mismatch) the pole is 3.45 to 3.7 times the crossover at tt and ss_cold, and still 2.6 to 2.8 times at ff_hot (open).
+
+**Open-loop gain of 71 to 78 dB at ff_hot.** The first stage's output sits at the Vgs of the second stage, 0.48 V at ff_hot with a W 40 lvt device, only 0.09 V above the folding node, so the NMOS cascode left saturation (scratch operating-point deck, stability bench). A longer cascode made it worse (76 dB), since its larger Vgs pulled the folding node and the triode stacks down, and a 40 uA second stage worse still (71 dB). The second stage is now W 10, L 1 at 60 uA, which puts the first stage's output at 0.65 to 0.72 V, midway between the cascodes, and the gain is 83.5 to 87 dB (stability bench).
+
+**Benches ran at 1.8 V at every corner.** The bias and sampler decks set `.param vdd=1.8` after the corner's header, and the later definition wins in ngspice, so their ss_cold and ff_hot runs used 1.8 V. The line is removed.
+
+**Stability bench took over 20 minutes.** Its DC sweep of the input over 0.3 to 0.8 V in 10 mV steps needed gmin stepping at every point. The common-mode error now comes from three operating points (0.3, 0.55 and 0.8 V).
+
 ## Comparator
 
 **Wrong decisions at ff_hot.** At 0.1 mV every decision came out on the wrong side (comparator bench at ff_hot). The NOR SR latch sat directly on the StrongARM's outputs, so their loads depended on its state, and ngspice ran at its default tolerance. Each output is now buffered by two inverters, and the comparator bench runs at reltol 1e-4. Which of the two carried the fix was not isolated.
