@@ -112,6 +112,9 @@ let vnw_rejection_db = -gain_vnw
 echo "rejection_db = $&rejection_db"
 echo "h_rejection_db = $&h_rejection_db"
 echo "vnw_rejection_db = $&vnw_rejection_db"
+* the path through H alone: its rejection is h_rejection_db, and its share of the ripple at VOUT
+let h_share_pct = 100 * exp(2.302585 * (gain_h - gain_vout) / 20)
+echo "h_share_pct = $&h_share_pct"
 .endc
 
 .end
