@@ -43,19 +43,51 @@ C {devices/lab_pin.sym} 580 -60 0 0 {name=l6 lab=SEL_B}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l7 lab=GATE}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l8 lab=VDD}
 T {minimum: shorts the segment while SEL_B is low, no DC current} 660 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MNS
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=MPV
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l20 lab=VBN}
+C {devices/lab_pin.sym} 580 60 0 0 {name=l21 lab=SEL}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l22 lab=GATE}
+C {devices/lab_pin.sym} 620 60 0 0 {name=l23 lab=VDD}
+T {lvt, L 0.35 (its minimum): gate on VBN while SEL_B is high. A PMOS passes VBN (about 1.1 V) with 1.1 V of Vsg; the NMOS of the first draft had 0.6 V of Vgs against about 1 V of threshold at ss_cold and left the gate near VDD} 660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MIP
 L=0.15
 W=0.42
 nf=1
 mult=1
 ad=0.1218 as=0.1218
 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 980 -60 0 0 {name=l31 lab=SEL_B}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l32 lab=SEL}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=l33 lab=VDD}
+T {minimum: local inverter, SEL = not SEL_B, for the PMOS to VBN} 1060 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l9 lab=GATE}
-C {devices/lab_pin.sym} 580 60 0 0 {name=l10 lab=SEL_B}
-C {devices/lab_pin.sym} 620 90 0 0 {name=l11 lab=VBN}
-C {devices/lab_pin.sym} 620 60 0 0 {name=l12 lab=VSS}
-T {minimum: gate on VBN while SEL_B is high, no DC current} 660 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l40 lab=SEL}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l41 lab=SEL_B}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 1020 60 0 0 {name=l43 lab=VSS}
+T {minimum: local inverter, no DC current} 1060 50 0 0 0.2 0.2 {}
