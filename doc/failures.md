@@ -42,6 +42,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Open-loop gain of 71 to 78 dB at ff_hot.** The first stage's output sits at the Vgs of the second stage, 0.48 V at ff_hot with a W 40 lvt device, only 0.09 V above the folding node, so the NMOS cascode left saturation (scratch operating-point deck, stability bench). A longer cascode made it worse (76 dB), since its larger Vgs pulled the folding node and the triode stacks down, and a 40 uA second stage worse still (71 dB). The second stage is now W 10, L 1 at 60 uA, which puts the first stage's output at 0.65 to 0.72 V, midway between the cascodes, and the gain is 83.5 to 87 dB (stability bench).
 
+**Trim gates stuck at VDD at ss_cold.** The unit's switch to VBN was a minimum nfet_01v8 with its gate on SEL_B. With the narrow units VBN is about 1.1 V, so the switch had 0.6 V of Vgs against about 1 V of threshold (with body effect) at ss_cold: after a downward code step a unit's gate stayed 0.62 V above VBN for 40 us (scratch transient of one trim unit at ss_cold), and the buffer took 15 to 16.5 us to settle after the supply ramp (startup bench, ss_cold). The trim bench, which takes operating points, could not see it. The switch is now an lvt PMOS (W 0.42, L 0.35) driven by a local minimum inverter, and a gate reaches VBN within 1 mV in 2 ns at every corner (same scratch transient). This was found after the sizes were frozen and changes the unit cell only.
+
 **Benches ran at 1.8 V at every corner.** The bias and sampler decks set `.param vdd=1.8` after the corner's header, and the later definition wins in ngspice, so their ss_cold and ff_hot runs used 1.8 V. The line is removed.
 
 **Stability bench took over 20 minutes.** Its DC sweep of the input over 0.3 to 0.8 V in 10 mV steps needed gmin stepping at every point. The common-mode error now comes from three operating points (0.3, 0.55 and 0.8 V).
