@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l7 lab=GATE}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l8 lab=VDD}
 T {minimum: shorts the segment while SEL_B is low, no DC current} 660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=MPV
-L=0.35
+L=2
 W=0.42
 nf=1
 mult=1
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l20 lab=VBN}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l21 lab=SEL}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l22 lab=GATE}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l23 lab=VDD}
-T {lvt, L 0.35 (its minimum): gate on VBN while SEL_B is high. A PMOS passes VBN (about 1.1 V) with 1.1 V of Vsg; the NMOS of the first draft had 0.6 V of Vgs against about 1 V of threshold at ss_cold and left the gate near VDD} 660 50 0 0 0.2 0.2 {}
+T {lvt, L 2: gate on VBN while SEL_B is high; L 2 cuts its off-state leakage from VDD into VBN to 0.5 nA at ff_hot (0.18 uA at L 0.35). A PMOS passes VBN (about 1.1 V) with 1.1 V of Vsg; the NMOS of the first draft had 0.6 V of Vgs against about 1 V of threshold at ss_cold and left the gate near VDD} 660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MIP
 L=0.15
 W=0.42
