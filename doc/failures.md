@@ -44,6 +44,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Trim gates stuck at VDD at ss_cold.** The unit's switch to VBN was a minimum nfet_01v8 with its gate on SEL_B. With the narrow units VBN is about 1.1 V, so the switch had 0.6 V of Vgs against about 1 V of threshold (with body effect) at ss_cold: after a downward code step a unit's gate stayed 0.62 V above VBN for 40 us (scratch transient of one trim unit at ss_cold), and the buffer took 15 to 16.5 us to settle after the supply ramp (startup bench, ss_cold). The trim bench, which takes operating points, could not see it. The switch is now an lvt PMOS (W 0.42, L 0.35) driven by a local minimum inverter, and a gate reaches VBN within 1 mV in 2 ns at every corner (same scratch transient). This was found after the sizes were frozen and changes the unit cell only.
 
+**VBN lifted by the new switch's leakage at ff_hot.** At L 0.35 the lvt PMOS to VBN leaked 0.18 uA from VDD into VBN in each selected unit at ff_hot (scratch operating point of one unit), 11 uA at code 63. VBN rose by 0.1 V and the open-loop gain fell from 84.3 dB at code 0 to 78.0 dB at code 63 (stability bench, ff_hot). At L 2 the leakage is 0.5 nA a unit and a gate still reaches VBN within 1 mV in 25 ns at ss_cold.
+
 **Benches ran at 1.8 V at every corner.** The bias and sampler decks set `.param vdd=1.8` after the corner's header, and the later definition wins in ngspice, so their ss_cold and ff_hot runs used 1.8 V. The line is removed.
 
 **Stability bench took over 20 minutes.** Its DC sweep of the input over 0.3 to 0.8 V in 10 mV steps needed gmin stepping at every point. The common-mode error now comes from three operating points (0.3, 0.55 and 0.8 V).
