@@ -66,8 +66,12 @@ rtl: build/spuhold_cal.vvp
 	tclsh tests/run.tcl
 	@echo "make rtl: the logic bench around the model and the OpenROAD flow are not built yet (signoff/pending)"; exit 1
 
-model layout:
+model:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1
+
+# drawn core: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction and the datasheet picture
+layout: netlist
+	tclsh layout/run.tcl
 
 # datasheet plots: the trim bench at tt, and the last make typ (needs gnuplot)
 plots: build

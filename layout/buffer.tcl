@@ -1,0 +1,4 @@
+# Hold buffer rows
+
+proc buffer_rows {} {
+}

@@ -1,0 +1,586 @@
+# spuhold core layout
+
+# sampling switch and boost network (cells/sampler.sch)
+set switch_width 2.5
+set boost_cap_side 15.5
+
+# hold capacitor (cells/holdcap.sch)
+set hold_cap_side 15.6
+set bottom_switch_width 1
+
+# wiring pitches in um
+set track_pitch 0.8
+set track_width 0.34
+set spine_pitch 1.0
+set spine_width 0.4
+set device_gap 1.5
+set channel_margin 0.6
+
+set here [file normalize [file dirname [info script]]]
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set parts [expr {[info exists env(LAYOUT_PARTS)] ? $env(LAYOUT_PARTS) : "sampler hold buffer"}]
+file mkdir $out
+cd $out
+file delete {*}[glob -nocomplain *.mag *.gds]
+load scratch_area
+source [file join $here buffer.tcl]
+
+# Basic drawing
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc centred_box {x y width height} {
+    box [on_grid [expr {$x - $width / 2.0}]]um [on_grid [expr {$y - $height / 2.0}]]um \
+        [on_grid [expr {$x + $width / 2.0}]]um [on_grid [expr {$y + $height / 2.0}]]um
+}
+
+proc via {level x y} {
+    set size [dict get {1 0.26 2 0.28 3 0.32} $level]
+    centred_box $x $y $size $size
+    sky130::via${level}_draw
+}
+
+# A first via whose metals both extend along the stub, for columns at the tightest pitch
+proc column_via {x y} {
+    centred_box $x $y 0.26 0.26
+    paint via1
+    centred_box $x $y 0.26 0.36
+    paint metal1
+    paint metal2
+    centred_box $x $y 0.26 0.26
+    paint via1
+}
+
+proc port_label {net layer x y} {
+    centred_box $x $y 0.2 0.2
+    label $net c $layer
+    port make
+}
+
+# Kit cells and their terminals
+
+# Read a generated cell back from its .mag file: rectangles by layer, in um.
+proc read_mag {name} {
+    set layers {}
+    set layer ""
+    set file [open $name.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $layers
+}
+
+# Generate a kit device once per parameter set, and find its columns, gate contacts and ring.
+proc kit_cell {model params} {
+    global cells
+    set key [list $model {*}$params]
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$model scratch {*}$params
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    writeall force $name
+    set layers [read_mag $name]
+
+    set xmin 1e9; set ymin 1e9; set xmax -1e9; set ymax -1e9
+    dict for {layer boxes} $layers {
+        if {$layer eq "checkpaint"} continue
+        foreach b $boxes {
+            lassign $b x1 y1 x2 y2
+            set xmin [expr {min($xmin, $x1)}]; set ymin [expr {min($ymin, $y1)}]
+            set xmax [expr {max($xmax, $x2)}]; set ymax [expr {max($ymax, $y2)}]
+        }
+    }
+    set geometry [dict create name $name extent [list $xmin $ymin $xmax $ymax] layers $layers]
+
+    if {[string match *fet* $model]} {
+        set columns {}
+        set pads {}
+        foreach layer {ndiffc pdiffc} {
+            if {![dict exists $layers $layer]} continue
+            foreach b [dict get $layers $layer] {
+                lassign $b x1 y1 x2 y2
+                lappend columns [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            }
+        }
+        foreach b [dict get $layers polycont] {
+            lassign $b x1 y1 x2 y2
+            lappend pads [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $y1 $y2]
+        }
+        set columns [lsort -real -index 0 $columns]
+        set gates {}
+        for {set i 0} {$i < [llength $columns] - 1} {incr i} {
+            set x [expr {([lindex $columns $i 0] + [lindex $columns [expr {$i + 1}] 0]) / 2.0}]
+            set found {}
+            foreach pad $pads {
+                if {abs([lindex $pad 0] - $x) < 0.1} {
+                    lappend found $pad
+                }
+            }
+            lappend gates [lindex [lsort -real -index 1 -decreasing $found] 0]
+        }
+        set ring {}
+        foreach layer {psubdiffcont nsubdiffcont} {
+            if {[dict exists $layers $layer]} {
+                foreach b [dict get $layers $layer] {
+                    lassign $b x1 y1 x2 y2
+                    if {$y2 - $y1 > $x2 - $x1 && ($ring eq "" || $x1 < [lindex $ring 0])} {
+                        set ring $b
+                    }
+                }
+            }
+        }
+        dict set geometry columns $columns
+        dict set geometry gates $gates
+        dict set geometry ring $ring
+    }
+    dict set cells $key $geometry
+    return $geometry
+}
+
+proc place {name cell x y {orient 0}} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# Rows of transistors
+
+# A device is {name model width length gate_nets column_nets bulk_net}, one gate net for each finger.
+proc device_cell {spec} {
+    lassign $spec name model width length gates columns bulk
+    set params [list w $width l $length nf [llength $gates] guard 1]
+    if {[llength $gates] == 1} {
+        lappend params topc 1 botc 0
+    }
+    return [kit_cell $model $params]
+}
+
+# Terminals of a device at the origin: {net side x y kind}, where y is the end of the stub's via.
+proc device_terminals {spec geometry} {
+    lassign $spec name model width length gates columns bulk
+    set terminals {}
+    set first [lindex [dict get $geometry columns] 0]
+    set middle [expr {([lindex $first 1] + [lindex $first 2]) / 2.0}]
+    foreach net $gates pad [dict get $geometry gates] {
+        lassign $pad x y
+        set side [expr {$y > $middle ? "top" : "bottom"}]
+        lappend terminals [list $net $side $x $y gate]
+    }
+    set gate_sides [lmap terminal $terminals {lindex $terminal 1}]
+    foreach net $columns column [dict get $geometry columns] {
+        if {$net eq "-"} continue
+        if {"bottom" in $gate_sides} {
+            error "$name: a row with gate contacts on both sides can route no column"
+        }
+        lassign $column x y1 y2
+        lappend terminals [list $net bottom $x [expr {($y1 + $y2) / 2.0}] column]
+    }
+    lassign [dict get $geometry ring] x1 y1 x2 y2
+    lappend terminals [list $bulk bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.35}] ring]
+    return $terminals
+}
+
+# Draw the contacts of one terminal and return the stub's start.
+proc terminal_contacts {terminal dx dy geometry} {
+    lassign $terminal net side x y kind
+    set x [expr {$x + $dx}]
+    set y [expr {$y + $dy}]
+    switch $kind {
+        gate {
+            set shift [expr {$side eq "top" ? 0.08 : -0.08}]
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $shift}]
+            set y [expr {$y + $shift}]
+            via 1 $x $y
+        }
+        column {
+            column_via $x $y
+        }
+        ring {
+            lassign [dict get $geometry ring] x1 y1 x2 y2
+            box [on_grid [expr {$x1 + $dx}]]um [on_grid [expr {$y1 + $dy + 0.2}]]um \
+                [on_grid [expr {$x2 + $dx}]]um [on_grid [expr {$y2 + $dy - 0.2}]]um
+            sky130::mcon_draw
+            via 1 $x $y
+        }
+    }
+    return [list $x $y]
+}
+
+# Nets and rows are collected first, then channels and spines are sized, then everything is drawn.
+set cells {}
+set rows {}
+set ports {VDD VSS VIN H VOUT INN TRK TRK_B BOT VBP VBN VNW}
+for {set bit 62} {$bit >= 0} {incr bit -1} {
+    lappend ports "TRIM_B\[$bit\]"
+}
+
+proc row {name devices} {
+    global rows
+    lappend rows [list $name $devices]
+}
+
+# Sampler and bottom-plate switch
+if {"sampler" in $parts || "hold" in $parts} {
+    set devices {}
+    if {"sampler" in $parts} {
+        lappend devices \
+            [list MS sky130_fd_pr__nfet_01v8 $switch_width 0.15 {G} {VIN H} VSS] \
+            [list MN2 sky130_fd_pr__nfet_01v8 1 0.15 {G} {VIN CBN} VSS] \
+            [list MN1 sky130_fd_pr__nfet_01v8 1 0.15 {TRK_B} {VSS CBN} VSS] \
+            [list MN3 sky130_fd_pr__nfet_01v8 1 0.15 {TRK} {NP CBN} VSS] \
+            [list MN4 sky130_fd_pr__nfet_01v8 2 0.15 {VDD} {G X} VSS] \
+            [list MN5 sky130_fd_pr__nfet_01v8 2 0.15 {TRK_B} {X VSS} VSS] \
+            [list MP1 sky130_fd_pr__pfet_01v8 1 0.15 {G} {VDD CBP} CBP] \
+            [list MP2 sky130_fd_pr__pfet_01v8 0.42 0.15 {NP} {G CBP} CBP] \
+            [list MP3 sky130_fd_pr__pfet_01v8 0.42 0.15 {G} {NP CBP} CBP]
+    }
+    if {"hold" in $parts} {
+        lappend devices [list MB sky130_fd_pr__nfet_01v8 $bottom_switch_width 0.15 {BOT} {B VSS} VSS]
+    }
+    row sampler $devices
+}
+
+if {"buffer" in $parts} {
+    buffer_rows
+}
+
+# Size every device and gather its terminals
+set x_start 0
+set row_terminals {}
+set row_extents {}
+foreach entry $rows {
+    lassign $entry row_name devices
+    set x $x_start
+    set placed {}
+    set terminals {}
+    set low 0
+    set high 0
+    foreach spec $devices {
+        set geometry [device_cell $spec]
+        lassign [dict get $geometry extent] x1 y1 x2 y2
+        set origin [expr {$x - $x1}]
+        lappend placed [list [lindex $spec 0] [dict get $geometry name] $origin $spec $geometry]
+        foreach terminal [device_terminals $spec $geometry] {
+            lappend terminals [list {*}$terminal $origin $geometry]
+        }
+        set low [expr {min($low, $y1)}]
+        set high [expr {max($high, $y2)}]
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    }
+    lappend row_terminals [list $placed $terminals]
+    lappend row_extents [list $low $high [expr {$x - $device_gap}]]
+}
+
+# Tracks of each channel: channel k lies below row k, the last one above the top row.
+proc channel_nets {below above} {
+    set from_below {}
+    set from_above {}
+    foreach terminal $below {
+        if {[lindex $terminal 1] eq "top"} { lappend from_below [lindex $terminal 0] }
+    }
+    foreach terminal $above {
+        if {[lindex $terminal 1] eq "bottom"} { lappend from_above [lindex $terminal 0] }
+    }
+    set from_below [lsort -unique $from_below]
+    set from_above [lsort -unique $from_above]
+
+    # Order: the row below's own nets, shared nets, the row above's own nets.
+    # The hold node sits next to its row between grounded shields, and VDD as far from it as the channel allows.
+    set lower {}; set shared {}; set upper {}
+    foreach net $from_below {
+        if {$net in $from_above} { lappend shared $net } else { lappend lower $net }
+    }
+    foreach net $from_above {
+        if {$net ni $from_below} { lappend upper $net }
+    }
+    set ordered {}
+    if {"H" in $lower} {
+        set lower [lsearch -all -inline -not -exact $lower H]
+        set ordered [list {*}[lsort -command vdd_first $lower] VSS+ H VSS++]
+    } else {
+        set ordered [lsort -command vdd_first $lower]
+    }
+    lappend ordered {*}$shared
+    if {"H" in $upper} {
+        set upper [lsearch -all -inline -not -exact $upper H]
+        lappend ordered VSS+ H VSS++ {*}[lsort -decreasing -command vdd_first $upper]
+    } else {
+        lappend ordered {*}[lsort -decreasing -command vdd_first $upper]
+    }
+    return $ordered
+}
+
+proc vdd_first {a b} {
+    return [expr {($b eq "VDD") - ($a eq "VDD")}]
+}
+
+set channels {}
+set row_count [llength $rows]
+for {set k 0} {$k <= $row_count} {incr k} {
+    set below [expr {$k > 0 ? [lindex $row_terminals [expr {$k - 1}] 1] : {}}]
+    set above [expr {$k < $row_count ? [lindex $row_terminals $k 1] : {}}]
+    lappend channels [channel_nets $below $above]
+}
+
+# Stack rows and channels from the bottom
+set y 0
+set row_y {}
+set channel_y {}
+for {set k 0} {$k <= $row_count} {incr k} {
+    set tracks [lindex $channels $k]
+    set height [expr {[llength $tracks] * $track_pitch + 2 * $channel_margin}]
+    lappend channel_y [expr {$y + $channel_margin + $track_pitch / 2.0}]
+    set y [expr {$y + $height}]
+    if {$k < $row_count} {
+        lassign [lindex $row_extents $k] low high
+        lappend row_y [expr {$y - $low}]
+        set y [expr {$y + $high - $low}]
+    }
+}
+set top_y $y
+
+# Nets that need a spine: ports, and nets found in more than one channel
+set right_edge 0
+foreach extent $row_extents {
+    set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+}
+set left_nets {CBP CBN}
+set count {}
+foreach tracks $channels {
+    foreach net [lsort -unique $tracks] {
+        dict incr count $net
+    }
+}
+set spine_nets {}
+dict for {net times} $count {
+    if {$net in $left_nets || $net in {H B VSS+ VSS++}} continue
+    if {$times > 1 || $net in $ports} {
+        lappend spine_nets $net
+    }
+}
+set spine_nets [lsort -command vdd_first -decreasing $spine_nets]
+set spine_x {}
+set x [expr {$right_edge + 2.0}]
+foreach net $spine_nets {
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+
+# Shield the hold node's spine with grounded spines on both sides.
+if {[dict exists $count H]} {
+    foreach net {VSS+ H VSS+} {
+        dict lappend spine_x $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+}
+set cap_edge [expr {$x + 1.0}]
+
+# Draw
+
+load spuhold_core
+box 0 0 0 0
+
+# Place devices and their contacts, and collect the stubs
+set stubs {}
+set row 0
+foreach placed_row $row_terminals row_centre $row_y {
+    lassign $placed_row placed terminals
+    foreach device $placed {
+        lassign $device name cell origin
+        place $name $cell $origin $row_centre
+    }
+    foreach terminal $terminals {
+        lassign $terminal net side x y kind origin geometry
+        lassign [terminal_contacts [lrange $terminal 0 4] $origin $row_centre $geometry] sx sy
+        lappend stubs [list $net $side $sx $sy $row]
+    }
+    incr row
+}
+
+proc track_y {channel net} {
+    global channel_y channels track_pitch
+    set index [lsearch -exact [lindex $channels $channel] $net]
+    if {$index < 0} {
+        error "no track for $net in channel $channel"
+    }
+    return [expr {[lindex $channel_y $channel] + $index * $track_pitch}]
+}
+
+# Stubs down to the channel below, or up to the channel above
+set track_ends {}
+foreach stub $stubs {
+    lassign $stub net side x y row
+    set channel [expr {$side eq "top" ? $row + 1 : $row}]
+    set track [track_y $channel $net]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track
+    via 2 $x $track
+    dict lappend track_ends [list $channel $net] $x
+}
+
+# Grounded shields run beside the hold node over its whole track.
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    if {[dict exists $track_ends [list $channel H]]} {
+        set hold [dict get $track_ends [list $channel H]]
+        foreach shield {VSS+ VSS++} {
+            dict set track_ends [list $channel $shield] [list [expr {[tcl::mathfunc::min {*}$hold] - 1.0}]]
+        }
+    }
+}
+
+# Tracks, running on to their spines, the boost capacitor or the hold capacitor
+set boost_centre [expr {-$boost_cap_side / 2.0 - 7.0}]
+set spine_reach {}
+set boost_tracks {}
+set hold_tracks {}
+foreach key [dict keys $track_ends] {
+    lassign $key channel net
+    set xs [dict get $track_ends $key]
+    set track [track_y $channel $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    set reached {}
+    if {$net in {VSS+ VSS++}} {
+        lappend reached {*}[dict get $spine_x VSS+] [dict get $spine_x VSS]
+        dict lappend spine_reach VSS+ $track
+        dict lappend spine_reach VSS $track
+    } elseif {[dict exists $spine_x $net]} {
+        lappend reached {*}[dict get $spine_x $net]
+        dict lappend spine_reach $net $track
+    }
+    foreach x $reached {
+        set x2 [expr {max($x2, $x + 0.25)}]
+        via 3 $x $track
+    }
+    if {$net in $left_nets} {
+        lappend boost_tracks [list $net $track]
+        set x1 [expr {$boost_centre + $boost_cap_side / 2.0 + ($net eq "CBN" ? 2.3 : 3.8)}]
+    }
+    if {$net eq "B"} {
+        lappend hold_tracks $track
+        set x2 [expr {$cap_edge + 1.0}]
+    }
+    rect metal3 $x1 [expr {$track - $track_width / 2}] $x2 [expr {$track + $track_width / 2}]
+}
+
+# Boost capacitor: the top plate is reached over the top edge, the bottom plate through the kit's strap below.
+# Parent metal must only touch the cell's plate edge, since metal over its contact fails Magic's rules.
+if {[llength $boost_tracks]} {
+    set ys {}
+    foreach entry $boost_tracks { lappend ys [lindex $entry 1] }
+    set boost_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $boost_cap_side l $boost_cap_side]]
+    lassign [dict get $cap extent] cx1 cy1 cx2 cy2
+    lassign [lindex [dict get $cap layers mimcapcontact] 0] px1 py1 px2 py2
+    set strap_x {}
+    foreach b [dict get $cap layers via3] {
+        lassign $b x1 y1 x2 y2
+        set strap_x [expr {$boost_centre + ($x1 + $x2) / 2.0}]
+        set strap_end [expr {$boost_y + $y1}]
+    }
+    place CB [dict get $cap name] $boost_centre $boost_y
+    set cap_top [expr {$boost_y + $cy2}]
+    set cap_bottom [expr {$boost_y + $cy1}]
+    foreach entry $boost_tracks {
+        lassign $entry net track
+        if {$net eq "CBN"} {
+            set x [expr {$strap_x + 1.8}]
+            rect metal4 [expr {$strap_x - 0.24}] [expr {$strap_end + 0.02}] [expr {$strap_x + 0.24}] [expr {$cap_bottom - 1.2}]
+            rect metal4 [expr {$strap_x - 0.24}] [expr {$cap_bottom - 0.6}] [expr {$x + 0.2}] [expr {$cap_bottom - 1.2}]
+        } else {
+            set x [expr {$strap_x + 3.3}]
+            rect metal4 [expr {$boost_centre - 0.3}] [expr {$boost_y + $py2}] [expr {$boost_centre + 0.3}] [expr {$cap_top + 1.2}]
+            rect metal4 [expr {$boost_centre - 0.3}] [expr {$cap_top + 0.6}] [expr {$x + 0.2}] [expr {$cap_top + 1.2}]
+        }
+        via 3 $x $track
+        rect metal4 [expr {$x - 0.2}] $track [expr {$x + 0.2}] [expr {$net eq "CBN" ? $cap_bottom - 0.9 : $cap_top + 0.9}]
+    }
+}
+
+# Hold capacitor: a square of four units, tops joined above, bottoms below
+if {[llength $hold_tracks]} {
+    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $hold_cap_side l $hold_cap_side nx 2 ny 2]]
+    set metal4 [dict get $cap layers metal4]
+    lassign [dict get $cap extent] cx1 cy1 cx2 cy2
+    set hold_x [expr {$cap_edge - $cx1}]
+    set hold_reach [dict get $spine_reach H]
+    set hold_y [expr {max([lindex $hold_tracks 0] - $cy1 - 3.0, [tcl::mathfunc::max {*}$hold_reach] - $cy2 + 1.0)}]
+    place CH [dict get $cap name] $hold_x $hold_y
+
+    # Straps run vertically: two of the top plates and two of the bottom plates.
+    set straps {}
+    foreach b $metal4 {
+        lassign $b x1 y1 x2 y2
+        if {$y2 >= $cy2 - 0.05 && $x2 - $x1 < 1.0} {
+            lappend straps [expr {($x1 + $x2) / 2.0}]
+        }
+    }
+    set straps [lsort -real -unique $straps]
+    if {[llength $straps] != 4} {
+        error "expected four straps on the hold capacitor, found $straps"
+    }
+    lassign $straps top_left bottom_left top_right bottom_right
+    set bar_low [expr {$hold_y + $cy2 + 0.35}]
+    set bar_high [expr {$bar_low + 0.6}]
+    foreach strap [list $top_left $top_right] {
+        rect metal4 [expr {$hold_x + $strap - 0.26}] [expr {$hold_y + $cy2 - 0.1}] [expr {$hold_x + $strap + 0.26}] $bar_high
+    }
+    set hold_spine [dict get $spine_x H]
+    rect metal4 [expr {$hold_spine - $spine_width / 2}] $bar_low [expr {$hold_x + $top_right + 0.26}] $bar_high
+    dict lappend spine_reach H $bar_high
+
+    set bar_high [expr {$hold_y + $cy1 - 0.35}]
+    set bar_low [expr {$bar_high - 0.6}]
+    foreach strap [list $bottom_left $bottom_right] {
+        rect metal4 [expr {$hold_x + $strap - 0.26}] [expr {$hold_y + $cy1 + 0.1}] [expr {$hold_x + $strap + 0.26}] $bar_low
+    }
+    rect metal4 [expr {$hold_x + $bottom_left - 0.26}] $bar_low [expr {$hold_x + $bottom_right + 0.26}] $bar_high
+    foreach track $hold_tracks {
+        if {$track < $hold_y + $cy1 + 1.5 || $track > $hold_y - 1.0} {
+            error "the B track misses the lower plates of the hold capacitor"
+        }
+    }
+}
+
+# Spines, each labelled where it is a port
+set spine_top [expr {$top_y + 1.0}]
+dict for {net xs} $spine_x {
+    if {![dict exists $spine_reach $net]} continue
+    set ys [dict get $spine_reach $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    if {$net in $ports && $net ne "H"} {
+        set y2 [expr {max($y2, $spine_top)}]
+    }
+    foreach x $xs {
+        rect metal4 [expr {$x - $spine_width / 2}] $y1 [expr {$x + $spine_width / 2}] $y2
+    }
+    if {$net in $ports} {
+        port_label $net metal4 [lindex $xs 0] [expr {$y2 - 0.3}]
+    }
+}
+
+# Save the cell and write GDS
+select top cell
+save spuhold_core
+gds write spuhold_core.gds
+puts "layout: spuhold_core drawn, [llength $stubs] terminals wired"
+quit -noprompt

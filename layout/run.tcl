@@ -1,0 +1,98 @@
+# Drawn core flow: draw, DRC, LVS, extraction and picture
+
+set out build/layout
+set rcfile [file join $env(PDK_ROOT) sky130A/libs.tech/magic/sky130A.magicrc]
+set failed {}
+
+proc step {name script} {
+    set start [clock milliseconds]
+    puts "layout flow: $name"
+    set result [uplevel 1 $script]
+    puts [format "layout flow: %s done in %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $result
+}
+
+proc magic_script {script log} {
+    global rcfile out
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > [file join $out $log] 2>@1}
+    set file [open [file join $out $log]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc count {name} {
+    global out
+    set path [file join $out $name.count]
+    if {![file exists $path]} {
+        return -1
+    }
+    set file [open $path]
+    set value [string trim [read $file]]
+    close $file
+    return $value
+}
+
+file mkdir $out
+file delete {*}[glob -nocomplain [file join $out *.count]]
+
+# Draw the core
+step draw {
+    set text [magic_script layout/core.tcl draw.log]
+    if {![regexp {layout: spuhold_core drawn[^\n]*} $text line]} {
+        puts "layout flow: drawing failed, see $out/draw.log"
+        regexp {Error[^\n]*} $text line
+        puts "    $line"
+        exit 1
+    }
+    puts "    $line"
+}
+
+# Check the rules with Magic and with KLayout
+step "magic drc" {
+    magic_script layout/drc.tcl magic_drc.log
+    puts "    magic drc errors = [count magic_drc]"
+    if {[count magic_drc] != 0} { lappend failed "magic drc" }
+}
+step "klayout drc" {
+    if {[catch {exec tclsh layout/klayout_drc.tcl >@stdout 2>@1}] || [count klayout_drc] != 0} {
+        lappend failed "klayout drc"
+    }
+}
+
+# Compare with the schematic
+step lvs {
+    if {[catch {exec tclsh layout/lvs.tcl >@stdout 2>@1}]} {
+        lappend failed lvs
+    }
+}
+
+# Extract capacitance for simulation
+step extraction {
+    if {[catch {exec signoff extract signoff/core.toml spuhold_core >@stdout 2>@1}]} {
+        lappend failed extraction
+    } else {
+        set file [open build/extracted/spuhold_core.spice]
+        set hold_to_supply 0.0
+        foreach line [split [read $file] "\n"] {
+            if {[regexp {^C\S* (\S+) (\S+) (\S+)} $line -> a b value] && [lsort [list $a $b]] eq {H VDD}} {
+                set hold_to_supply [expr {$hold_to_supply + $value}]
+            }
+        }
+        close $file
+        puts [format "    hold node to VDD = %.3f fF" [expr {$hold_to_supply * 1e15}]]
+    }
+}
+
+# Picture for the datasheet
+step picture {
+    if {[catch {exec $env(PYTHON_EXE) layout/plot_core.py $out/spuhold_core.gds doc/core_layout.png >@stdout 2>@1}]} {
+        lappend failed picture
+    }
+}
+
+if {[llength $failed]} {
+    puts "layout flow: failed: [join $failed {, }]"
+    exit 1
+}
+puts "layout flow: passed"
