@@ -14,6 +14,9 @@ set track_width 0.34
 set spine_pitch 1.0
 set spine_width 0.4
 set device_gap 1.5
+set group_gap 2.5
+set shared_gap 0.3
+set shared_ring_margin 0.5
 set channel_margin 0.6
 
 set here [file normalize [file dirname [info script]]]
@@ -162,41 +165,90 @@ proc place {name cell x y {orient 0}} {
     identify $name
 }
 
-# Rows of transistors
+# Rows of devices
 
-# A device is {name model width length gate_nets column_nets bulk_net}, one gate net for each finger.
-proc device_cell {spec} {
-    lassign $spec name model width length gates columns bulk
-    set params [list w $width l $length nf [llength $gates] guard 1]
-    if {[llength $gates] == 1} {
-        lappend params topc 1 botc 0
+# A device is a dict: name, model, w, l, gates (one net a finger), columns ("-" where a column is not wired),
+# and optionally flip (gate contacts below), tie_left and tie_right (dummy fingers tied to the end column).
+# A resistor has name, model, w, l, top and bottom. A group of devices shares a bulk net and either
+# gives each device its own guard ring or draws one ring around all of them.
+proc device_cell {spec ring} {
+    set model [dict get $spec model]
+    if {[string match *res* $model]} {
+        return [kit_cell $model [list w [dict get $spec w] l [dict get $spec l] guard 1]]
     }
+    set flip [expr {[dict exists $spec flip] && [dict get $spec flip]}]
+    set params [list w [dict get $spec w] l [dict get $spec l] nf [llength [dict get $spec gates]] \
+        guard [expr {$ring eq "own"}] topc [expr {!$flip}] botc $flip]
     return [kit_cell $model $params]
 }
 
-# Terminals of a device at the origin: {net side x y kind}, where y is the end of the stub's via.
-proc device_terminals {spec geometry} {
-    lassign $spec name model width length gates columns bulk
+# Terminals of a device at the origin: {net side x y kind}, where y is where the stub's via sits.
+proc device_terminals {spec geometry ring bulk} {
+    set name [dict get $spec name]
     set terminals {}
-    set first [lindex [dict get $geometry columns] 0]
-    set middle [expr {([lindex $first 1] + [lindex $first 2]) / 2.0}]
-    foreach net $gates pad [dict get $geometry gates] {
-        lassign $pad x y
-        set side [expr {$y > $middle ? "top" : "bottom"}]
-        lappend terminals [list $net $side $x $y gate]
-    }
-    set gate_sides [lmap terminal $terminals {lindex $terminal 1}]
-    foreach net $columns column [dict get $geometry columns] {
-        if {$net eq "-"} continue
-        if {"bottom" in $gate_sides} {
-            error "$name: a row with gate contacts on both sides can route no column"
+    if {[string match *res* [dict get $spec model]]} {
+        set contacts [lsort -real -index 1 [dict get $geometry layers viali]]
+        lassign [lindex $contacts 0] x1 y1 x2 y2
+        lappend terminals [list [dict get $spec bottom] bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}] column]
+        lassign [lindex $contacts end] x1 y1 x2 y2
+        lappend terminals [list [dict get $spec top] top [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.2}] column]
+    } else {
+        set columns [dict get $geometry columns]
+        set first [lindex $columns 0]
+        set middle [expr {([lindex $first 1] + [lindex $first 2]) / 2.0}]
+        set left [expr {[dict exists $spec tie_left] ? [dict get $spec tie_left] : 0}]
+        set right [expr {[dict exists $spec tie_right] ? [dict get $spec tie_right] : 0}]
+        set fingers [llength [dict get $spec gates]]
+        set sides {}
+        set index 0
+        foreach net [dict get $spec gates] pad [dict get $geometry gates] {
+            lassign $pad x y
+            set side [expr {$y > $middle ? "top" : "bottom"}]
+            lappend sides $side
+            if {$index >= $left && $index < $fingers - $right} {
+                lappend terminals [list $net $side $x $y gate]
+            }
+            incr index
         }
-        lassign $column x y1 y2
-        lappend terminals [list $net bottom $x [expr {($y1 + $y2) / 2.0}] column]
+        set column_side [expr {"top" in $sides ? "bottom" : "top"}]
+        set index 0
+        foreach net [dict get $spec columns] column $columns {
+            lassign $column x y1 y2
+            if {$left && $index == 0 || $right && $index == $fingers} {
+                lappend terminals [list $net [expr {"bottom" in $sides && "top" in $sides ? "bottom" : $column_side}] $x $middle tie]
+            } elseif {$net ne "-" && ($index > $left && $index < $fingers - $right || $index == $left && !$left || $index == $fingers - $right && !$right)} {
+                if {"bottom" in $sides && "top" in $sides} {
+                    error "$name: gate contacts lie on both sides, so column $index can't be wired"
+                }
+                lappend terminals [list $net $column_side $x $middle column]
+            }
+            incr index
+        }
     }
-    lassign [dict get $geometry ring] x1 y1 x2 y2
-    lappend terminals [list $bulk bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.35}] ring]
+    if {$ring eq "own"} {
+        lassign [dict get $geometry ring] x1 y1 x2 y2
+        lappend terminals [list $bulk bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.35}] ring]
+    }
     return $terminals
+}
+
+# Dummy fingers at a chain's ends are joined to the end column by one block of first metal.
+proc draw_ties {spec geometry dx dy} {
+    set columns [dict get $geometry columns]
+    set pads [dict get $geometry gates]
+    set fingers [llength [dict get $spec gates]]
+    foreach {key from to} [list tie_left 0 [expr {[dict exists $spec tie_left] ? [dict get $spec tie_left] : 0}] \
+                               tie_right [expr {$fingers - ([dict exists $spec tie_right] ? [dict get $spec tie_right] : 0)}] $fingers] {
+        if {![dict exists $spec $key] || $from == $to} continue
+        lassign [lindex $columns $from] x1 y1 y2
+        set x2 [lindex $columns $to 0]
+        rect metal1 [expr {$dx + min($x1, $x2) - 0.115}] [expr {$dy + $y1}] [expr {$dx + max($x1, $x2) + 0.115}] [expr {$dy + $y2}]
+        for {set finger $from} {$finger < $to} {incr finger} {
+            lassign [lindex $pads $finger] px py
+            set edge [expr {$py > ($y1 + $y2) / 2.0 ? $y2 : $y1}]
+            rect metal1 [expr {$dx + $px - 0.115}] [expr {$dy + $py}] [expr {$dx + $px + 0.115}] [expr {$dy + $edge}]
+        }
+    }
 }
 
 # Draw the contacts of one terminal and return the stub's start.
@@ -211,7 +263,7 @@ proc terminal_contacts {terminal dx dy geometry} {
             set y [expr {$y + $shift}]
             via 1 $x $y
         }
-        column {
+        column - tie {
             column_via $x $y
         }
         ring {
@@ -225,38 +277,54 @@ proc terminal_contacts {terminal dx dy geometry} {
     return [list $x $y]
 }
 
+# A shared ring around a group: an n-well with its taps, or substrate taps, joined at the left side.
+proc group_ring {kind x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    if {$kind eq "n"} {
+        sky130::nwell_draw
+    } else {
+        sky130::subconn_guard_draw
+    }
+    box [on_grid [expr {$x1 - 0.085}]]um [on_grid [expr {$y1 + 0.4}]]um [on_grid [expr {$x1 + 0.085}]]um [on_grid [expr {$y2 - 0.4}]]um
+    sky130::mcon_draw
+    via 1 $x1 [expr {$y1 + 0.55}]
+    return [list $x1 [expr {$y1 + 0.55}]]
+}
+
 # Nets and rows are collected first, then channels and spines are sized, then everything is drawn.
 set cells {}
 set rows {}
+set side_caps {}
 set ports {VDD VSS VIN H VOUT INN TRK TRK_B BOT VBP VBN VNW}
 for {set bit 62} {$bit >= 0} {incr bit -1} {
     lappend ports "TRIM_B\[$bit\]"
 }
 
-proc row {name devices} {
+proc row {groups} {
     global rows
-    lappend rows [list $name $devices]
+    lappend rows $groups
+}
+
+proc mos {name model w l gates columns args} {
+    return [dict create name $name model $model w $w l $l gates $gates columns $columns {*}$args]
 }
 
 # Sampler and bottom-plate switch
-if {"sampler" in $parts || "hold" in $parts} {
-    set devices {}
-    if {"sampler" in $parts} {
-        lappend devices \
-            [list MS sky130_fd_pr__nfet_01v8 $switch_width 0.15 {G} {VIN H} VSS] \
-            [list MN2 sky130_fd_pr__nfet_01v8 1 0.15 {G} {VIN CBN} VSS] \
-            [list MN1 sky130_fd_pr__nfet_01v8 1 0.15 {TRK_B} {VSS CBN} VSS] \
-            [list MN3 sky130_fd_pr__nfet_01v8 1 0.15 {TRK} {NP CBN} VSS] \
-            [list MN4 sky130_fd_pr__nfet_01v8 2 0.15 {VDD} {G X} VSS] \
-            [list MN5 sky130_fd_pr__nfet_01v8 2 0.15 {TRK_B} {X VSS} VSS] \
-            [list MP1 sky130_fd_pr__pfet_01v8 1 0.15 {G} {VDD CBP} CBP] \
-            [list MP2 sky130_fd_pr__pfet_01v8 0.42 0.15 {NP} {G CBP} CBP] \
-            [list MP3 sky130_fd_pr__pfet_01v8 0.42 0.15 {G} {NP CBP} CBP]
-    }
-    if {"hold" in $parts} {
-        lappend devices [list MB sky130_fd_pr__nfet_01v8 $bottom_switch_width 0.15 {BOT} {B VSS} VSS]
-    }
-    row sampler $devices
+if {"sampler" in $parts} {
+    row [list \
+        [list VSS own [list \
+            [mos MS sky130_fd_pr__nfet_01v8 $switch_width 0.15 {G} {VIN H}] \
+            [mos MN2 sky130_fd_pr__nfet_01v8 1 0.15 {G} {VIN CBN}] \
+            [mos MN1 sky130_fd_pr__nfet_01v8 1 0.15 {TRK_B} {VSS CBN}] \
+            [mos MN3 sky130_fd_pr__nfet_01v8 1 0.15 {TRK} {NP CBN}] \
+            [mos MN4 sky130_fd_pr__nfet_01v8 2 0.15 {VDD} {G X}] \
+            [mos MN5 sky130_fd_pr__nfet_01v8 2 0.15 {TRK_B} {X VSS}] \
+            [mos MB sky130_fd_pr__nfet_01v8 $bottom_switch_width 0.15 {BOT} {B VSS}]]] \
+        [list CBP own [list \
+            [mos MP1 sky130_fd_pr__pfet_01v8 1 0.15 {G} {VDD CBP}] \
+            [mos MP2 sky130_fd_pr__pfet_01v8 0.42 0.15 {NP} {G CBP}] \
+            [mos MP3 sky130_fd_pr__pfet_01v8 0.42 0.15 {G} {NP CBP}]]]]
+    lappend side_caps [list CB $boost_cap_side CBP CBN]
 }
 
 if {"buffer" in $parts} {
@@ -264,30 +332,51 @@ if {"buffer" in $parts} {
 }
 
 # Size every device and gather its terminals
-set x_start 0
-set row_terminals {}
+set row_layouts {}
 set row_extents {}
-foreach entry $rows {
-    lassign $entry row_name devices
-    set x $x_start
+foreach groups $rows {
+    set x 0
     set placed {}
     set terminals {}
+    set rings {}
     set low 0
     set high 0
-    foreach spec $devices {
-        set geometry [device_cell $spec]
-        lassign [dict get $geometry extent] x1 y1 x2 y2
-        set origin [expr {$x - $x1}]
-        lappend placed [list [lindex $spec 0] [dict get $geometry name] $origin $spec $geometry]
-        foreach terminal [device_terminals $spec $geometry] {
-            lappend terminals [list {*}$terminal $origin $geometry]
+    foreach group $groups {
+        lassign $group bulk ring devices
+        set group_start $x
+        set group_low 1e9
+        set group_high -1e9
+        if {$ring eq "shared"} {
+            set x [expr {$x + $shared_ring_margin}]
         }
-        set low [expr {min($low, $y1)}]
-        set high [expr {max($high, $y2)}]
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
+        foreach spec $devices {
+            set geometry [device_cell $spec $ring]
+            lassign [dict get $geometry extent] x1 y1 x2 y2
+            set origin [expr {$x - $x1}]
+            lappend placed [list [dict get $spec name] [dict get $geometry name] $origin $spec $geometry]
+            foreach terminal [device_terminals $spec $geometry $ring $bulk] {
+                lappend terminals [list {*}$terminal $origin $geometry]
+            }
+            set group_low [expr {min($group_low, $y1)}]
+            set group_high [expr {max($group_high, $y2)}]
+            set x [expr {$x + $x2 - $x1 + ($ring eq "own" ? $device_gap : $shared_gap)}]
+        }
+        if {$ring eq "shared"} {
+            set x [expr {$x - $shared_gap + $shared_ring_margin}]
+            set kind [expr {[string match *pfet* [dict get [lindex $devices 0] model]] ? "n" : "p"}]
+            lappend rings [list $bulk $kind $group_start [expr {$group_low - $shared_ring_margin}] $x [expr {$group_high + $shared_ring_margin}]]
+            set group_low [expr {$group_low - $shared_ring_margin - 0.6}]
+            set group_high [expr {$group_high + $shared_ring_margin + 0.6}]
+            set x [expr {$x + 0.6}]
+        } else {
+            set x [expr {$x - $device_gap}]
+        }
+        set low [expr {min($low, $group_low)}]
+        set high [expr {max($high, $group_high)}]
+        set x [expr {$x + $group_gap}]
     }
-    lappend row_terminals [list $placed $terminals]
-    lappend row_extents [list $low $high [expr {$x - $device_gap}]]
+    lappend row_layouts [list $placed $terminals $rings]
+    lappend row_extents [list $low $high [expr {$x - $group_gap}]]
 }
 
 # Tracks of each channel: channel k lies below row k, the last one above the top row.
@@ -336,8 +425,8 @@ proc vdd_first {a b} {
 set channels {}
 set row_count [llength $rows]
 for {set k 0} {$k <= $row_count} {incr k} {
-    set below [expr {$k > 0 ? [lindex $row_terminals [expr {$k - 1}] 1] : {}}]
-    set above [expr {$k < $row_count ? [lindex $row_terminals $k 1] : {}}]
+    set below [expr {$k > 0 ? [lindex $row_layouts [expr {$k - 1}] 1] : {}}]
+    set above [expr {$k < $row_count ? [lindex $row_layouts $k 1] : {}}]
     lappend channels [channel_nets $below $above]
 }
 
@@ -358,12 +447,20 @@ for {set k 0} {$k <= $row_count} {incr k} {
 }
 set top_y $y
 
+proc track_y {channel net} {
+    global channel_y channels track_pitch
+    set index [lsearch -exact [lindex $channels $channel] $net]
+    if {$index < 0} {
+        error "no track for $net in channel $channel"
+    }
+    return [expr {[lindex $channel_y $channel] + $index * $track_pitch}]
+}
+
 # Nets that need a spine: ports, and nets found in more than one channel
 set right_edge 0
 foreach extent $row_extents {
     set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 }
-set left_nets {CBP CBN}
 set count {}
 foreach tracks $channels {
     foreach net [lsort -unique $tracks] {
@@ -372,7 +469,7 @@ foreach tracks $channels {
 }
 set spine_nets {}
 dict for {net times} $count {
-    if {$net in $left_nets || $net in {H B VSS+ VSS++}} continue
+    if {$net in {H B VSS+ VSS++}} continue
     if {$times > 1 || $net in $ports} {
         lappend spine_nets $net
     }
@@ -394,35 +491,51 @@ if {[dict exists $count H]} {
 }
 set cap_edge [expr {$x + 1.0}]
 
+# Capacitors at the left side reach the first track of each of their nets.
+set side_tracks {}
+set side_x [expr {-2.0}]
+foreach entry $side_caps {
+    lassign $entry name side top bottom
+    foreach net [list $top $bottom] {
+        for {set channel 0} {$channel <= $row_count} {incr channel} {
+            if {$net in [lindex $channels $channel]} {
+                dict set side_tracks $net [track_y $channel $net]
+                break
+            }
+        }
+        if {![dict exists $side_tracks $net]} {
+            error "$name: no track for $net"
+        }
+    }
+    set side_x [expr {min($side_x, -$side - 8.0)}]
+}
+
 # Draw
 
 load spuhold_core
 box 0 0 0 0
 
-# Place devices and their contacts, and collect the stubs
+# Place devices, their contacts and shared rings, and collect the stubs
 set stubs {}
 set row 0
-foreach placed_row $row_terminals row_centre $row_y {
-    lassign $placed_row placed terminals
+foreach row_layout $row_layouts row_centre $row_y {
+    lassign $row_layout placed terminals rings
     foreach device $placed {
-        lassign $device name cell origin
+        lassign $device name cell origin spec geometry
         place $name $cell $origin $row_centre
+        draw_ties $spec $geometry $origin $row_centre
     }
     foreach terminal $terminals {
         lassign $terminal net side x y kind origin geometry
         lassign [terminal_contacts [lrange $terminal 0 4] $origin $row_centre $geometry] sx sy
         lappend stubs [list $net $side $sx $sy $row]
     }
-    incr row
-}
-
-proc track_y {channel net} {
-    global channel_y channels track_pitch
-    set index [lsearch -exact [lindex $channels $channel] $net]
-    if {$index < 0} {
-        error "no track for $net in channel $channel"
+    foreach ring $rings {
+        lassign $ring bulk kind x1 y1 x2 y2
+        lassign [group_ring $kind $x1 [expr {$row_centre + $y1}] $x2 [expr {$row_centre + $y2}]] sx sy
+        lappend stubs [list $bulk bottom $sx $sy $row]
     }
-    return [expr {[lindex $channel_y $channel] + $index * $track_pitch}]
+    incr row
 }
 
 # Stubs down to the channel below, or up to the channel above
@@ -446,10 +559,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     }
 }
 
-# Tracks, running on to their spines, the boost capacitor or the hold capacitor
-set boost_centre [expr {-$boost_cap_side / 2.0 - 7.0}]
+# Tracks, running on to their spines, the side capacitors or the hold capacitor
 set spine_reach {}
-set boost_tracks {}
 set hold_tracks {}
 foreach key [dict keys $track_ends] {
     lassign $key channel net
@@ -470,9 +581,8 @@ foreach key [dict keys $track_ends] {
         set x2 [expr {max($x2, $x + 0.25)}]
         via 3 $x $track
     }
-    if {$net in $left_nets} {
-        lappend boost_tracks [list $net $track]
-        set x1 [expr {$boost_centre + $boost_cap_side / 2.0 + ($net eq "CBN" ? 2.3 : 3.8)}]
+    if {[dict exists $side_tracks $net] && [dict get $side_tracks $net] == $track} {
+        set x1 [expr {$side_x + 5.0}]
     }
     if {$net eq "B"} {
         lappend hold_tracks $track
@@ -481,38 +591,44 @@ foreach key [dict keys $track_ends] {
     rect metal3 $x1 [expr {$track - $track_width / 2}] $x2 [expr {$track + $track_width / 2}]
 }
 
-# Boost capacitor: the top plate is reached over the top edge, the bottom plate through the kit's strap below.
+# Side capacitors: the top plate is reached over the top edge, the bottom plate through the kit's strap below.
 # Parent metal must only touch the cell's plate edge, since metal over its contact fails Magic's rules.
-if {[llength $boost_tracks]} {
-    set ys {}
-    foreach entry $boost_tracks { lappend ys [lindex $entry 1] }
-    set boost_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $boost_cap_side l $boost_cap_side]]
+set side_spans {}
+foreach entry $side_caps {
+    lassign $entry name side top bottom
+    set top_track [dict get $side_tracks $top]
+    set bottom_track [dict get $side_tracks $bottom]
+    set centre_y [expr {($top_track + $bottom_track) / 2.0}]
+    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
     lassign [dict get $cap extent] cx1 cy1 cx2 cy2
     lassign [lindex [dict get $cap layers mimcapcontact] 0] px1 py1 px2 py2
-    set strap_x {}
+    set centre_x [expr {$side_x - $cx2 + 1.5}]
     foreach b [dict get $cap layers via3] {
         lassign $b x1 y1 x2 y2
-        set strap_x [expr {$boost_centre + ($x1 + $x2) / 2.0}]
-        set strap_end [expr {$boost_y + $y1}]
+        set strap_x [expr {$centre_x + ($x1 + $x2) / 2.0}]
+        set strap_end [expr {$centre_y + $y1}]
     }
-    place CB [dict get $cap name] $boost_centre $boost_y
-    set cap_top [expr {$boost_y + $cy2}]
-    set cap_bottom [expr {$boost_y + $cy1}]
-    foreach entry $boost_tracks {
-        lassign $entry net track
-        if {$net eq "CBN"} {
-            set x [expr {$strap_x + 1.8}]
-            rect metal4 [expr {$strap_x - 0.24}] [expr {$strap_end + 0.02}] [expr {$strap_x + 0.24}] [expr {$cap_bottom - 1.2}]
-            rect metal4 [expr {$strap_x - 0.24}] [expr {$cap_bottom - 0.6}] [expr {$x + 0.2}] [expr {$cap_bottom - 1.2}]
-        } else {
-            set x [expr {$strap_x + 3.3}]
-            rect metal4 [expr {$boost_centre - 0.3}] [expr {$boost_y + $py2}] [expr {$boost_centre + 0.3}] [expr {$cap_top + 1.2}]
-            rect metal4 [expr {$boost_centre - 0.3}] [expr {$cap_top + 0.6}] [expr {$x + 0.2}] [expr {$cap_top + 1.2}]
+    set cap_top [expr {$centre_y + $cy2}]
+    set cap_bottom [expr {$centre_y + $cy1}]
+    foreach span $side_spans {
+        if {$cap_bottom - 2.0 < [lindex $span 1] && $cap_top + 2.0 > [lindex $span 0]} {
+            error "$name overlaps another side capacitor"
         }
-        via 3 $x $track
-        rect metal4 [expr {$x - 0.2}] $track [expr {$x + 0.2}] [expr {$net eq "CBN" ? $cap_bottom - 0.9 : $cap_top + 0.9}]
     }
+    lappend side_spans [list $cap_bottom $cap_top]
+    place $name [dict get $cap name] $centre_x $centre_y
+
+    set x [expr {$side_x + 5.5}]
+    rect metal4 [expr {$strap_x - 0.24}] [expr {$strap_end + 0.02}] [expr {$strap_x + 0.24}] [expr {$cap_bottom - 1.2}]
+    rect metal4 [expr {$strap_x - 0.24}] [expr {$cap_bottom - 0.6}] [expr {$x + 0.2}] [expr {$cap_bottom - 1.2}]
+    rect metal4 [expr {$x - 0.2}] $bottom_track [expr {$x + 0.2}] [expr {$cap_bottom - 0.9}]
+    via 3 $x $bottom_track
+
+    set x [expr {$side_x + 7.0}]
+    rect metal4 [expr {$centre_x - 0.3}] [expr {$centre_y + $py2}] [expr {$centre_x + 0.3}] [expr {$cap_top + 1.2}]
+    rect metal4 [expr {$centre_x - 0.3}] [expr {$cap_top + 0.6}] [expr {$x + 0.2}] [expr {$cap_top + 1.2}]
+    rect metal4 [expr {$x - 0.2}] $top_track [expr {$x + 0.2}] [expr {$cap_top + 0.9}]
+    via 3 $x $top_track
 }
 
 # Hold capacitor: a square of four units, tops joined above, bottoms below
