@@ -214,8 +214,10 @@ proc device_terminals {spec geometry ring bulk} {
         set index 0
         foreach net [dict get $spec columns] column $columns {
             lassign $column x y1 y2
-            if {$left && $index == 0 || $right && $index == $fingers} {
-                lappend terminals [list $net [expr {"bottom" in $sides && "top" in $sides ? "bottom" : $column_side}] $x $middle tie]
+            if {$left && $index == 0} {
+                lappend terminals [list $net [dict get $spec tie_left_side] $x $middle tie]
+            } elseif {$right && $index == $fingers} {
+                lappend terminals [list $net [dict get $spec tie_right_side] $x $middle tie]
             } elseif {$net ne "-" && ($index > $left && $index < $fingers - $right || $index == $left && !$left || $index == $fingers - $right && !$right)} {
                 if {"bottom" in $sides && "top" in $sides} {
                     error "$name: gate contacts lie on both sides, so column $index can't be wired"
@@ -242,11 +244,11 @@ proc draw_ties {spec geometry dx dy} {
         if {![dict exists $spec $key] || $from == $to} continue
         lassign [lindex $columns $from] x1 y1 y2
         set x2 [lindex $columns $to 0]
-        rect metal1 [expr {$dx + min($x1, $x2) - 0.115}] [expr {$dy + $y1}] [expr {$dx + max($x1, $x2) + 0.115}] [expr {$dy + $y2}]
+        rect metal1 [expr {$dx + min($x1, $x2) - 0.115}] [expr {$dy + $y1 - 0.06}] [expr {$dx + max($x1, $x2) + 0.115}] [expr {$dy + $y2 + 0.06}]
         for {set finger $from} {$finger < $to} {incr finger} {
             lassign [lindex $pads $finger] px py
             set edge [expr {$py > ($y1 + $y2) / 2.0 ? $y2 : $y1}]
-            rect metal1 [expr {$dx + $px - 0.115}] [expr {$dy + $py}] [expr {$dx + $px + 0.115}] [expr {$dy + $edge}]
+            rect metal1 [expr {$dx + $px - 0.24}] [expr {$dy + $py}] [expr {$dx + $px + 0.24}] [expr {$dy + $edge}]
         }
     }
 }
@@ -365,6 +367,7 @@ foreach groups $rows {
             set x [expr {$x - $shared_gap + $shared_ring_margin}]
             set kind [expr {[string match *pfet* [dict get [lindex $devices 0] model]] ? "n" : "p"}]
             lappend rings [list $bulk $kind $group_start [expr {$group_low - $shared_ring_margin}] $x [expr {$group_high + $shared_ring_margin}]]
+            lappend terminals [list $bulk bottom $group_start 0 shared 0 {}]
             set group_low [expr {$group_low - $shared_ring_margin - 0.6}]
             set group_high [expr {$group_high + $shared_ring_margin + 0.6}]
             set x [expr {$x + 0.6}]
@@ -383,11 +386,21 @@ foreach groups $rows {
 proc channel_nets {below above} {
     set from_below {}
     set from_above {}
+    set up_stubs {}
+    set down_stubs {}
     foreach terminal $below {
-        if {[lindex $terminal 1] eq "top"} { lappend from_below [lindex $terminal 0] }
+        lassign $terminal net side x y kind origin
+        if {$side eq "top"} {
+            lappend from_below $net
+            lappend up_stubs [list $net [expr {$x + $origin}]]
+        }
     }
     foreach terminal $above {
-        if {[lindex $terminal 1] eq "bottom"} { lappend from_above [lindex $terminal 0] }
+        lassign $terminal net side x y kind origin
+        if {$side eq "bottom"} {
+            lappend from_above $net
+            lappend down_stubs [list $net [expr {$x + $origin}]]
+        }
     }
     set from_below [lsort -unique $from_below]
     set from_above [lsort -unique $from_above]
@@ -408,7 +421,12 @@ proc channel_nets {below above} {
     } else {
         set ordered [lsort -command vdd_first $lower]
     }
-    lappend ordered {*}$shared
+    # A net used from both sides gets a track on each side of the channel, joined beyond the stubs,
+    # so that no stub from below has to cross a stub from above.
+    lappend ordered {*}[lsort -command vdd_first $shared]
+    foreach net [lsort -decreasing -command vdd_first $shared] {
+        lappend ordered "$net^"
+    }
     if {"H" in $upper} {
         set upper [lsearch -all -inline -not -exact $upper H]
         lappend ordered VSS+ H VSS++ {*}[lsort -decreasing -command vdd_first $upper]
@@ -463,14 +481,14 @@ foreach extent $row_extents {
 }
 set count {}
 foreach tracks $channels {
-    foreach net [lsort -unique $tracks] {
+    foreach net [lsort -unique [lmap track $tracks {string trimright $track ^}]] {
         dict incr count $net
     }
 }
 set spine_nets {}
 dict for {net times} $count {
     if {$net in {H B VSS+ VSS++}} continue
-    if {$times > 1 || $net in $ports} {
+    if {$times > 1} {
         lappend spine_nets $net
     }
 }
@@ -527,6 +545,7 @@ foreach row_layout $row_layouts row_centre $row_y {
     }
     foreach terminal $terminals {
         lassign $terminal net side x y kind origin geometry
+        if {$kind eq "shared"} continue
         lassign [terminal_contacts [lrange $terminal 0 4] $origin $row_centre $geometry] sx sy
         lappend stubs [list $net $side $sx $sy $row]
     }
@@ -543,6 +562,9 @@ set track_ends {}
 foreach stub $stubs {
     lassign $stub net side x y row
     set channel [expr {$side eq "top" ? $row + 1 : $row}]
+    if {$side eq "bottom" && "$net^" in [lindex $channels $channel]} {
+        set net "$net^"
+    }
     set track [track_y $channel $net]
     rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track
     via 2 $x $track
@@ -562,12 +584,46 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
 # Tracks, running on to their spines, the side capacitors or the hold capacitor
 set spine_reach {}
 set hold_tracks {}
+set labelled {}
+set channel_right {}
+dict for {key xs} $track_ends {
+    set channel [lindex $key 0]
+    set right [tcl::mathfunc::max {*}$xs]
+    if {![dict exists $channel_right $channel] || [dict get $channel_right $channel] < $right} {
+        dict set channel_right $channel $right
+    }
+}
+
+# Join the two tracks of a net used from both sides where no spine does it
+set jumpers {}
 foreach key [dict keys $track_ends] {
-    lassign $key channel net
+    lassign $key channel track_name
+    set net [string trimright $track_name ^]
+    if {$track_name eq $net || [dict exists $spine_x $net]} continue
+    set x [expr {[dict get $channel_right $channel] + 1.0 + 0.7 * [llength [dict filter $jumpers key "$channel *"]]}]
+    dict set jumpers [list $channel $net] $x
+    set lower [track_y $channel $net]
+    set upper [track_y $channel $track_name]
+    rect metal2 [expr {$x - 0.14}] $lower [expr {$x + 0.14}] $upper
+    via 2 $x $lower
+    via 2 $x $upper
+    dict lappend track_ends [list $channel $net] $x
+    dict lappend track_ends $key $x
+}
+
+foreach key [dict keys $track_ends] {
+    lassign $key channel track_name
+    set net [string trimright $track_name ^]
     set xs [dict get $track_ends $key]
-    set track [track_y $channel $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    set track [track_y $channel $track_name]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    set sorted [lsort -real $xs]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < 0.8} {
+            rect metal2 [expr {$a - 0.14}] [expr {$track - 0.19}] [expr {$b + 0.14}] [expr {$track + 0.19}]
+        }
+    }
     set reached {}
     if {$net in {VSS+ VSS++}} {
         lappend reached {*}[dict get $spine_x VSS+] [dict get $spine_x VSS]
@@ -589,6 +645,10 @@ foreach key [dict keys $track_ends] {
         set x2 [expr {$cap_edge + 1.0}]
     }
     rect metal3 $x1 [expr {$track - $track_width / 2}] $x2 [expr {$track + $track_width / 2}]
+    if {$net in $ports && ![dict exists $spine_x $net] && ![dict exists $labelled $net]} {
+        port_label $net metal3 [expr {$x2 - 0.3}] $track
+        dict set labelled $net 1
+    }
 }
 
 # Side capacitors: the top plate is reached over the top edge, the bottom plate through the kit's strap below.

@@ -44,6 +44,22 @@ if {![file exists [file join $out spuhold_core.lvs.spice]]} {
     exit 1
 }
 
+# Drop dummies whose drain, gate and source are one net, as the sign-off comparison does
+set layout [file join $out spuhold_core.lvs.spice]
+set kept {}
+set dropped 0
+foreach line [split [read_text $layout] "\n"] {
+    if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__[np]fet} $line -> drain gate source] && $drain eq $gate && $gate eq $source} {
+        incr dropped
+        continue
+    }
+    lappend kept $line
+}
+set file [open $layout w]
+puts $file [join $kept "\n"]
+close $file
+puts "lvs: $dropped dummies dropped from the layout"
+
 # Compare
 set report [file join $out lvs.report]
 file delete $report
