@@ -1,5 +1,29 @@
 # Hold buffer rows
 
+# input pair, sinks, cascodes and mirror (cells/buffer.sch): finger width and length, fingers per device
+set pair_width 2
+set pair_length 1
+set pair_fingers 4
+set tail_width 4
+set tail_length 1
+set sink_width 1
+set sink_length 1
+set sink_fingers 4
+set cascode_width 2
+set cascode_length 0.5
+set mirror_width 2
+set mirror_length 0.5
+set mirror_fingers 4
+set stage_width 4
+set stage_length 0.5
+set load_width 4
+set load_length 1
+set load_fingers 4
+set bias_width 1
+set bias_length 4
+set zero_length 4
+set miller_side 20
+
 # trim device and its twin (cells/trim_stack.sch, cells/trim_unit.sch)
 set unit_width 56
 set unit_length 0.15
@@ -139,6 +163,60 @@ proc trim_rows {trim_drain twin_drain} {
     }
 }
 
+# Two devices with a common source, interleaved ABBA around their drains, with a shorted dummy at each end
+proc interleaved_pair {name model w l fingers gate_a gate_b drain_a drain_b source} {
+    if {$fingers % 4} {
+        error "$name: the fingers of each device must be a multiple of four"
+    }
+    set gates [list $source]
+    set columns [list $source $source]
+    for {set group 0} {$group < $fingers} {incr group} {
+        set side [expr {($group % 4 == 0 || $group % 4 == 3) ? "a" : "b"}]
+        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
+        set drain [expr {$side eq "a" ? $drain_a : $drain_b}]
+        lappend gates $gate $gate
+        lappend columns $drain $source
+    }
+    lappend gates $source
+    lappend columns $source
+    return [mos $name $model $w $l $gates $columns]
+}
+
+# Two devices side by side, each with its own source
+proc side_by_side {name model w l gate_a gate_b drain_a drain_b source_a source_b} {
+    return [list \
+        [mos ${name}A $model $w $l [list $gate_a $gate_a] [list $source_a $drain_a $source_a]] \
+        [mos ${name}B $model $w $l [list $gate_b $gate_b] [list $source_b $drain_b $source_b]]]
+}
+
 proc buffer_rows {} {
-    trim_rows TRIM TWIN
+    global pair_width pair_length pair_fingers tail_width tail_length sink_width sink_length sink_fingers
+    global cascode_width cascode_length mirror_width mirror_length mirror_fingers stage_width stage_length
+    global load_width load_length load_fingers bias_width bias_length zero_length miller_side side_caps
+
+    # Input pair in its own well, and its tail
+    row [list \
+        [list VNW own [list [interleaved_pair XPAIR sky130_fd_pr__pfet_01v8_lvt $pair_width $pair_length $pair_fingers H INN fold_a fold_b tail]]] \
+        [list VDD own [list [mos XTAIL sky130_fd_pr__pfet_01v8 $tail_width $tail_length {VBP} {VDD tail}]]]]
+
+    # Main sinks and cascodes
+    row [list [list VSS own [list \
+        [interleaved_pair XSINK sky130_fd_pr__nfet_01v8_lvt $sink_width $sink_length $sink_fingers VBN VBN fold_a fold_b VSS] \
+        {*}[side_by_side XCASN sky130_fd_pr__nfet_01v8 $cascode_width $cascode_length vcn vcn mirror first fold_a fold_b] \
+        [mos XBIASN sky130_fd_pr__nfet_01v8 $bias_width $bias_length {vcn} {VSS vcn}] \
+        [mos XSTAGE sky130_fd_pr__nfet_01v8 $stage_width $stage_length {first first} {VSS VOUT VSS}]]]]
+
+    # Mirror and its cascodes, the second stage's load
+    row [list [list VDD own [list \
+        [interleaved_pair XMIRROR sky130_fd_pr__pfet_01v8 $mirror_width $mirror_length $mirror_fingers mirror mirror top_a top_b VDD] \
+        {*}[side_by_side XCASP sky130_fd_pr__pfet_01v8 $cascode_width $cascode_length vcp vcp mirror first top_a top_b] \
+        [mos XBIASP sky130_fd_pr__pfet_01v8 $bias_width $bias_length {vcp} {VDD vcp}] \
+        [mos XBIASNP sky130_fd_pr__pfet_01v8 $bias_width $bias_length {VBP} {VDD vcn}] \
+        [interleaved_pair XLOAD sky130_fd_pr__pfet_01v8 $load_width $load_length $load_fingers VBP VBP VOUT VOUT VDD]]] \
+        [list VSS own [list \
+            [mos XBIASPN sky130_fd_pr__nfet_01v8_lvt $bias_width $bias_length {VBN} {VSS vcp}] \
+            [dict create name XZERO model sky130_fd_pr__res_high_po_0p35 w 0.35 l $zero_length top zero bottom first]]]]
+    lappend side_caps [list XMILLER $miller_side zero VOUT]
+
+    trim_rows fold_a fold_b
 }

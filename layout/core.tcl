@@ -140,21 +140,21 @@ proc kit_cell {model params} {
             }
             lappend gates [lindex [lsort -real -index 1 -decreasing $found] 0]
         }
-        set ring {}
-        foreach layer {psubdiffcont nsubdiffcont} {
-            if {[dict exists $layers $layer]} {
-                foreach b [dict get $layers $layer] {
-                    lassign $b x1 y1 x2 y2
-                    if {$y2 - $y1 > $x2 - $x1 && ($ring eq "" || $x1 < [lindex $ring 0])} {
-                        set ring $b
-                    }
+        dict set geometry columns $columns
+        dict set geometry gates $gates
+    }
+    set ring {}
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {[dict exists $layers $layer]} {
+            foreach b [dict get $layers $layer] {
+                lassign $b x1 y1 x2 y2
+                if {$y2 - $y1 > $x2 - $x1 && ($ring eq "" || $x1 < [lindex $ring 0])} {
+                    set ring $b
                 }
             }
         }
-        dict set geometry columns $columns
-        dict set geometry gates $gates
-        dict set geometry ring $ring
     }
+    dict set geometry ring $ring
     dict set cells $key $geometry
     return $geometry
 }
@@ -236,6 +236,9 @@ proc device_terminals {spec geometry ring bulk} {
 
 # Dummy fingers at a chain's ends are joined to the end column by one block of first metal.
 proc draw_ties {spec geometry dx dy} {
+    if {![dict exists $spec tie_left] && ![dict exists $spec tie_right]} {
+        return
+    }
     set columns [dict get $geometry columns]
     set pads [dict get $geometry gates]
     set fingers [llength [dict get $spec gates]]
@@ -491,6 +494,9 @@ dict for {net times} $count {
     if {$times > 1} {
         lappend spine_nets $net
     }
+}
+if {[dict exists $count H] && "VSS" ni $spine_nets} {
+    lappend spine_nets VSS
 }
 set spine_nets [lsort -command vdd_first -decreasing $spine_nets]
 set spine_x {}

@@ -3,6 +3,7 @@
 set out build/layout
 set rcfile [file join $env(PDK_ROOT) sky130A/libs.tech/magic/sky130A.magicrc]
 set failed {}
+set steps [expr {$argc ? $argv : {draw drc lvs extraction picture}}]
 
 proc step {name script} {
     set start [clock milliseconds]
@@ -36,7 +37,8 @@ proc count {name} {
 file mkdir $out
 file delete {*}[glob -nocomplain [file join $out *.count]]
 
-# Draw the core
+# Draw the core and write its schematic
+if {"draw" in $steps} {
 step draw {
     set text [magic_script layout/core.tcl draw.log]
     if {![regexp {layout: spuhold_core drawn[^\n]*} $text line]} {
@@ -46,9 +48,12 @@ step draw {
         exit 1
     }
     puts "    $line"
+    exec tclsh layout/schematic.tcl >@stdout 2>@1
+}
 }
 
 # Check the rules with Magic and with KLayout
+if {"drc" in $steps} {
 step "magic drc" {
     magic_script layout/drc.tcl magic_drc.log
     puts "    magic drc errors = [count magic_drc]"
@@ -59,15 +64,19 @@ step "klayout drc" {
         lappend failed "klayout drc"
     }
 }
+}
 
 # Compare with the schematic
+if {"lvs" in $steps} {
 step lvs {
     if {[catch {exec tclsh layout/lvs.tcl >@stdout 2>@1}]} {
         lappend failed lvs
     }
 }
+}
 
 # Extract capacitance for simulation
+if {"extraction" in $steps} {
 step extraction {
     if {[catch {exec signoff extract signoff/core.toml spuhold_core >@stdout 2>@1}]} {
         lappend failed extraction
@@ -83,12 +92,15 @@ step extraction {
         puts [format "    hold node to VDD = %.3f fF" [expr {$hold_to_supply * 1e15}]]
     }
 }
+}
 
 # Picture for the datasheet
+if {"picture" in $steps} {
 step picture {
     if {[catch {exec $env(PYTHON_EXE) layout/plot_core.py $out/spuhold_core.gds doc/core_layout.png >@stdout 2>@1}]} {
         lappend failed picture
     }
+}
 }
 
 if {[llength $failed]} {
