@@ -385,6 +385,29 @@ foreach groups $rows {
     lappend row_extents [list $low $high [expr {$x - $group_gap}]]
 }
 
+# Align every row to the right, where the spines are, to keep the tracks short.
+set right_edge 0
+foreach extent $row_extents {
+    set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+}
+set shifted_layouts {}
+set shifted_extents {}
+foreach row_layout $row_layouts extent $row_extents {
+    lassign $row_layout placed terminals rings
+    lassign $extent low high width
+    set shift [expr {$right_edge - $width}]
+    set placed [lmap device $placed {lreplace $device 2 2 [expr {[lindex $device 2] + $shift}]}]
+    set terminals [lmap terminal $terminals {lreplace $terminal 5 5 [expr {[lindex $terminal 5] + $shift}]}]
+    set rings [lmap ring $rings {
+        lassign $ring bulk kind x1 y1 x2 y2
+        list $bulk $kind [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
+    }]
+    lappend shifted_layouts [list $placed $terminals $rings]
+    lappend shifted_extents [list $low $high $right_edge $shift]
+}
+set row_layouts $shifted_layouts
+set row_extents $shifted_extents
+
 # Tracks of each channel: channel k lies below row k, the last one above the top row.
 proc channel_nets {below above} {
     set from_below {}
@@ -455,9 +478,11 @@ for {set k 0} {$k <= $row_count} {incr k} {
 set y 0
 set row_y {}
 set channel_y {}
+set channel_start {}
 for {set k 0} {$k <= $row_count} {incr k} {
     set tracks [lindex $channels $k]
     set height [expr {[llength $tracks] * $track_pitch + 2 * $channel_margin}]
+    lappend channel_start $y
     lappend channel_y [expr {$y + $channel_margin + $track_pitch / 2.0}]
     set y [expr {$y + $height}]
     if {$k < $row_count} {
@@ -478,10 +503,6 @@ proc track_y {channel net} {
 }
 
 # Nets that need a spine: ports, and nets found in more than one channel
-set right_edge 0
-foreach extent $row_extents {
-    set right_edge [expr {max($right_edge, [lindex $extent 2])}]
-}
 set count {}
 foreach tracks $channels {
     foreach net [lsort -unique [lmap track $tracks {string trimright $track ^}]] {
@@ -515,15 +536,20 @@ if {[dict exists $count H]} {
 }
 set cap_edge [expr {$x + 1.0}]
 
-# Capacitors at the left side reach the first track of each of their nets.
+# Capacitors at the left side reach the first track of each of their nets, and stand left of every row
+# that they face.
+lappend channel_start $top_y
 set side_tracks {}
-set side_x [expr {-2.0}]
+set side_track_x {}
+set side_places {}
 foreach entry $side_caps {
     lassign $entry name side top bottom
+    set ys {}
     foreach net [list $top $bottom] {
         for {set channel 0} {$channel <= $row_count} {incr channel} {
             if {$net in [lindex $channels $channel]} {
                 dict set side_tracks $net [track_y $channel $net]
+                lappend ys [track_y $channel $net]
                 break
             }
         }
@@ -531,7 +557,19 @@ foreach entry $side_caps {
             error "$name: no track for $net"
         }
     }
-    set side_x [expr {min($side_x, -$side - 8.0)}]
+    set centre_y [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+    set low [expr {$centre_y - $side / 2.0 - 3.0}]
+    set high [expr {$centre_y + $side / 2.0 + 3.0}]
+    set left $right_edge
+    for {set k 0} {$k < $row_count} {incr k} {
+        if {[lindex $channel_start [expr {$k + 2}]] > $low && [lindex $channel_start $k] < $high} {
+            set left [expr {min($left, [lindex $row_extents $k 3])}]
+        }
+    }
+    set side_x [expr {$left - 9.0}]
+    dict set side_track_x $top $side_x
+    dict set side_track_x $bottom $side_x
+    dict set side_places $name [list $side_x $centre_y]
 }
 
 # Draw
@@ -644,7 +682,7 @@ foreach key [dict keys $track_ends] {
         via 3 $x $track
     }
     if {[dict exists $side_tracks $net] && [dict get $side_tracks $net] == $track} {
-        set x1 [expr {$side_x + 5.0}]
+        set x1 [expr {[dict get $side_track_x $net] + 5.0}]
     }
     if {$net eq "B"} {
         lappend hold_tracks $track
@@ -664,7 +702,7 @@ foreach entry $side_caps {
     lassign $entry name side top bottom
     set top_track [dict get $side_tracks $top]
     set bottom_track [dict get $side_tracks $bottom]
-    set centre_y [expr {($top_track + $bottom_track) / 2.0}]
+    lassign [dict get $side_places $name] side_x centre_y
     set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
     lassign [dict get $cap extent] cx1 cy1 cx2 cy2
     lassign [lindex [dict get $cap layers mimcapcontact] 0] px1 py1 px2 py2
