@@ -141,12 +141,7 @@ proc trim_rows {trim_drain twin_drain} {
             dict set facing $key {}
         }
     }
-    if {[llength [dict get $facing upper-bottom]] && [llength [dict get $facing lower-top]]} {
-        set middle [concat [dict get $facing upper-bottom] [dict get $facing lower-top]]
-    } else {
-        set middle [concat [dict get $facing upper-bottom] [dict get $facing lower-top]]
-    }
-
+    set middle [concat [dict get $facing upper-bottom] [dict get $facing lower-top]]
     set below [dict get $facing lower-bottom]
     set above [dict get $facing upper-top]
     if {[llength $below]} {

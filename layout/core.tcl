@@ -53,8 +53,6 @@ proc via {level x y} {
 
 # A first via whose metals both extend along the stub, for columns at the tightest pitch
 proc column_via {x y} {
-    centred_box $x $y 0.26 0.26
-    paint via1
     centred_box $x $y 0.26 0.36
     paint metal1
     paint metal2

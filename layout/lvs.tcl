@@ -42,13 +42,13 @@ file delete $report
 catch {exec netgen -batch lvs "[file join $out spuhold_core.lvs.spice] spuhold_core" \
     "$schematic spuhold_core" $setup $report > [file join $out netgen.log] 2>@1}
 set result [read_text $report]
-if {[regexp {Final result: Circuits match uniquely\.} $result] && ![regexp {(?i)mismatch} [lindex [regexp -inline {Final result:.*} $result] 0]]} {
+if {[regexp {Final result: Circuits match uniquely\.} $result] && ![regexp {(?i)property errors|mismatch} $result]} {
     puts "lvs: circuits match"
     exit 0
 }
 puts "lvs: circuits differ, see $report"
 foreach line [split $result "\n"] {
-    if {[regexp {Final result|Netlists do not match|mismatch|Cell pin lists|disconnected} $line]} {
+    if {[regexp {Final result|Netlists do not match|property errors|Mismatch|disconnected} $line]} {
         puts "    $line"
     }
 }
