@@ -1,39 +1,53 @@
 # Hold buffer rows
 
-# input pair, sinks, cascodes and mirror (cells/buffer.sch): finger width and length, fingers per device
-set pair_width 2
-set pair_length 1
-set pair_fingers 4
-set tail_width 4
-set tail_length 1
-set sink_width 1
-set sink_length 1
-set sink_fingers 4
-set cascode_width 2
-set cascode_length 0.5
-set mirror_width 2
-set mirror_length 0.5
-set mirror_fingers 4
-set stage_width 4
-set stage_length 0.5
-set load_width 4
-set load_length 1
-set load_fingers 4
-set bias_width 1
-set bias_length 4
-set zero_length 4
-set miller_side 20
+# device sizes from cells/buffer.sch: model, total width, length and fingers; the twin of each pair is the same
+set sizes {
+    MINP   {pfet_01v8_lvt 74 1 8}
+    MTAIL  {pfet_01v8 65 1 4}
+    MMAINP {nfet_01v8_lvt 5 8 4}
+    MCASP  {nfet_01v8_lvt 10 0.5 2}
+    MPCP   {pfet_01v8_lvt 8 0.5 2}
+    MMIRP  {pfet_01v8_lvt 7.5 2.5 4}
+    MGNS   {pfet_01v8 7.5 1 2}
+    MGN1   {nfet_01v8_lvt 1 1 1}
+    MGN2   {nfet_01v8_lvt 1 14 1}
+    MGPS   {nfet_01v8_lvt 1 8 1}
+    MGP1   {pfet_01v8_lvt 1 1 1}
+    MGP2   {pfet_01v8_lvt 1 8 1}
+    MLOAD  {pfet_01v8 300 1 16}
+    MSTAGE {nfet_01v8_lvt 20 0.5 4}
+    MU     {nfet_01v8_lvt 56 0.15 1}
+    MPS    {pfet_01v8 0.42 0.15 1}
+    MNS    {nfet_01v8 0.42 0.15 1}
+}
 
-# trim device and its twin (cells/trim_stack.sch, cells/trim_unit.sch)
-set unit_width 56
-set unit_length 0.15
+# zero resistor length, Miller capacitor side
+set zero_length 2
+set miller_side 32
+
+# trim stack and its twin (cells/trim_stack.sch): units in each stack, switchable units, twin units on VDD
 set stack_units 178
 set switch_units 63
 set twin_on_units 32
-set gate_switch_width 0.42
-set gate_switch_length 0.15
 set end_dummies 2
 set trim_pieces 4
+
+# Model, finger width, length and fingers of a device in the table
+proc size_of {device} {
+    global sizes
+    lassign [dict get $sizes $device] model width length fingers
+    return [list sky130_fd_pr__$model [expr {double($width) / $fingers}] $length $fingers]
+}
+
+# One device of several fingers with alternating source and drain columns
+proc fingered {name device gate drain source} {
+    lassign [size_of $device] model w l fingers
+    set columns [list $source]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        lappend columns [expr {$finger % 2 ? $source : $drain}]
+    }
+    return [mos $name $model $w $l [lrepeat $fingers $gate] $columns]
+}
 
 # Gate of unit k in either stack
 proc unit_gate {stack k} {
@@ -58,7 +72,8 @@ proc chain_node {stack k drain} {
 
 # One diffusion holding units from high down to low, with tied dummies at both ends
 proc chain_half {name stack high low drain left_side right_side} {
-    global unit_width unit_length end_dummies
+    global end_dummies
+    lassign [size_of MU] model unit_width unit_length
     set top [chain_node $stack [expr {$high + 1}] $drain]
     set bottom [chain_node $stack $low $drain]
     set gates [lrepeat $end_dummies $top]
@@ -71,18 +86,19 @@ proc chain_half {name stack high low drain left_side right_side} {
     set columns [lreplace $columns end end $bottom]
     lappend gates {*}[lrepeat $end_dummies $bottom]
     lappend columns {*}[lrepeat $end_dummies $bottom]
-    return [mos $name sky130_fd_pr__nfet_01v8_lvt $unit_width $unit_length $gates $columns \
+    return [mos $name $model $unit_width $unit_length $gates $columns \
         tie_left $end_dummies tie_right $end_dummies tie_left_side $left_side tie_right_side $right_side]
 }
 
 # Gate switches of the switchable units whose contacts face one channel
 proc switch_groups {prefix units flip} {
-    global gate_switch_width gate_switch_length
+    lassign [size_of MPS] up_model up_width up_length
+    lassign [size_of MNS] down_model down_width down_length
     set pull_up {}
     set pull_down {}
     foreach k $units {
-        lappend pull_up [mos ${prefix}P$k sky130_fd_pr__pfet_01v8 $gate_switch_width $gate_switch_length "TRIM_B\[$k\]" [list VDD gate$k] flip $flip]
-        lappend pull_down [mos ${prefix}N$k sky130_fd_pr__nfet_01v8 $gate_switch_width $gate_switch_length "TRIM_B\[$k\]" [list VBN gate$k] flip $flip]
+        lappend pull_up [mos ${prefix}P$k $up_model $up_width $up_length "TRIM_B\[$k\]" [list VDD gate$k] flip $flip]
+        lappend pull_down [mos ${prefix}N$k $down_model $down_width $down_length "TRIM_B\[$k\]" [list VBN gate$k] flip $flip]
     }
     return [list [list VDD shared $pull_up] [list VSS shared $pull_down]]
 }
@@ -159,7 +175,8 @@ proc trim_rows {trim_drain twin_drain} {
 }
 
 # Two devices with a common source, interleaved ABBA around their drains, with a shorted dummy at each end
-proc interleaved_pair {name model w l fingers gate_a gate_b drain_a drain_b source} {
+proc interleaved_pair {name device gate_a gate_b drain_a drain_b source} {
+    lassign [size_of $device] model w l fingers
     if {$fingers % 4} {
         error "$name: the fingers of each device must be a multiple of four"
     }
@@ -178,40 +195,40 @@ proc interleaved_pair {name model w l fingers gate_a gate_b drain_a drain_b sour
 }
 
 # Two devices side by side, each with its own source
-proc side_by_side {name model w l gate_a gate_b drain_a drain_b source_a source_b} {
+proc side_by_side {name device gate_a gate_b drain_a drain_b source_a source_b} {
     return [list \
-        [mos ${name}A $model $w $l [list $gate_a $gate_a] [list $source_a $drain_a $source_a]] \
-        [mos ${name}B $model $w $l [list $gate_b $gate_b] [list $source_b $drain_b $source_b]]]
+        [fingered ${name}A $device $gate_a $drain_a $source_a] \
+        [fingered ${name}B $device $gate_b $drain_b $source_b]]
 }
 
 proc buffer_rows {} {
-    global pair_width pair_length pair_fingers tail_width tail_length sink_width sink_length sink_fingers
-    global cascode_width cascode_length mirror_width mirror_length mirror_fingers stage_width stage_length
-    global load_width load_length load_fingers bias_width bias_length zero_length miller_side side_caps
+    global zero_length miller_side side_caps
 
     # Input pair in its own well, and its tail
     row [list \
-        [list VNW own [list [interleaved_pair XPAIR sky130_fd_pr__pfet_01v8_lvt $pair_width $pair_length $pair_fingers H INN fold_a fold_b tail]]] \
-        [list VDD own [list [mos XTAIL sky130_fd_pr__pfet_01v8 $tail_width $tail_length {VBP} {VDD tail}]]]]
+        [list VNW own [list [interleaved_pair XPAIR MINP H INN fold_p fold_n tail]]] \
+        [list VDD own [list [fingered XTAIL MTAIL VBP tail VDD]]]]
 
-    # Main sinks and cascodes
+    # Main sinks, cascodes, cascode bias and the second stage
     row [list [list VSS own [list \
-        [interleaved_pair XSINK sky130_fd_pr__nfet_01v8_lvt $sink_width $sink_length $sink_fingers VBN VBN fold_a fold_b VSS] \
-        {*}[side_by_side XCASN sky130_fd_pr__nfet_01v8 $cascode_width $cascode_length vcn vcn mirror first fold_a fold_b] \
-        [mos XBIASN sky130_fd_pr__nfet_01v8 $bias_width $bias_length {vcn} {VSS vcn}] \
-        [mos XSTAGE sky130_fd_pr__nfet_01v8 $stage_width $stage_length {first first} {VSS VOUT VSS}]]]]
+        [interleaved_pair XSINK MMAINP VBN VBN fold_p fold_n VSS] \
+        {*}[side_by_side XCASN MCASP VCN VCN first mirror fold_p fold_n] \
+        [fingered XGN1 MGN1 VCN VCN vcn_low] \
+        [fingered XGN2 MGN2 VCN vcn_low VSS] \
+        [fingered XGPS MGPS VBN VCP VSS] \
+        [fingered XSTAGE MSTAGE first VOUT VSS]]]]
 
-    # Mirror and its cascodes, the second stage's load
+    # Mirror and its cascodes, cascode bias, the second stage's load and the zero resistor
     row [list [list VDD own [list \
-        [interleaved_pair XMIRROR sky130_fd_pr__pfet_01v8 $mirror_width $mirror_length $mirror_fingers mirror mirror top_a top_b VDD] \
-        {*}[side_by_side XCASP sky130_fd_pr__pfet_01v8 $cascode_width $cascode_length vcp vcp mirror first top_a top_b] \
-        [mos XBIASP sky130_fd_pr__pfet_01v8 $bias_width $bias_length {vcp} {VDD vcp}] \
-        [mos XBIASNP sky130_fd_pr__pfet_01v8 $bias_width $bias_length {VBP} {VDD vcn}] \
-        [interleaved_pair XLOAD sky130_fd_pr__pfet_01v8 $load_width $load_length $load_fingers VBP VBP VOUT VOUT VDD]]] \
+        [interleaved_pair XMIRROR MMIRP mirror mirror top_p top_n VDD] \
+        {*}[side_by_side XCASP MPCP VCP VCP first mirror top_p top_n] \
+        [fingered XGNS MGNS VBP VCN VDD] \
+        [fingered XGP1 MGP1 VCP VCP vcp_high] \
+        [fingered XGP2 MGP2 VCP vcp_high VDD] \
+        [fingered XLOAD MLOAD VBP VOUT VDD]]] \
         [list VSS own [list \
-            [mos XBIASPN sky130_fd_pr__nfet_01v8_lvt $bias_width $bias_length {VBN} {VSS vcp}] \
             [dict create name XZERO model sky130_fd_pr__res_high_po_0p35 w 0.35 l $zero_length top zero bottom first]]]]
     lappend side_caps [list XMILLER $miller_side zero VOUT]
 
-    trim_rows fold_a fold_b
+    trim_rows fold_p fold_n
 }
