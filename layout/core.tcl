@@ -701,7 +701,9 @@ foreach entry $side_caps {
     set top_track [dict get $side_tracks $top]
     set bottom_track [dict get $side_tracks $bottom]
     lassign [dict get $side_places $name] side_x centre_y
-    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
+    # The kit's generator stops at a 30 um side, a limit that neither rule deck has, so a larger side raises it.
+    set limit [expr {max(30.0, $side)}]
+    set cap [kit_cell sky130_fd_pr__cap_mim_m3_1 [list w $side l $side wmax $limit lmax $limit]]
     lassign [dict get $cap extent] cx1 cy1 cx2 cy2
     lassign [lindex [dict get $cap layers mimcapcontact] 0] px1 py1 px2 py2
     set centre_x [expr {$side_x - $cx2 + 1.5}]
@@ -771,9 +773,13 @@ if {[llength $hold_tracks]} {
         rect metal4 [expr {$hold_x + $strap - 0.26}] [expr {$hold_y + $cy1 + 0.1}] [expr {$hold_x + $strap + 0.26}] $bar_low
     }
     rect metal4 [expr {$hold_x + $bottom_left - 0.26}] $bar_low [expr {$hold_x + $bottom_right + 0.26}] $bar_high
+    # Raise a B track that passes below the capacitor on third metal into the lower plates.
     foreach track $hold_tracks {
-        if {$track < $hold_y + $cy1 + 1.5 || $track > $hold_y - 1.0} {
-            error "the B track misses the lower plates of the hold capacitor"
+        if {$track > $hold_y - 1.0} {
+            error "the B track passes above the lower plates of the hold capacitor"
+        }
+        if {$track < $hold_y + $cy1 + 1.5} {
+            rect metal3 $cap_edge [expr {$track - $track_width / 2}] [expr {$cap_edge + 1.0}] [expr {$hold_y + $cy1 + 2.0}]
         }
     }
 }
