@@ -21,14 +21,15 @@ xtrack track_in 0 0 vdda vdda trk sky130_fd_sc_hd__buf_2
 xtrack_b track_in 0 0 vdda vdda trk_b sky130_fd_sc_hd__inv_2
 xbottom bottom_in 0 0 vdda vdda bot sky130_fd_sc_hd__buf_2
 
-* place the sampler and the hold capacitor
-xsampler vdda 0 vin h trk trk_b sampler
-xhold h b bot 0 holdcap
+* place the core with its buffer in unity gain at code 32, and the bias
+ibias vdda ibias 10u
+xbias vdda 0 ibias vbp vbn vnw bias
+xcore vdda 0 vin h vout vout trk trk_b bot vbp vbn vnw
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ spuhold_core
+cdac vout 0 1p
 
-* load H with the buffer input estimate
 * The 1 GOhm path only sets the operating point of H for the .ac in hold.
-cbuffer_est h well 0.3p
-vwell well 0 1.55
 rdc h source 1G
 
 * inject a test current into H late in the third track phase
@@ -38,7 +39,7 @@ itest 0 h dc 0 ac 0 pwl(0 0 2300n 0 2310n 10u 2560n 10u 2570n 0)
 
 .control
 set num_threads=1
-save v(h) v(vin) v(source) v(b) v(trk) v(bot) v(xsampler.g) v(xsampler.cbp) v(xsampler.cbn) v(xsampler.np) v(xsampler.x) v(vdda) v(trk_b)
+save v(h) v(vin) v(source) v(xcore.b) v(trk) v(bot) v(xcore.xsampler.g) v(xcore.xsampler.cbp) v(xcore.xsampler.cbn) v(xcore.xsampler.np) v(xcore.xsampler.x) v(vdda) v(trk_b)
 
 * measure held error, settling and on-resistance at each input
 compose levels values 0.3 0.55 0.8
@@ -64,17 +65,17 @@ foreach index 0 1 2
   let droop_all[$index] = abs(held_second - held_start) * 1e6
 
   * find the largest voltage across two terminals of a boosted device
-  let gate = v(xsampler.g)
-  let boost = v(xsampler.cbp)
-  let bottom = v(xsampler.cbn)
-  let gate_p = v(xsampler.np)
+  let gate = v(xcore.xsampler.g)
+  let boost = v(xcore.xsampler.cbp)
+  let bottom = v(xcore.xsampler.cbn)
+  let gate_p = v(xcore.xsampler.np)
   let pairs = vector(11)
   let pairs[0] = vecmax(abs(boost - v(vdda)))
   let pairs[1] = vecmax(abs(boost - gate))
   let pairs[2] = vecmax(abs(boost - gate_p))
   let pairs[3] = vecmax(abs(gate_p - bottom))
   let pairs[4] = vecmax(abs(gate - bottom))
-  let pairs[5] = vecmax(abs(gate - v(xsampler.x)))
+  let pairs[5] = vecmax(abs(gate - v(xcore.xsampler.x)))
   let pairs[6] = vecmax(abs(gate - v(vin)))
   let pairs[7] = vecmax(abs(gate - v(h)))
   let pairs[8] = vecmax(abs(boost - v(trk)))

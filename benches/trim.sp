@@ -12,7 +12,12 @@ Xbias vdd 0 ibias vbp vbn vnw bias
 * input through the front-end resistance, output into the converter
 Vin vin 0 0.55
 Rin vin inp 1k
-Xdut vdd 0 inp out out vbp vbn vnw trim_b62 trim_b61 trim_b60 trim_b59 trim_b58 trim_b57 trim_b56 trim_b55 trim_b54 trim_b53 trim_b52 trim_b51 trim_b50 trim_b49 trim_b48 trim_b47 trim_b46 trim_b45 trim_b44 trim_b43 trim_b42 trim_b41 trim_b40 trim_b39 trim_b38 trim_b37 trim_b36 trim_b35 trim_b34 trim_b33 trim_b32 trim_b31 trim_b30 trim_b29 trim_b28 trim_b27 trim_b26 trim_b25 trim_b24 trim_b23 trim_b22 trim_b21 trim_b20 trim_b19 trim_b18 trim_b17 trim_b16 trim_b15 trim_b14 trim_b13 trim_b12 trim_b11 trim_b10 trim_b9 trim_b8 trim_b7 trim_b6 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 buffer
+* hold phase from kit cells: track off, bottom plate grounded
+Vlow low 0 0
+Xtrk low 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
+Xtrk_b low 0 0 vdd vdd trk_b sky130_fd_sc_hd__inv_2
+Xbot low 0 0 vdd vdd bot sky130_fd_sc_hd__inv_2
+Xdut vdd 0 vin inp out out trk trk_b bot vbp vbn vnw trim_b62 trim_b61 trim_b60 trim_b59 trim_b58 trim_b57 trim_b56 trim_b55 trim_b54 trim_b53 trim_b52 trim_b51 trim_b50 trim_b49 trim_b48 trim_b47 trim_b46 trim_b45 trim_b44 trim_b43 trim_b42 trim_b41 trim_b40 trim_b39 trim_b38 trim_b37 trim_b36 trim_b35 trim_b34 trim_b33 trim_b32 trim_b31 trim_b30 trim_b29 trim_b28 trim_b27 trim_b26 trim_b25 trim_b24 trim_b23 trim_b22 trim_b21 trim_b20 trim_b19 trim_b18 trim_b17 trim_b16 trim_b15 trim_b14 trim_b13 trim_b12 trim_b11 trim_b10 trim_b9 trim_b8 trim_b7 trim_b6 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 spuhold_core
 Cload out 0 1p
 
 * thermometer code through the logic's output inverters
