@@ -3,7 +3,7 @@
 set out build/layout
 set rcfile [file join $env(PDK_ROOT) sky130A/libs.tech/magic/sky130A.magicrc]
 set failed {}
-set steps [expr {$argc ? $argv : {draw drc lvs extraction picture}}]
+set steps [expr {$argc ? $argv : {draw drc lvs extraction picture calibration}}]
 
 proc step {name script} {
     set start [clock milliseconds]
@@ -99,6 +99,15 @@ if {"picture" in $steps} {
 step picture {
     if {[catch {exec $env(PYTHON_EXE) layout/plot_core.py $out/spuhold_core.gds doc/core_layout.png >@stdout 2>@1}]} {
         lappend failed picture
+    }
+}
+}
+
+# Calibrate the macro at tt, which signoff simulates with the extracted core
+if {"calibration" in $steps} {
+step calibration {
+    if {[catch {exec make cal >@stdout 2>@1}]} {
+        lappend failed calibration
     }
 }
 }

@@ -38,7 +38,7 @@ puts $fh "minutes = 180"
 close $fh
 
 set out build/signoff/$mode-$corner
-puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (schematic, one thread a run)"
+puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (extracted core, one thread a run)"
 set start [clock seconds]
 set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner $corner \
     --samples $samples_mc --out $out >@stdout 2>@stderr}]
