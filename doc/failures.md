@@ -51,3 +51,10 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 **Co-simulation hang.** The first macro runs never left the operating point (macro bench at tt, and a short deck of the logic alone). The Icarus shim of d_cosim handles a port as one 32-bit word, so a 73-bit output vector made it loop forever once an output above the ninth bit changed. The logic's outputs are now three ports of at most 32 bits, which the bridge sees in declaration order.
 
 **Macro bench too slow.** The first macro bench took about 20 s of CPU a simulated microsecond at tt, so a run of 116 us would have taken 40 minutes (a 3 us copy of the macro bench with rusage). ngspice cuts its truncation tolerance to 1 for the whole circuit when XSPICE devices are present, which doubled the time points; `set xtrtol=7` keeps the analog default. KLU cut the matrix time by a quarter, and the bench now follows READY and stops after the last ramp sample instead of waiting for the slowest calibration.
+
+## Layout
+
+**Hold capacitor above its bottom-plate track.** Once the input pair's gates were wired in the channel above the pair, the top of the hold capacitor had to clear the highest hold-node track, and its lower plates no longer reached the B track in the channel below the sampler (make layout stopped in the drawing). A B track that passes below the capacitor now rises on third metal into the lower plates.
+
+**Miller capacitor clipped to 30 um.** The kit's MIM generator limits a side to 30 um, so the buffer's 32 um Miller capacitor was drawn at 30 um and LVS found a property error (900 against 1024 um2). Neither the KLayout deck nor Magic's rules limit the side, so the generator's limit is raised for that capacitor, and both DRC runs stay clean.
+
