@@ -41,9 +41,9 @@ clean:
 test: build/spuhold_cal.vvp
 	tclsh tests/run.tcl
 
-# the README's test command: tests, then the whole sign-off
+# the README's test command: tests, then the sign-off of the drawn core and of the whole macro
 check: build test
-	signoff run signoff/spuhold.toml
+	signoff run signoff/core.toml; core=$$?; signoff run signoff/spuhold.toml && exit $$core
 
 # calibration alone at typical, on transistors
 cal: build

@@ -54,7 +54,7 @@ foreach log $logs {
     set text [read $fh]
     close $fh
     foreach line [split $text "\n"] {
-        if {[string match "spuhold_cal:*" $line]} { puts $line }
+        if {[string match "spuhold_cal:*" $line] || [string match "walk *" $line]} { puts $line }
         if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_signed_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
             puts [format "%-26s %s" $name $value]
         }
