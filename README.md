@@ -2,7 +2,7 @@
 
 spuhold is the self-calibrating sample-and-hold in front of the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It holds inputs of 0.3 to 0.8 V at 1 MS/s within 1.5 mV, offset included, after a calibration that runs once at power-up. During calibration a StrongARM comparator compares the held output with the input, and up/down-counter logic walks the code of an L-decomposed trim device in the hold buffer's first-stage load until the offset is nulled.
 
-This is the first cut of the whole macro: every analog block is transistors on the kit's models, simulated as schematics, and the calibration logic runs as SystemVerilog co-simulated in ngspice. Nothing is drawn yet.
+This is the first cut of the whole macro: every analog block is transistors on the kit's models, simulated as schematics, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The core (sampling switch, hold capacitor and hold buffer) is drawn, and signoff simulates its extracted netlist.
 
 ## Block diagram
 
@@ -77,6 +77,25 @@ The logic clock comes after the bottom plate is grounded again, so the kick of t
 
 The design failures behind these changes are in `doc/failures.md`, and the review's findings in `doc/design_review.rst`.
 
+## Drawn core
+
+The sampling switch, the hold capacitor and the hold buffer are drawn as one cell, `spuhold_core` (`spice/spuhold_core.spice`), by the Magic Tcl scripts in `layout/`. `layout/core.tcl` places the kit's devices from Magic's kit generators in rows and draws its own wires: second-metal stubs from each contact to horizontal third-metal tracks in the channels between the rows, and vertical fourth-metal spines at the right edge for the nets that leave a channel. `layout/buffer.tcl` holds every size of the buffer in one table at its top, keyed by the schematic's device names.
+
+| Part | How it is drawn |
+|---|---|
+| Input pair | ABBA fingers with a shorted dummy at each end, in its own n-well on VNW |
+| Trim stack and twin | each stack in four pieces of one diffusion, every piece directly above or below the same units of the other stack, alternating rows for a common centroid, with two dummy gates at both ends |
+| Main sinks, top mirror | interleaved ABBA around their drains |
+| Cascodes | matched pairs side by side |
+| Hold capacitor | a square of four cap_mim_m3_1 units, top plates on H |
+| Boost and Miller capacitors | cap_mim_m3_1 beside the rows that they serve |
+
+H runs between grounded tracks in its channel and between two grounded spines, and it is kept away from VDD, from the boost capacitor and from the clock lines.
+
+`make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
+
+![Drawn core](doc/core_layout.png)
+
 ## Results
 
 The table is signoff's `spec/table.md` from `signoff run signoff/spuhold.toml`, run by `.ci/run` on a fresh clone of commit fab1d15 on 2026-12-25 (37 minutes on 8 cores; the verdict was SIGNOFF OPEN). The logic has changed since only at its 77-cycle stop, which no run reached. Every transistor figure is from the schematic netlists with estimated wire loads; nothing is extracted yet. Rows of the model, the logic bench and the flow are not measured because those parts are not built.
@@ -123,14 +142,14 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 
 - Residual offset over the mismatch run: three of 18 samples miss 0.8 mV (worst 3.77 mV at ff_hot). The comparator's decisions in those samples move by millivolts from one cycle to the next, which is not explained yet.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow.
-- The drawn core, DRC, LVS, extraction, and every row on extracted transistors. All figures here are from schematics.
-- `make drift`, the runs at the crossings of the ranges, and the planted faults of the model, the layout and the logic.
+- The macro's rows on the extracted core. All figures in the table above are from schematics.
+- `make drift`, the runs at the crossings of the ranges, and the planted faults of the model and the logic.
 - Three cases of the plan's second review: full-scale steps between consecutive samples do not settle in one hold phase, the held error is judged at the end of hold rather than when the converter takes VOUT, and drift under supply and temperature together.
 - The macro bench's run time is above the plan's 8 minutes.
 
 ## Using it
 
-You need the tools of this machine kind on your PATH (ngspice 45 with its Icarus shim for d_cosim, xschem, Icarus Verilog, tclsh) and the sky130A kit under `$PDK_ROOT`. The project also needs `signoff`, the project's sign-off command, which is installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine kind on your PATH (ngspice 45 with its Icarus shim for d_cosim, xschem, Icarus Verilog, tclsh, and for the drawn core Magic, netgen and KLayout with its Python module) and the sky130A kit under `$PDK_ROOT`. The project also needs `signoff`, the project's sign-off command, which is installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 To run the whole macro at typical (calibration, then one held sample per converter code, with the held error of each):
 
@@ -142,14 +161,15 @@ To build everything and pass the tests and the sign-off run:
 
 | Target | What it does |
 |---|---|
-| `make build` | netlists the cells with xschem and compiles the logic for d_cosim |
+| `make build` | netlists the cells with xschem, draws the core and compiles the logic for d_cosim |
 | `make test` | short tests of the held-error script and the calibration walk |
-| `make check` | `make test`, then `signoff run signoff/spuhold.toml` |
+| `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
 | `make typ` | `make cal`, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and the held error of each |
 | `make corners` | `make cal` and `make typ` at ss_cold and ff_hot |
 | `make mc` | `make cal` and `make typ` at typical over six fixed-seed mismatch samples |
-| `make rtl`, `make model`, `make layout` | not built yet; they say so and fail |
+| `make layout` | draws the core, runs DRC, LVS and extraction, writes its picture, then `make cal` on the extracted core |
+| `make rtl`, `make model` | not built yet; they say so and fail |
 
 ## Last make typ
 
