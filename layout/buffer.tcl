@@ -174,23 +174,38 @@ proc trim_rows {trim_drain twin_drain} {
     }
 }
 
-# Two devices with a common source, interleaved ABBA around their drains, with a shorted dummy at each end
+# Two devices with a common source, interleaved ABBA, with a shorted dummy at each end.
+# Four fingers or more each go in pairs around their drains, with the source at both ends.
+# Fewer fingers go one by one, drain A at both ends, and a single finger each as A and B around the source.
 proc interleaved_pair {name device gate_a gate_b drain_a drain_b source} {
     lassign [size_of $device] model w l fingers
-    if {$fingers % 4} {
-        error "$name: the fingers of each device must be a multiple of four"
+    if {$fingers % 4 == 0} {
+        set gates [list $source]
+        set columns [list $source $source]
+        for {set group 0} {$group < $fingers} {incr group} {
+            set side [expr {($group % 4 == 0 || $group % 4 == 3) ? "a" : "b"}]
+            set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
+            set drain [expr {$side eq "a" ? $drain_a : $drain_b}]
+            lappend gates $gate $gate
+            lappend columns $drain $source
+        }
+        lappend gates $source
+        lappend columns $source
+    } elseif {$fingers == 1} {
+        set gates [list $drain_a $gate_a $gate_b $drain_b]
+        set columns [list $drain_a $drain_a $source $drain_b $drain_b]
+    } elseif {$fingers % 2 == 0} {
+        set gates [list $drain_a]
+        set columns [list $drain_a $drain_a]
+        for {set finger 0} {$finger < 2 * $fingers} {incr finger} {
+            lappend gates [expr {($finger % 4 == 0 || $finger % 4 == 3) ? $gate_a : $gate_b}]
+            lappend columns [expr {$finger % 2 == 0 ? $source : ($finger % 4 == 1 ? $drain_b : $drain_a)}]
+        }
+        lappend gates $drain_a
+        lappend columns $drain_a
+    } else {
+        error "$name: a matched pair needs one finger each or an even number"
     }
-    set gates [list $source]
-    set columns [list $source $source]
-    for {set group 0} {$group < $fingers} {incr group} {
-        set side [expr {($group % 4 == 0 || $group % 4 == 3) ? "a" : "b"}]
-        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
-        set drain [expr {$side eq "a" ? $drain_a : $drain_b}]
-        lappend gates $gate $gate
-        lappend columns $drain $source
-    }
-    lappend gates $source
-    lappend columns $source
     return [mos $name $model $w $l $gates $columns]
 }
 
