@@ -1,29 +1,29 @@
 # Hold buffer rows
 
-# device sizes from cells/buffer.sch: model, total width, length and fingers; the twin of each pair is the same
+# device sizes from cells/buffer.sch (model, total width, length, fingers), one entry for each matched pair
 set sizes {
     MINP   {pfet_01v8_lvt 74 1 8}
-    MTAIL  {pfet_01v8 65 1 4}
-    MMAINP {nfet_01v8_lvt 5 8 4}
+    MTAIL  {pfet_01v8 50 1 4}
+    MMAINP {nfet_01v8_lvt 1.4 15 1}
     MCASP  {nfet_01v8_lvt 10 0.5 2}
     MPCP   {pfet_01v8_lvt 8 0.5 2}
-    MMIRP  {pfet_01v8_lvt 7.5 2.5 4}
+    MMIRP  {pfet_01v8_lvt 2 2.5 4}
     MGNS   {pfet_01v8 7.5 1 2}
     MGN1   {nfet_01v8_lvt 1 1 1}
     MGN2   {nfet_01v8_lvt 1 14 1}
-    MGPS   {nfet_01v8_lvt 1 8 1}
+    MGPS   {nfet_01v8_lvt 1 20 1}
     MGP1   {pfet_01v8_lvt 1 1 1}
-    MGP2   {pfet_01v8_lvt 1 8 1}
+    MGP2   {pfet_01v8_lvt 1 20 1}
     MLOAD  {pfet_01v8 300 1 16}
-    MSTAGE {nfet_01v8_lvt 20 0.5 4}
-    MU     {nfet_01v8_lvt 56 0.15 1}
+    MSTAGE {nfet_01v8_lvt 10 1 2}
+    MU     {nfet_01v8_lvt 10 0.15 1}
     MPS    {pfet_01v8 0.42 0.15 1}
     MNS    {nfet_01v8 0.42 0.15 1}
 }
 
 # zero resistor length, Miller capacitor side
 set zero_length 2
-set miller_side 32
+set miller_side 25
 
 # trim stack and its twin (cells/trim_stack.sch): units in each stack, switchable units, twin units on VDD
 set stack_units 178
