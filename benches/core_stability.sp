@@ -197,7 +197,9 @@ foreach c 0 32 63
   let loop_deg = 180 / pi * cph(loop)
   meas ac fc when loop_db=0
   meas ac phase find loop_deg at=fc
+  * The continuous phase can come out a whole turn off, so the margin is folded into -180 to 180 degrees.
   let margin = 180 + phase
+  let margin = margin - 360 * floor((margin + 180) / 360)
   let crossing = fc / 1e6
   echo "code $c: margin $&margin deg, crossover $&crossing MHz"
   if margin < phase_margin_deg
