@@ -190,7 +190,9 @@ foreach c 0 32 63
   meas ac mirror_dc find mirror_gain at=1e4
   let mirror_3db = mirror_dc - 3
   meas ac fmirror when mirror_gain=mirror_3db fall=1
+  * The continuous phase can come out a whole turn off, so the margin is folded into -180 to 180 degrees.
   let margin = 180 + phase
+  let margin = margin - 360 * floor((margin + 180) / 360)
   let crossing = fc / 1e6
   let gain = dc_db
   echo "code $c: margin $&margin deg, crossover $&crossing MHz, gain $&gain dB"

@@ -76,5 +76,6 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Hold capacitor above its bottom-plate track.** Once the input pair's gates were wired in the channel above the pair, the top of the hold capacitor had to clear the highest hold-node track, and its lower plates no longer reached the B track in the channel below the sampler (make layout stopped in the drawing). A B track that passes below the capacitor now rises on third metal into the lower plates.
 
-**Miller capacitor clipped to 30 um.** The kit's MIM generator limits a side to 30 um, so the buffer's 32 um Miller capacitor was drawn at 30 um and LVS found a property error (900 against 1024 um2). Neither the KLayout deck nor Magic's rules limit the side, so the generator's limit is raised for that capacitor, and both DRC runs stay clean.
+**Miller capacitor clipped to 30 um.** The kit's MIM generator limits a side to 30 um, so the buffer's 32 um Miller capacitor was drawn at 30 um and LVS found a property error (900 against 1024 um2). Neither the KLayout deck nor Magic's rules limit the side, so the script raises the generator's limit for a larger capacitor, and both DRC runs stayed clean. The final Miller capacitor is 25 um and is drawn within the limit.
 
+**Phase margin a whole turn off.** On the extracted core at ss_cold the core stability bench printed 432 degrees at code 0, because the continuous phase at the crossover came out one turn high (signoff run of signoff/core.toml). A turn the other way would have reported a false failure. The bench now folds the margin into -180 to 180 degrees.
