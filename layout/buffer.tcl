@@ -1,21 +1,23 @@
 # Hold buffer rows
 
 # device sizes from cells/buffer.sch (model, total width, length, fingers), one entry for each matched pair
+# Each finger must stay in the model bin of the schematic's width, since the kit's models are binned by
+# finger width, and a narrower bin moved the folding nodes by 40 mV.
 set sizes {
     MINP   {pfet_01v8_lvt 74 1 8}
     MTAIL  {pfet_01v8 50 1 4}
     MMAINP {nfet_01v8_lvt 1.4 15 1}
-    MCASP  {nfet_01v8_lvt 10 0.5 2}
-    MPCP   {pfet_01v8_lvt 8 0.5 2}
-    MMIRP  {pfet_01v8_lvt 2 2.5 4}
-    MGNS   {pfet_01v8 7.5 1 2}
+    MCASP  {nfet_01v8_lvt 10 0.5 1}
+    MPCP   {pfet_01v8_lvt 8 0.5 1}
+    MMIRP  {pfet_01v8_lvt 2 2.5 1}
+    MGNS   {pfet_01v8 7.5 1 1}
     MGN1   {nfet_01v8_lvt 1 1 1}
     MGN2   {nfet_01v8_lvt 1 14 1}
     MGPS   {nfet_01v8_lvt 1 20 1}
     MGP1   {pfet_01v8_lvt 1 1 1}
     MGP2   {pfet_01v8_lvt 1 20 1}
     MLOAD  {pfet_01v8 300 1 16}
-    MSTAGE {nfet_01v8_lvt 10 1 2}
+    MSTAGE {nfet_01v8_lvt 10 1 1}
     MU     {nfet_01v8_lvt 10 0.15 1}
     MPS    {pfet_01v8 0.42 0.15 1}
     MNS    {nfet_01v8 0.42 0.15 1}
