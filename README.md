@@ -94,6 +94,18 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 `make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
 
+The devices with one finger in the schematic are drawn with fingers that stay in the model bin of the schematic's width, because the kit's models are binned by finger width. Every finger of the cascodes, the top mirror, the second stage and the VCN source is drawn at its full schematic width for that reason.
+
+| Figure of the drawn core | Value |
+|---|---|
+| Size | 247.7 x 304.8 um (75,502 um2) |
+| Magic DRC, full rules | 0 errors |
+| KLayout DRC, kit deck | 0 errors |
+| LVS in netgen | match, sizes included |
+| Extracted capacitance from H to VDD | 0.12 fF |
+| Phase margin on the extracted core (`signoff run signoff/core.toml`) | 58.7 deg at ff_hot, 66.6 at tt, 71.1 at ss_cold |
+| `make cal` at tt on the extracted core | READY at cycle 10, code 34, offset before trim -0.89 mV, residual offset 0.20 mV, 455 s on one thread |
+
 ![Drawn core](doc/core_layout.png)
 
 ## Results
