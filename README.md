@@ -94,7 +94,7 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 `make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
 
-The devices with one finger in the schematic are drawn with fingers that stay in the model bin of the schematic's width, because the kit's models are binned by finger width. Every finger of the cascodes, the top mirror, the second stage and the VCN source is drawn at its full schematic width for that reason.
+Every device is drawn with fingers that stay in the model bin of its schematic width, because the kit's models are binned by finger width. The cascodes, the top mirror, the second stage and the VCN source are single fingers of their schematic width for that reason.
 
 | Figure of the drawn core | Value |
 |---|---|
