@@ -20,7 +20,9 @@ set sizes {
     MSTAGE {nfet_01v8_lvt 10 1 1}
     MU     {nfet_01v8_lvt 10 0.15 1}
     MPS    {pfet_01v8 0.42 0.15 1}
-    MNS    {nfet_01v8 0.42 0.15 1}
+    MPV    {pfet_01v8_lvt 0.42 2 1}
+    MIP    {pfet_01v8 0.42 0.15 1}
+    MIN    {nfet_01v8 0.42 0.15 1}
 }
 
 # zero resistor length, Miller capacitor side
@@ -92,17 +94,24 @@ proc chain_half {name stack high low drain left_side right_side} {
         tie_left $end_dummies tie_right $end_dummies tie_left_side $left_side tie_right_side $right_side]
 }
 
-# Gate switches of the switchable units whose contacts face one channel
+# Gate switches and local inverters of the switchable units whose contacts face one channel.
+# The inverters are turned over, so that each unit's select line stays in the far channel.
 proc switch_groups {prefix units flip} {
-    lassign [size_of MPS] up_model up_width up_length
-    lassign [size_of MNS] down_model down_width down_length
     set pull_up {}
     set pull_down {}
     foreach k $units {
-        lappend pull_up [mos ${prefix}P$k $up_model $up_width $up_length "TRIM_B\[$k\]" [list VDD gate$k] flip $flip]
-        lappend pull_down [mos ${prefix}N$k $down_model $down_width $down_length "TRIM_B\[$k\]" [list VBN gate$k] flip $flip]
+        lappend pull_up \
+            [switch_device ${prefix}P$k MPS "TRIM_B\[$k\]" [list VDD gate$k] $flip] \
+            [switch_device ${prefix}V$k MPV sel$k [list VBN gate$k] $flip] \
+            [switch_device ${prefix}I$k MIP "TRIM_B\[$k\]" [list VDD sel$k] [expr {!$flip}]]
+        lappend pull_down [switch_device ${prefix}N$k MIN "TRIM_B\[$k\]" [list VSS sel$k] [expr {!$flip}]]
     }
     return [list [list VDD shared $pull_up] [list VSS shared $pull_down]]
+}
+
+proc switch_device {name device gate columns flip} {
+    lassign [size_of $device] model w l
+    return [mos $name $model $w $l $gate $columns flip $flip]
 }
 
 # Trim stack and twin in quarters, each quarter of one stack directly above or below the same units of the other.
