@@ -98,13 +98,13 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 | Figure of the drawn core | Value |
 |---|---|
-| Size | 247.7 x 304.8 um (75,502 um2) |
+| Size | 458.9 x 407.6 um (187,010 um2) |
 | Magic DRC, full rules | 0 errors |
 | KLayout DRC, kit deck | 0 errors |
 | LVS in netgen | match, sizes included |
 | Extracted capacitance from H to VDD | 0.12 fF |
-| Phase margin on the extracted core (`signoff run signoff/core.toml`) | 58.7 deg at ff_hot, 66.6 at tt, 71.1 at ss_cold |
-| `make cal` at tt on the extracted core | READY at cycle 10, code 34, offset before trim -0.89 mV, residual offset 0.20 mV, 455 s on one thread |
+| Phase margin on the extracted core (`signoff run signoff/core.toml`) | 58.2 deg at ff_hot, 66.0 at tt, 70.6 at ss_cold |
+| `make cal` at tt on the extracted core | READY at cycle 10, code 34, offset before trim -0.88 mV, residual offset 0.20 mV, 594 s on one thread |
 
 ![Drawn core](doc/core_layout.png)
 

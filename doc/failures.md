@@ -85,3 +85,5 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 **Phase margin a whole turn off.** On the extracted core at ss_cold the core stability bench printed 432 degrees at code 0, because the continuous phase at the crossover came out one turn high (signoff run of signoff/core.toml). A turn the other way would have reported a false failure. The bench now folds the margin into -180 to 180 degrees.
 
 **Trim step over its limit on the extracted core.** With the cascodes, the top mirror, the second stage and the VCN source split into fingers of half their schematic width, each finger fell into a narrower bin of the kit's models, and the folding nodes sat 43 mV higher than in the schematic (0.397 against 0.354 V at tt, code 32). The stacks, which run in triode at the folding nodes, carried more current, and the largest trim step on the extracted core was 0.507 mV at ff_hot against 0.5 mV (trim bench). Those devices are now drawn as single fingers of their schematic width, every finger of the others stays in the bin of its schematic width, and the folding nodes match within 2 mV. The largest step is 0.493 mV at ff_hot on the extracted core, still above the schematic's 0.437 mV. The rest comes from the units' source and drain resistance: xschem's symbols give nrd and nrs of 0.29/W, Magic's netlist gives none, and the kit's default of 0.14/W halves the series resistance of each unit. The schematic with 0.14/W moves the offset at code 0 and tt from -8.67 to -9.97 mV, against -9.68 mV on the extracted core (scratch operating-point decks).
+
+**Core twice as large with the local inverters.** Each switchable unit's PMOS pass to VBN needs its select line on the same side as its inverter's output, so the inverters are drawn turned over, and every TRIM_B line then reaches two channels. Each TRIM_B line gets its own spine, and the core grew from 75,502 to 187,010 um2 (make layout). DRC, LVS and the hold node's couplings are unaffected, and no TRIM_B line couples to H in the extracted netlist. A row of its own for the inverters would keep TRIM_B in one channel and was not tried.
