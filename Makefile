@@ -9,8 +9,12 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 all: build
 
-# netlists and the compiled calibration logic
-build: netlist build/spuhold_cal.vvp spice/cal_logic.spice
+# netlists, the drawn core and the compiled calibration logic
+build: netlist build/layout/spuhold_core.gds build/spuhold_cal.vvp spice/cal_logic.spice
+
+# draw the core and write the schematic that it is compared with
+build/layout/spuhold_core.gds: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
+	tclsh layout/run.tcl draw
 
 build/spuhold_cal.vvp: rtl/spuhold_cal.sv rtl/spuhold_cal_cosim.sv
 	@mkdir -p build
@@ -37,9 +41,9 @@ clean:
 test: build/spuhold_cal.vvp
 	tclsh tests/run.tcl
 
-# the README's test command: tests, then the whole sign-off
+# the README's test command: tests, then the sign-off of the drawn core and of the whole macro
 check: build test
-	signoff run signoff/spuhold.toml
+	signoff run signoff/core.toml; core=$$?; signoff run signoff/spuhold.toml && exit $$core
 
 # calibration alone at typical, on transistors
 cal: build
@@ -66,8 +70,13 @@ rtl: build/spuhold_cal.vvp
 	tclsh tests/run.tcl
 	@echo "make rtl: the logic bench around the model and the OpenROAD flow are not built yet (signoff/pending)"; exit 1
 
-model layout:
+model:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1
+
+# drawn core: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction, the datasheet picture,
+# and a calibration at typical on the extracted core
+layout: build
+	tclsh layout/run.tcl
 
 # datasheet plots: the trim bench at tt, and the last make typ (needs gnuplot)
 plots: build

@@ -38,7 +38,7 @@ puts $fh "minutes = 180"
 close $fh
 
 set out build/signoff/$mode-$corner
-puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (schematic, one thread a run)"
+puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (extracted core, one thread a run)"
 set start [clock seconds]
 set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner $corner \
     --samples $samples_mc --out $out >@stdout 2>@stderr}]
@@ -54,7 +54,7 @@ foreach log $logs {
     set text [read $fh]
     close $fh
     foreach line [split $text "\n"] {
-        if {[string match "spuhold_cal:*" $line]} { puts $line }
+        if {[string match "spuhold_cal:*" $line] || [string match "walk *" $line]} { puts $line }
         if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_signed_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
             puts [format "%-26s %s" $name $value]
         }
