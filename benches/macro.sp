@@ -1,15 +1,13 @@
-spuhold macro: reset, calibration at 0.55 V, then a 0.3 to 0.8 V ramp
+spuhold macro: reset, calibration at 0.55 V, then a sequence of held samples
 
-* The run follows READY: one hold phase for the comparator to turn off, four at the
-* calibration level for the residual offset, two to reach the ramp, then one ramp
-* sample per cycle. It stops after the
-* last sample, so a short calibration makes a short run.
-.param ramp_samples = 26
-.param ramp_step = 20m
-.param t_release = 5.3u
-.param t_limit = {t_release + 82u + ramp_samples * 1u + 8u}
+* sequence timing, in microseconds after READY
+.param sequence_samples = 30
+.param sequence_start = 6
+.param t_release = 3.3u
+.param t_limit = {t_release + 82u + (sequence_start + sequence_samples + 1) * 1u}
 .csparam vdd = {vdd}
-.csparam ramp_samples = {ramp_samples}
+.csparam sequence_samples = {sequence_samples}
+.csparam sequence_start = {sequence_start}
 .csparam t_release = {t_release}
 .csparam t_limit = {t_limit}
 
@@ -17,6 +15,7 @@ spuhold macro: reset, calibration at 0.55 V, then a 0.3 to 0.8 V ramp
 
 .include $ROOT/spice/spuhold.spice
 .include $ROOT/spice/cal_logic.spice
+.include $ROOT/benches/converter.spice
 
 * supply, shared with the converter's logic
 Vsupply supply 0 {vdd}
@@ -31,16 +30,49 @@ Xclock clock_in 0 0 vdd_shared vdd_shared clk sky130_fd_sc_hd__buf_2
 Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
 Xreset reset_in 0 0 vdd_shared vdd_shared rst_n sky130_fd_sc_hd__buf_2
 
-* microseconds since READY rose after the reset release
+* time since READY rose, in microseconds
 Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0
 Csince since 0 1u
 Rsince since 0 1T
 
-* input through the front end's 1 kOhm: the calibration level, then the ramp from the
-* eighth sample after READY
-Binput vin_src 0 V = v(since) < 5.5 ? 0.55 :
-+ v(since) < 6.5 ? 0.55 + (v(since) - 5.5) * ({0.3 - 1.5 * ramp_step} - 0.55) :
-+ {0.3 - 8 * ramp_step} + v(since) * {ramp_step}
+* input through the front end's 1 kOhm
+* READY rises about 8 ns after a falling edge, so sample k of the sequence changes 20 ns into
+* the track phase, at since = sequence_start + k - 0.488, and is taken 480 ns later.
+* Levels: full-scale alternation, repeats, 2 mV steps after full-scale ones, steps from
+* each end to mid-range, nine levels drawn by Tcl's rand() after srand(7), and a 20 mV ramp.
+Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1},
++ -1000, 0.550,
++ 0.512, 0.550, 0.517, 0.300,
++ 1.512, 0.300, 1.517, 0.800,
++ 2.512, 0.800, 2.517, 0.300,
++ 3.512, 0.300, 3.517, 0.800,
++ 4.512, 0.800, 4.517, 0.300,
++ 5.512, 0.300, 5.517, 0.800,
++ 6.512, 0.800, 6.517, 0.800,
++ 7.512, 0.800, 7.517, 0.300,
++ 8.512, 0.300, 8.517, 0.300,
++ 9.512, 0.300, 9.517, 0.800,
++ 10.512, 0.800, 10.517, 0.798,
++ 11.512, 0.798, 11.517, 0.300,
++ 12.512, 0.300, 12.517, 0.302,
++ 13.512, 0.302, 13.517, 0.550,
++ 14.512, 0.550, 14.517, 0.800,
++ 15.512, 0.800, 15.517, 0.550,
++ 16.512, 0.550, 16.517, 0.760,
++ 17.512, 0.760, 17.517, 0.445,
++ 18.512, 0.445, 18.517, 0.405,
++ 19.512, 0.405, 19.517, 0.665,
++ 20.512, 0.665, 20.517, 0.566,
++ 21.512, 0.566, 21.517, 0.465,
++ 22.512, 0.465, 22.517, 0.676,
++ 23.512, 0.676, 23.517, 0.678,
++ 24.512, 0.678, 24.517, 0.571,
++ 25.512, 0.571, 25.517, 0.300,
++ 26.512, 0.300, 26.517, 0.320,
++ 27.512, 0.320, 27.517, 0.340,
++ 28.512, 0.340, 28.517, 0.360,
++ 29.512, 0.360, 29.517, 0.380,
++ 1000, 0.380)
 Rinput vin_src vin 1k
 
 * bench current for the bias
@@ -48,27 +80,20 @@ Ibias vdd_macro ibias 10u
 
 Xdut vdd_macro 0 vin vout clk rst_n ibias ready err code5 code4 code3 code2 code1 code0 spuhold
 
-* converter's capacitor DAC
-Cdac vout 0 1p
-
-* converter's logic: 11 edges in each hold phase and one at the sampling edge
-Vstandin standin_in 0 PWL(0 0 0.5005u 0 0.5007u {vdd} 0.540u {vdd} 0.5402u 0 0.580u 0 0.5802u {vdd} 
-+ 0.620u {vdd} 0.6202u 0 0.660u 0 0.6602u {vdd} 0.700u {vdd} 0.7002u 0 0.740u 0 0.7402u {vdd} 
-+ 0.780u {vdd} 0.7802u 0 0.820u 0 0.8202u {vdd} 0.860u {vdd} 0.8602u 0 0.900u 0 0.9002u {vdd} 
-+ 0.940u {vdd} 0.9402u 0 1u 0) r=0
-Xstandin standin_in 0 0 vdd_shared vdd_shared standin_out sky130_fd_sc_hd__clkbuf_4
-Cstandin standin_out 0 0.5p
+* converter: switched DAC on VOUT and its switching logic on the shared supply
+Xconverter vdd_shared 0 clk vout converter
 
 .control
 set num_threads=1
 * The bridges and the co-simulated logic would cut trtol to 1 for the whole circuit,
-* which doubles the time points; the analog blocks keep the default of 7.
+* which doubles the time points. The analog blocks keep the default of 7.
 set xtrtol=7
 save v(vin_src) v(vout) v(ready) v(err) v(since) v(xdut.dec) v(xdut.swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
-let since_end = ramp_samples + 7.6
+let since_end = sequence_start + sequence_samples - 0.45
 stop when v(since) > $&since_end
 tran 100n $&t_limit
 let t_end = time[length(time) - 1] - 1n
+echo "bench: stopped at $&t_end s"
 
 * calibration
 let half = vdd / 2
@@ -93,19 +118,20 @@ foreach bit 5 4 3 2 1 0
 end
 echo "code = $&code"
 
-* offset before trim: code 32 in reset, end of two hold phases
-meas tran before1 find v(vout) at = 3.99u
-meas tran before2 find v(vout) at = 4.99u
+* offset before trim: code 32, the two hold phases before the first step
+* Each hold phase is read 1 ns before the rising edge, where the DAC's switch opens.
+meas tran before1 find v(vout) at = 3.999u
+meas tran before2 find v(vout) at = 4.999u
 let offset_before_mv = ((before1 + before2) / 2 - 0.55) * 1000
 echo "offset_before_mv = $&offset_before_mv"
 
-* sampling edge that READY follows; the hold phase of each sample ends 0.49 us later
+* sampling edge that READY follows
 let t_edge = (floor(t_ready / 1u - 0.5) + 0.5) * 1u
 
 * walk: code, swap and held offset at the end of each hold phase, and the decision on it
 let t_walk = (floor(t_release / 1u - 0.5) + 0.5) * 1u
 while t_walk < t_edge + 2u
-  let t_held = t_walk + 0.489u
+  let t_held = t_walk + 0.499u
   let t_decided = t_walk + 0.9u
   unlet held
   unlet decided
@@ -136,23 +162,36 @@ while t_walk < t_edge + 2u
   let t_walk = t_walk + 1u
 end
 
-* residual offset: four hold phases, once the comparator has turned off
+* residual offset and its spread: four hold phases once the comparator is off
+* The first hold phase after READY still carries the comparator's turn-off, so it is skipped.
 let residual_sum = 0
+let held_low = 1
+let held_high = -1
 let cycle = 2
 while cycle <= 5
-  let t_held = t_edge + cycle * 1u + 0.489u
+  let t_held = t_edge + cycle * 1u + 0.499u
   unlet held
   meas tran held find v(vout) at = $&t_held
-  let residual_sum = residual_sum + held - 0.55
+  let held_mv = (held - 0.55) * 1000
+  echo "residual $&cycle $&held_mv"
+  let residual_sum = residual_sum + held_mv
+  if held_mv < held_low
+    let held_low = held_mv
+  end
+  if held_mv > held_high
+    let held_high = held_mv
+  end
   let cycle = cycle + 1
 end
-let residual_signed_mv = residual_sum / 4 * 1000
+let residual_signed_mv = residual_sum / 4
 let residual_offset_mv = abs(residual_signed_mv)
+let held_offset_spread_mv = held_high - held_low
 echo "residual_signed_mv = $&residual_signed_mv"
 echo "residual_offset_mv = $&residual_offset_mv"
+echo "held_offset_spread_mv = $&held_offset_spread_mv"
 
-* comparator still running: the second hold phase at the final code, just before READY
-let t_running = t_edge - 1u + 0.489u
+* comparator still running: the last hold phase at the final code before READY
+let t_running = t_edge - 1u + 0.499u
 meas tran held_running find v(vout) at = $&t_running
 let comparator_disturbance_mv = (held_running - 0.55) * 1000 - residual_signed_mv
 echo "comparator_disturbance_mv = $&comparator_disturbance_mv"
@@ -164,22 +203,23 @@ meas tran supply_current avg i(vmacro) from = $&t_from to = $&t_to
 let supply_current_ua = supply_current * 1e6
 echo "supply_current_ua = $&supply_current_ua"
 
-* ramp: input at each sampling instant and output at the end of its hold phase
-echo "ramp_begin $&ramp_samples $&vdd"
+* sequence: input at each sampling instant and output at the end of its hold phase
+echo "sequence_begin $&sequence_samples $&vdd 550"
 let sample = 0
-while sample < ramp_samples
-  let t_sample = t_edge + (8 + sample) * 1u + 1n
-  let t_held = t_sample + 0.488u
+while sample < sequence_samples
+  let t_sample = t_edge + (sequence_start + sample) * 1u + 1n
+  let t_held = t_edge + (sequence_start + sample) * 1u + 0.499u
   unlet vin_at
   unlet vout_at
   meas tran vin_at find v(vin_src) at = $&t_sample
   meas tran vout_at find v(vout) at = $&t_held
   let vin_mv = vin_at * 1000
   let vout_mv = vout_at * 1000
-  echo "ramp $&sample $&vin_mv $&vout_mv"
+  echo "sample $&sample $&vin_mv $&vout_mv"
   let sample = sample + 1
 end
-echo "ramp_end"
+echo "sequence_end"
+rusage time totiter accept rejected
 .endc
 
 .end
