@@ -41,25 +41,25 @@ test: build/spuhold_cal.vvp
 check: build test
 	signoff run signoff/spuhold.toml
 
+# parallel simulations of the targets below, raised with JOBS=N
+JOBS ?= 2
+export JOBS
+
 # calibration alone at typical, on transistors
 cal: build
-	tclsh scripts/macro_run.tcl cal
+	tclsh scripts/macro_run.tcl cal cal tt 0
 
-# whole macro at typical: calibration, then one sample per converter code
+# whole macro at typical: calibration, then one sample per converter code and full-scale steps
 typ: build
-	tclsh scripts/macro_run.tcl typ
+	tclsh scripts/macro_run.tcl typ typ tt 0
 
-# calibration and the whole macro at the slow and fast corners
+# outside CI: the same at the slow and fast corners (result in doc/runs/corners.txt)
 corners: build
-	for corner in ss_cold ff_hot; do \
-	  tclsh scripts/macro_run.tcl cal $$corner || exit 1; \
-	  tclsh scripts/macro_run.tcl typ $$corner || exit 1; \
-	done
+	tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
 
-# the same at typical over the fixed-seed mismatch run
+# outside CI: the macro bench over the fixed-seed mismatch run at typical (result in doc/runs/mc.txt)
 mc: build
-	tclsh scripts/macro_run.tcl cal tt 6
-	tclsh scripts/macro_run.tcl typ tt 6
+	tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
 
 # calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
 rtl: build/spuhold_cal.vvp
@@ -73,4 +73,4 @@ model layout:
 plots: build
 	signoff sim signoff/spuhold.toml trim --corner tt --out build/signoff/plots-trim
 	tclsh scripts/plots.tcl build/signoff/plots-trim/spec/trim/tt/run.log \
-	  build/signoff/typ-tt/spec/macro_typ/tt/run.log
+	  build/signoff/typ/spec/macro_typ/tt/run.log

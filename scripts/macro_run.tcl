@@ -1,66 +1,163 @@
 #!/usr/bin/env tclsh
-# make cal and make typ: the macro bench at typical, with its own ramp
+# Macro bench runs of the make targets
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-lassign $argv mode corner samples_mc
-if {$corner eq ""} { set corner tt }
-if {$samples_mc eq ""} { set samples_mc 0 }
+source scripts/simulation.tcl
+lassign $argv name mode corners samples
+if {$corners eq ""} { set corners tt }
+if {$samples eq ""} { set samples 0 }
+if {![string is integer -strict $samples] || $samples < 0} {
+    puts stderr "macro_run: mismatch samples must be 0 or more"
+    exit 2
+}
+set started [clock seconds]
 
-# ramp of each run: samples and step
+# choose the input levels of the run
+# The macro mode keeps the bench's own 30-sample sequence.
+set levels {}
 switch -- $mode {
-    cal { set samples 0;   set step 20m }
-    typ { set samples 285; set step [expr {0.5 / 284}] }
-    default { puts stderr "macro_run: mode must be cal or typ"; exit 2 }
+    cal - macro {}
+    typ {
+        for {set code 0} {$code < 285} {incr code} {
+            lappend levels [format %.6f [expr {0.3 + 0.5 * $code / 284.0}]]
+        }
+        for {set pair 0} {$pair < 5} {incr pair} {
+            lappend levels 0.300000 0.800000
+        }
+    }
+    default {
+        puts stderr "macro_run: mode must be cal, typ or macro"
+        exit 2
+    }
 }
 
-# deck: the macro bench with this run's ramp
-set fh [open benches/macro.sp r]
-set deck [read $fh]
-close $fh
-set count 0
-incr count [regsub -line {^\.param ramp_samples = .*$} $deck ".param ramp_samples = $samples" deck]
-incr count [regsub -line {^\.param ramp_step = .*$} $deck ".param ramp_step = $step" deck]
-if {$count != 2} { puts stderr "macro_run: ramp parameters not found in benches/macro.sp"; exit 1 }
-file mkdir build/$mode
-set fh [open build/$mode/macro_$mode.sp w]
+# write the input table in the macro bench's form
+set deck [read_file benches/macro.sp]
+if {$mode ne "macro"} {
+    set previous 0.550
+    set table [list "Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1}," "+ -1000, $previous,"]
+    set index 0
+    foreach level $levels {
+        lappend table "+ $index.512, $previous, $index.517, $level,"
+        set previous $level
+        incr index
+    }
+    lappend table "+ 1000, $previous)"
+
+    # copy the macro bench with this run's sequence
+    set count 0
+    incr count [regsub -line {^\.param sequence_samples = .*$} $deck ".param sequence_samples = [llength $levels]" deck]
+    incr count [regsub {\nBinput vin_src[^\n]*\n(\+[^\n]*\n)+} $deck "\n[join $table \n]\n" deck]
+    if {$count != 2} {
+        puts stderr "macro_run: sequence not found in benches/macro.sp"
+        exit 1
+    }
+}
+set sequence_samples 30
+regexp -line {^\.param sequence_samples = (\d+)} $deck - sequence_samples
+file mkdir build/$name
+set fh [open build/$name/macro_$mode.sp w]
 puts -nonewline $fh $deck
 close $fh
 
-# configuration: the project's, with this one bench added
-set fh [open build/$mode/$mode.toml w]
+# write a configuration with this one bench added
+set bench macro_$mode
+set fh [open build/$name/$name.toml w]
 puts $fh "# written by scripts/macro_run.tcl"
 puts $fh "include = \"signoff/spuhold.toml\""
-puts $fh "\[\[bench\]\]"
-puts $fh "name = \"macro_$mode\""
-puts $fh "deck = \"build/$mode/macro_$mode.sp\""
-puts $fh "minutes = 180"
+puts $fh "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"build/$name/macro_$mode.sp\"\nminutes = 180"
 close $fh
 
-set out build/signoff/$mode-$corner
-puts "macro_run: $mode at $corner, $samples ramp samples, $samples_mc mismatch samples (schematic, one thread a run)"
-set start [clock seconds]
-set status [catch {exec signoff sim build/$mode/$mode.toml macro_$mode --corner $corner \
-    --samples $samples_mc --out $out >@stdout 2>@stderr}]
-puts "macro_run: took [expr {[clock seconds] - $start}] s"
+# run it
+set out build/signoff/$name
+set corner_list [split $corners ,]
+set total [expr {[llength $corner_list] * ($samples + 1)}]
+puts "macro_run: $mode at $corners, $sequence_samples samples after calibration, $samples mismatch samples,\
+      $total runs (schematic, one thread a run)"
+set status [simulate macro_run $out $total build/$name/$name.toml $bench --corner $corners --samples $samples]
 
-# what the logic reported, then the figures, for each run
-set failed $status
-set logs [lsort [glob -nocomplain $out/spec/macro_$mode/$corner*/run.log]]
-if {[llength $logs] == 0} { puts stderr "macro_run: no run log under $out"; exit 1 }
-foreach log $logs {
-    puts "== [file tail [file dirname $log]]"
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    foreach line [split $text "\n"] {
-        if {[string match "spuhold_cal:*" $line]} { puts $line }
-        if {[regexp {^(ready_cycles|err|code|offset_before_mv|residual_signed_mv|residual_offset_mv|comparator_disturbance_mv|supply_current_ua) = (\S+)} $line - name value]} {
-            puts [format "%-26s %s" $name $value]
+# figures of each run, with the held error of its sequence
+set names {ready_cycles err code offset_before_mv residual_signed_mv residual_offset_mv
+           held_offset_spread_mv comparator_disturbance_mv supply_current_ua}
+set failures {}
+if {$status} { lappend failures "signoff sim reported a failed run (see $out)" }
+set rows {}
+foreach corner $corner_list {
+    set dirs [glob -nocomplain -type d $out/spec/$bench/$corner $out/spec/$bench/${corner}_sample_*]
+    set dirs [lsort -dictionary $dirs]
+    if {[llength $dirs] != $samples + 1} {
+        lappend failures "$corner: [llength $dirs] of [expr {$samples + 1}] runs have a folder"
+    }
+    foreach dir $dirs {
+        set run [file tail $dir]
+        set values [dict create]
+        set text ""
+        if {[file readable $dir/run.log]} { set text [read_file $dir/run.log] }
+        foreach line [split $text "\n"] {
+            if {[regexp {^([a-z_]+) = (\S+)$} $line - figure value]} { dict set values $figure $value }
+        }
+        set row [list $run]
+        foreach figure $names {
+            if {[dict exists $values $figure]} {
+                lappend row [dict get $values $figure]
+            } else {
+                lappend row ?
+                lappend failures "$run: no $figure"
+            }
+        }
+        set held ?
+        if {$mode ne "cal"} {
+            if {[catch {exec tclsh scripts/held_error.tcl $dir/run.log 2>@1} output]} {
+                lappend failures "$run: held error script failed: [lindex [split $output \n] end]"
+            } else {
+                regexp -line {^held_error_mv = (\S+)$} $output - held
+                set fh [open $dir/held_error.txt w]
+                puts $fh $output
+                close $fh
+            }
+        }
+        lappend row $held
+        set cpu ?
+        if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} { set cpu [format %.0f $seconds] }
+        lappend row $cpu
+        lappend rows $row
+
+        # limits of the specification and the project's spread row
+        lassign $row - ready err code - - residual spread - supply
+        foreach {figure value limit} [list ready_cycles $ready 80 residual_offset_mv $residual 0.8 \
+                                          held_offset_spread_mv $spread 0.1 held_error_mv $held 1.5] {
+            if {[string is double -strict $value] && $value > $limit} {
+                lappend failures "$run: $figure $value over $limit"
+            }
+        }
+        if {$err eq "1"} { lappend failures "$run: ERR set" }
+        if {[string match tt* $run] && [string is double -strict $supply] && $supply > 200} {
+            lappend failures "$run: supply_current_ua $supply over 200"
         }
     }
-    if {$mode eq "typ" && [catch {exec tclsh scripts/held_error.tcl $log >@stdout 2>@stderr}]} {
-        set failed 1
-    }
 }
-exit $failed
+
+# record the result
+set lines [record_header "Macro bench runs of make $name" \
+    "tclsh scripts/macro_run.tcl $name $mode $corners $samples (make $name)"]
+lappend lines "Schematic netlists with estimated wire loads, fixed-seed mismatch samples 1 to $samples and the nominal run."
+lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
+lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
+lappend lines "Offsets and errors in mV, supply current in uA, CPU in seconds of ngspice analysis."
+lappend lines ""
+set format "%-18s %5s %3s %4s %8s %8s %8s %7s %8s %7s %7s %5s"
+lappend lines [format $format run cycles err code before residual |resid| spread disturb supply held cpu]
+foreach row $rows {
+    lappend lines [format $format {*}$row]
+}
+lappend lines ""
+if {[llength $failures] == 0} {
+    lappend lines "Every run met the limits (ready_cycles 80, residual offset 0.8 mV, spread 0.1 mV, held error 1.5 mV)."
+} else {
+    lappend lines "Misses and failures:"
+    foreach failure $failures { lappend lines "  $failure" }
+}
+lappend lines "Wall time [expr {([clock seconds] - $started) / 60}] minutes."
+write_record $name $lines
+exit [expr {[llength $failures] > 0}]

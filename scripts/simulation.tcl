@@ -1,0 +1,96 @@
+# Simulation runs outside CI
+
+# parallel runs: two unless JOBS asks for more
+proc simulation_jobs {} {
+    global env
+    set jobs 2
+    if {[info exists env(JOBS)] && $env(JOBS) ne ""} { set jobs $env(JOBS) }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "JOBS must be a positive whole number, not '$jobs'"
+        exit 2
+    }
+    return $jobs
+}
+
+proc read_file {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# runs under OUT that have started, and those whose ngspice has finished
+proc simulation_count {out} {
+    set started 0
+    set finished 0
+    foreach dir [glob -nocomplain -type d [file join $out spec * *]] {
+        incr started
+        foreach log [glob -nocomplain -type f [file join $dir *.log]] {
+            set text [read_file $log]
+            if {[string match "*Total analysis time*" $text]
+                || [string match "*Simulation executed from .control section*" $text]} {
+                incr finished
+                break
+            }
+        }
+    }
+    return [list $started $finished]
+}
+
+# Run signoff sim with ARGS and --out OUT, echo its output, and print every minute how many of
+# TOTAL runs have finished. The exit status of signoff sim is returned.
+proc simulate {label out total args} {
+    global simulation_done
+    set jobs [simulation_jobs]
+    puts "$label: signoff sim [join $args { }] -j $jobs --out $out"
+    set start [clock seconds]
+    set pipe [open [list | signoff sim {*}$args -j $jobs --out $out 2>@1] r]
+    fconfigure $pipe -blocking 0 -buffering line
+    set simulation_done 0
+    fileevent $pipe readable [list simulation_read $pipe]
+    simulation_tick $label $out $total $start
+    vwait simulation_done
+    after cancel [list simulation_tick $label $out $total $start]
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe}]
+    lassign [simulation_count $out] started finished
+    puts "$label: $finished of $total runs finished in [expr {([clock seconds] - $start) / 60}] min,\
+          signoff sim exit [expr {$status ? "non-zero" : 0}]"
+    return $status
+}
+
+proc simulation_read {pipe} {
+    global simulation_done
+    while {[gets $pipe line] >= 0} { puts $line }
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set simulation_done 1
+    }
+}
+
+proc simulation_tick {label out total start} {
+    lassign [simulation_count $out] started finished
+    set minutes [expr {([clock seconds] - $start) / 60}]
+    if {$minutes > 0} {
+        puts "$label: $finished of $total runs finished, [expr {$started - $finished}] running, $minutes min"
+    }
+    after 60000 [list simulation_tick $label $out $total $start]
+}
+
+# title, command and commit of a result file in doc/runs
+proc record_header {title command} {
+    set commit [exec git rev-parse --short HEAD]
+    set dirty [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "clean" : "with local changes"}]
+    set lines [list $title ""]
+    lappend lines "Command: $command (JOBS=[simulation_jobs])"
+    lappend lines "Commit $commit ($dirty), [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
+    return $lines
+}
+
+proc write_record {name lines} {
+    file mkdir doc/runs
+    set fh [open doc/runs/$name.txt w]
+    puts $fh [join $lines "\n"]
+    close $fh
+    puts "[join $lines "\n"]\n\nWritten to doc/runs/$name.txt"
+}
