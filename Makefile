@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc rtl model layout plots clean
+.PHONY: all build netlist test check typ cal corners mc drift rtl model layout plots clean
 
 all: build
 
@@ -60,6 +60,11 @@ corners: build
 # outside CI: the macro bench over the fixed-seed mismatch run at typical (result in doc/runs/mc.txt)
 mc: build
 	tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
+
+# outside CI: calibrate at one end of the temperature and supply ranges, hold at the other
+# (SAMPLES=0 runs the nominal part alone; result in doc/runs/drift.txt)
+drift: build
+	tclsh scripts/drift.tcl $(or $(SAMPLES),6)
 
 # calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
 rtl: build/spuhold_cal.vvp

@@ -24,6 +24,11 @@ puts "== held error script"
 set status [catch {exec tclsh tests/held_error_test.tcl 2>@1} output]
 tally "held error script" $output $status
 
+# forced trim code of the drift runs
+puts "== forced trim code"
+set status [catch {exec tclsh tests/forced_logic_test.tcl 2>@1} output]
+tally "forced trim code" $output $status
+
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
