@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc drift rtl model layout plots clean
+.PHONY: all build netlist test check typ cal corners mc drift badinputs rtl model layout plots clean
 
 all: build
 
@@ -65,6 +65,10 @@ mc: build
 # (SAMPLES=0 runs the nominal part alone; result in doc/runs/drift.txt)
 drift: build
 	tclsh scripts/drift.tcl $(or $(SAMPLES),6)
+
+# outside CI: bad inputs during calibration, then normal operation (result in doc/runs/badinputs.txt)
+badinputs: build
+	tclsh scripts/badinputs.tcl
 
 # calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
 rtl: build/spuhold_cal.vvp
