@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc drift badinputs rtl model layout plots clean
+.PHONY: all build netlist test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
 
 all: build
 
@@ -69,6 +69,10 @@ drift: build
 # outside CI: bad inputs during calibration, then normal operation (result in doc/runs/badinputs.txt)
 badinputs: build
 	tclsh scripts/badinputs.tcl
+
+# outside CI: the blocks' shortest benches at the crossings of the ranges (result in doc/runs/crossings.txt)
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
 rtl: build/spuhold_cal.vvp

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/simulation.tcl
 
 # shortest bench of each block
 set benches {sampler bias clockgen comparator_noise stability settling}
@@ -29,37 +30,45 @@ foreach crossing $crossings {
 }
 close $fh
 
-# run them, two benches at a time
+# run them
 set names [lmap crossing $crossings {lindex $crossing 0}]
 set out build/signoff/crossings
+set started [clock seconds]
 puts "crossings: [llength $benches] benches at [llength $names] crossings (schematic, one thread a run)"
-set start [clock seconds]
-set status [catch {exec signoff sim build/crossings/crossings.toml {*}$benches \
-    --corner [join $names ,] --samples 0 -j 2 --out $out >@stdout 2>@stderr}]
-puts "crossings: took [expr {[clock seconds] - $start}] s, signoff sim exit [expr {$status ? "non-zero" : 0}]"
+set status [simulate crossings $out [expr {[llength $benches] * [llength $names]}] build/crossings/crossings.toml \
+    {*}$benches --corner [join $names ,] --samples 0]
 
 # figures of each run
-set report [open doc/runs/crossings.txt w]
-puts $report "Block benches at the crossings of the ranges (scripts/crossings.tcl, schematic netlists)"
-puts $report "commit [exec git rev-parse --short HEAD], [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\n"
+set lines [record_header "Block benches at the crossings of the ranges" "tclsh scripts/crossings.tcl"]
+lappend lines "Schematic netlists with estimated wire loads, nominal runs. Crossings (process, supply, temperature, resistors and capacitors):"
+foreach crossing $crossings {
+    lappend lines "  [lindex $crossing 0]: [lrange $crossing 1 end]"
+}
+lappend lines ""
+set missing 0
 foreach bench $benches {
     foreach name $names {
         set log $out/spec/$bench/$name/run.log
         if {![file readable $log]} {
-            puts $report "$bench $name: no run log"
+            lappend lines "$bench $name: no run log"
+            incr missing
             continue
         }
-        set fh [open $log r]
         set figures {}
-        foreach line [split [read $fh] "\n"] {
+        foreach line [split [read_file $log] "\n"] {
             if {[regexp {^\s*([a-z_0-9]+)\s+=\s+(\S+)\s*$} $line - figure value]} {
                 lappend figures "$figure=$value"
             }
         }
-        close $fh
-        puts $report "$bench $name: [join $figures { }]"
+        lappend lines "$bench $name: [join $figures { }]"
     }
 }
-close $report
-puts "crossings: figures in doc/runs/crossings.txt"
-exit $status
+lappend lines ""
+if {$status || $missing} {
+    lappend lines "Failures: signoff sim exit [expr {$status ? "non-zero" : 0}], $missing runs without a log."
+} else {
+    lappend lines "Every run completed. The figures are printed, not judged, since the rows hold at the named corners."
+}
+lappend lines "Wall time [expr {([clock seconds] - $started) / 60}] minutes."
+write_record crossings $lines
+exit [expr {$status || $missing}]
