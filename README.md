@@ -146,10 +146,15 @@ To build everything and pass the tests and the sign-off run:
 | `make test` | short tests of the held-error script and the calibration walk |
 | `make check` | `make test`, then `signoff run signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
-| `make typ` | `make cal`, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and the held error of each |
-| `make corners` | `make cal` and `make typ` at ss_cold and ff_hot |
-| `make mc` | `make cal` and `make typ` at typical over six fixed-seed mismatch samples |
+| `make typ` | calibration, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs, with the held error of each |
+| `make corners` | `make typ` at ss_cold and ff_hot, with the result in `doc/runs/corners.txt` |
+| `make mc` | the macro bench at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
+| `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
+| `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
+| `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make rtl`, `make model`, `make layout` | not built yet; they say so and fail |
+
+The targets from `make corners` on run outside CI and take hours. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
 
 ## Last make typ
 
