@@ -13,6 +13,11 @@ spuhold macro: reset, calibration at 0.55 V, then a sequence of held samples
 
 .option klu
 
+* Gear integration, because the trapezoidal rule rings from one time point to the next on VIN
+* and H in hold (about 0.5 mV on VIN), which made the held offset and the comparator's decisions
+* alternate from cycle to cycle by up to 1.1 mV.
+.option method=gear
+
 .include $ROOT/spice/spuhold.spice
 .include $ROOT/spice/cal_logic.spice
 .include $ROOT/benches/converter.spice
