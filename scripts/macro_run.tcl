@@ -72,7 +72,9 @@ close $fh
 # run it
 set out build/signoff/$name
 set corner_list [split $corners ,]
-set total [expr {[llength $corner_list] * ($samples + 1)}]
+# A mismatch run has the samples alone, since this bench has no rows of its own.
+set runs [expr {$samples == 0 ? 1 : $samples}]
+set total [expr {[llength $corner_list] * $runs}]
 puts "macro_run: $mode at $corners, $sequence_samples samples after calibration, $samples mismatch samples,\
       $total runs (schematic, one thread a run)"
 set status [simulate macro_run $out $total build/$name/$name.toml $bench --corner $corners --samples $samples]
@@ -86,8 +88,8 @@ set rows {}
 foreach corner $corner_list {
     set dirs [glob -nocomplain -type d $out/spec/$bench/$corner $out/spec/$bench/${corner}_sample_*]
     set dirs [lsort -dictionary $dirs]
-    if {[llength $dirs] != $samples + 1} {
-        lappend failures "$corner: [llength $dirs] of [expr {$samples + 1}] runs have a folder"
+    if {[llength $dirs] != $runs} {
+        lappend failures "$corner: [llength $dirs] of $runs runs have a folder"
     }
     foreach dir $dirs {
         set run [file tail $dir]
@@ -141,7 +143,11 @@ foreach corner $corner_list {
 # record the result
 set lines [record_header "Macro bench runs of make $name" \
     "tclsh scripts/macro_run.tcl $name $mode $corners $samples (make $name)"]
-lappend lines "Schematic netlists with estimated wire loads, fixed-seed mismatch samples 1 to $samples and the nominal run."
+if {$samples == 0} {
+    lappend lines "Schematic netlists with estimated wire loads, the nominal run at each corner."
+} else {
+    lappend lines "Schematic netlists with estimated wire loads, fixed-seed mismatch samples 1 to $samples at each corner."
+}
 lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
 lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
 lappend lines "Offsets and errors in mV, supply current in uA, CPU in seconds of ngspice analysis."
