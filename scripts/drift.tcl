@@ -85,7 +85,7 @@ set results [dict create]
 foreach end {cold hot} {
     set out build/signoff/drift-cal-$end
     if {[simulate_end signoff/spuhold.toml macro $end $out $samples]} {
-        lappend failures "macro bench at the $end end did not pass"
+        lappend failures "signoff sim ended non-zero for the macro bench at the $end end (a missed row or a failed run)"
     }
     set codes {}
     foreach dir [lsort [glob -nocomplain -type d $out/spec/macro/*]] {
@@ -118,7 +118,7 @@ foreach {bench end from sample_count} [list drift_hold_hot hot cold $samples dri
                                             drift_check cold cold $check_samples] {
     set out build/signoff/drift-$bench
     if {[simulate_end build/drift/drift.toml $bench $end $out $sample_count]} {
-        lappend failures "$bench did not pass"
+        lappend failures "signoff sim ended non-zero for $bench (a missed row or a failed run)"
     }
     foreach dir [lsort [glob -nocomplain -type d $out/spec/$bench/*]] {
         set key [run_key $dir]
