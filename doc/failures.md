@@ -68,7 +68,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 ## Residual offset over mismatch
 
-**Held offset alternating from cycle to cycle.** At a fixed code the held offset alternated by 0.55 mV from one hold phase to the next (scratch block run at ss_cold of the sampler, hold capacitor, buffer at code 32, bias, clock generator, comparator and converter stand-in), and by 1.08 mV over the four hold phases after READY in the macro bench at ff_hot, mismatch sample 6. In the same macro run the held offset of the downward walk went up and down by about 0.65 mV from code to code. The cause is numerical. With the trapezoidal rule and the large time steps of the hold phase, VIN (behind 1 kOhm) and H rang from one time point to the next by about 0.5 mV and 0.1 mV, and the ringing that was left at each clock edge depended on the step sequence, which the stand-in's pattern repeats every two cycles. With the stand-in's switching removed the alternation disappeared. The macro bench now integrates with Gear's method. The block run then held -2.70 to -2.84 mV with no alternation, and the macro run at ff_hot sample 6 gave a held offset that falls monotonically by 0.2 to 0.45 mV a code in both walks and a spread of 0.12 mV over the four hold phases. The run took 38 minutes on one thread against 27 with the trapezoidal rule.
+**Held offset alternating from cycle to cycle.** At a fixed code the held offset alternated by 0.55 mV from one hold phase to the next (scratch block run at ss_cold of the sampler, hold capacitor, buffer at code 32, bias, clock generator, comparator and converter stand-in), and by 1.08 mV over the four hold phases after READY in the macro bench at ff_hot, mismatch sample 6, with the first-cut buffer. In the same macro run the held offset of the downward walk went up and down by about 0.65 mV from code to code. The cause is numerical. With the trapezoidal rule and the large time steps of the hold phase, VIN (behind 1 kOhm) and H rang from one time point to the next by about 0.5 mV and 0.1 mV, and the ringing that was left at each clock edge depended on the step sequence, which the stand-in's pattern repeats every two cycles. With the stand-in's switching removed the alternation disappeared, though one hold phase of seven still read 1 mV off. The macro bench now integrates with Gear's method. The block run then held -2.70 to -2.84 mV with no alternation, and the macro run at ff_hot sample 6 gave a held offset that falls monotonically by 0.2 to 0.45 mV a code in both walks and a spread of 0.12 mV over the four hold phases. The run took 38 minutes on one thread against 27 with the trapezoidal rule.
 
 ## Calibration logic in ngspice
 
