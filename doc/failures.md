@@ -70,9 +70,11 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Held offset alternating from cycle to cycle.** At a fixed code the held offset alternated by 0.55 mV from one hold phase to the next (scratch block run at ss_cold of the sampler, hold capacitor, buffer at code 32, bias, clock generator, comparator and converter stand-in), and by 1.08 mV over the four hold phases after READY in the macro bench at ff_hot, mismatch sample 6, with the first-cut buffer. In the same macro run the held offset of the downward walk went up and down by about 0.65 mV from code to code. The cause is numerical. With the trapezoidal rule and the large time steps of the hold phase, VIN (behind 1 kOhm) and H rang from one time point to the next by about 0.5 mV and 0.1 mV, and the ringing that was left at each clock edge depended on the step sequence, which the stand-in's pattern repeats every two cycles. With the stand-in's switching removed the alternation disappeared, though one hold phase of seven still read 1 mV off. The macro bench now integrates with Gear's method. The block run then held -2.70 to -2.84 mV with no alternation, and the macro run at ff_hot sample 6 gave a held offset that falls monotonically by 0.2 to 0.45 mV a code in both walks and a spread of 0.12 mV over the four hold phases. The run took 38 minutes on one thread against 27 with the trapezoidal rule.
 
-**Decision threshold bound to the nodes.** In the trapezoidal runs the threshold at ss_cold lay at +0.3 to +0.65 mV of held offset in both swap states, so the swap could not cancel it. With Gear's method and the first-cut buffer, ss_cold sample 2 toggled between +0.11 and +0.46 mV before the swap and between -0.53 and -0.19 mV after it. The comparator's own offset (about 0.32 mV) now flips with the swap, less than 0.1 mV stays with the nodes, and the residual offset is 0.18 mV with a spread of 0.03 mV (code 40). At ff_hot sample 6 the first-cut buffer still left -0.72 mV with the nodes (toggles between -2.34 and -1.89 mV before the swap and between +0.45 and +0.89 mV after it) and a residual offset of -0.60 mV. There its downward steps raised the held offset by up to 4.5 mV, and the climb back was judged while that kick decayed. With the folded-cascode buffer the same sample toggled between +0.18 and +0.50 mV and between -0.87 and -0.55 mV, -0.19 mV stays with the nodes, and the residual offset is 0.20 mV with a spread of 0.03 mV and a held error of 0.40 mV. These macro runs are single mismatch samples of the macro bench, run by ngspice on the deck that signoff wrote for the corner, with the sample's seed.
+**Decision threshold bound to the nodes.** In the trapezoidal runs the threshold at ss_cold lay at +0.3 to +0.65 mV of held offset in both swap states, so the swap could not cancel it. With Gear's method and the first-cut buffer, ss_cold sample 2 toggled between +0.11 and +0.46 mV before the swap and between -0.53 and -0.19 mV after it. The comparator's own offset (about 0.32 mV) now flips with the swap, less than 0.1 mV stays with the nodes, and the residual offset is 0.18 mV with a spread of 0.03 mV (code 40). At ff_hot sample 6 the first-cut buffer still left -0.72 mV with the nodes (toggles between -2.34 and -1.89 mV before the swap and between +0.45 and +0.89 mV after it) and a residual offset of -0.60 mV. There its downward steps raised the held offset by up to 4.5 mV, and the climb back was judged while that kick decayed. With the folded-cascode buffer the same sample toggled between +0.18 and +0.50 mV and between -0.87 and -0.55 mV, -0.19 mV stays with the nodes, and the residual offset is 0.20 mV with a spread of 0.03 mV and a held error of 0.40 mV. Sample 1 at ff_hot toggled between -1.25 and -0.91 mV and between +0.80 and +1.18 mV, which leaves a comparator offset of 1.03 mV that flips with the swap and -0.05 mV with the nodes, and its residual offset is 0.08 mV (spread 0.04 mV, held error 0.22 mV). These macro runs are single mismatch samples of the macro bench, run by ngspice on the deck that signoff wrote for the corner, with the sample's seed.
 
 **DAC switch opening at the decision.** The converter's DAC switch opens 0.2 ns before CMPCLK rises, and VOUT fell by 1.7 mV within 0.3 ns of the rising edge and recovered in about 10 ns (scratch block run at ss_cold). With the switch opened 5 ns after the edge in a scratch stand-in, VOUT at the decision was 0.4 mV below its held level instead. The preamplifier's output is slow (133 kOhm loads), and its difference moved by only 0.13 mV, 0.013 mV at the input, before the latch fired (same run with Gear's method). The part bound to the nodes fell below 0.2 mV without a change to the timing. The converter interface is therefore unchanged. The effect on the threshold itself was not isolated, because the tracking run at ff_hot with the late switch stopped at its first time point (time step too small).
+
+**Trim without effect at ss_cold, sample 2, with the folded-cascode buffer (open).** In the macro bench at ss_cold, mismatch sample 2, the held offset stayed between 1.02 and 1.21 mV while the walk moved the code from 32 down to 1, so walk 1 ran to code 3 and the residual offset is 1.17 mV (spread 0.18 mV, held error 1.22 mV). At the same corner the trim bench gives a range of -7.3 to +9.4 mV nominally and -6.7 to +11.4 mV over its own mismatch samples 1 and 2, and an operating point of the macro at ss_cold sample 2 shows VBN at 1.12 V, VBP at 0.57 V and VNW at 1.46 V. The cause was not found. The ff_hot samples 1 and 6 trim normally (0.31 to 0.38 mV a code).
 
 ## Calibration logic in ngspice
 
