@@ -7,6 +7,7 @@ proc fail {message} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set caller [pwd]
 cd $root
 
 # fixed levels in place of the co-simulated walk, on the same bridges and inverters
@@ -57,6 +58,7 @@ proc check_code {code} {
 # write only the forced logic when asked
 if {[lindex $argv 0] eq "--logic"} {
     lassign $argv - code path
+    set path [file join $caller $path]
     check_code $code
     write_forced_logic $code $path
     puts "drift_hold: wrote $path for code $code"
