@@ -121,7 +121,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, five hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- Residual offset over the mismatch run: three of 18 samples missed 0.8 mV (worst 3.77 mV at ff_hot) with the trapezoidal rule, whose ringing on VIN and H moved the decisions from one cycle to the next. The macro bench now integrates with Gear's method (see `doc/failures.md`). With the folded-cascode buffer, ss_cold sample 2 still keeps 1.17 mV, because its code barely moves the held offset, and the whole mismatch run has not been repeated.
+- Residual offset over the mismatch run: three of 18 samples missed 0.8 mV (worst 3.77 mV at ff_hot) with the trapezoidal rule, whose ringing on VIN and H moved the decisions from one cycle to the next. The macro bench now integrates with Gear's method (see `doc/failures.md`). With the folded-cascode buffer, ss_cold sample 2 still keeps 1.17 mV, because the trim unit's nfet switch to VBN has no gate drive at ss_cold and downward steps stall, and the whole mismatch run has not been repeated.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow.
 - The drawn core, DRC, LVS, extraction, and every row on extracted transistors. All figures here are from schematics.
 - `make drift`, the runs at the crossings of the ranges, and the planted faults of the model, the layout and the logic.
