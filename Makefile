@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc rtl model layout plots clean
+.PHONY: all build netlist test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
 
 all: build
 
@@ -45,25 +45,38 @@ test: build/spuhold_cal.vvp
 check: build test
 	signoff run signoff/core.toml; core=$$?; signoff run signoff/spuhold.toml && exit $$core
 
+# parallel simulations of the targets below, raised with JOBS=N
+JOBS ?= 2
+export JOBS
+
 # calibration alone at typical, on transistors
 cal: build
-	tclsh scripts/macro_run.tcl cal
+	tclsh scripts/macro_run.tcl cal cal tt 0
 
-# whole macro at typical: calibration, then one sample per converter code
+# whole macro at typical: calibration, then one sample per converter code and full-scale steps
 typ: build
-	tclsh scripts/macro_run.tcl typ
+	tclsh scripts/macro_run.tcl typ typ tt 0
 
-# calibration and the whole macro at the slow and fast corners
+# outside CI: the same at the slow and fast corners (result in doc/runs/corners.txt)
 corners: build
-	for corner in ss_cold ff_hot; do \
-	  tclsh scripts/macro_run.tcl cal $$corner || exit 1; \
-	  tclsh scripts/macro_run.tcl typ $$corner || exit 1; \
-	done
+	tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
 
-# the same at typical over the fixed-seed mismatch run
+# outside CI: the macro bench over the fixed-seed mismatch run at typical (result in doc/runs/mc.txt)
 mc: build
-	tclsh scripts/macro_run.tcl cal tt 6
-	tclsh scripts/macro_run.tcl typ tt 6
+	tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
+
+# outside CI: calibrate at one end of the temperature and supply ranges, hold at the other
+# (SAMPLES=0 runs the nominal part alone; result in doc/runs/drift.txt)
+drift: build
+	tclsh scripts/drift.tcl $(or $(SAMPLES),6)
+
+# outside CI: bad inputs during calibration, then normal operation (result in doc/runs/badinputs.txt)
+badinputs: build
+	tclsh scripts/badinputs.tcl
+
+# outside CI: the blocks' shortest benches at the crossings of the ranges (result in doc/runs/crossings.txt)
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
 rtl: build/spuhold_cal.vvp
@@ -82,4 +95,4 @@ layout: build
 plots: build
 	signoff sim signoff/spuhold.toml trim --corner tt --out build/signoff/plots-trim
 	tclsh scripts/plots.tcl build/signoff/plots-trim/spec/trim/tt/run.log \
-	  build/signoff/typ-tt/spec/macro_typ/tt/run.log
+	  build/signoff/typ/spec/macro_typ/tt/run.log

@@ -24,20 +24,19 @@ Xdac dac VSS sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
 
 * switching logic on the shared supply: 11 edges in track (the conversion),
 * one at the sampling edge and 11 in hold; the pattern repeats every two cycles
-Vlogic logic_in VSS PWL(0 0
-+ 0.02u 0 0.0202u {vdd} 0.06u {vdd} 0.0602u 0 0.1u 0 0.1002u {vdd} 0.14u {vdd} 0.1402u 0
-+ 0.18u 0 0.1802u {vdd} 0.22u {vdd} 0.2202u 0 0.26u 0 0.2602u {vdd} 0.3u {vdd} 0.3002u 0
-+ 0.34u 0 0.3402u {vdd} 0.38u {vdd} 0.3802u 0 0.42u 0 0.4202u {vdd} 0.5005u {vdd} 0.5007u 0
-+ 0.54u 0 0.5402u {vdd} 0.58u {vdd} 0.5802u 0 0.62u 0 0.6202u {vdd} 0.66u {vdd} 0.6602u 0
-+ 0.7u 0 0.7002u {vdd} 0.74u {vdd} 0.7402u 0 0.78u 0 0.7802u {vdd} 0.82u {vdd} 0.8202u 0
-+ 0.86u 0 0.8602u {vdd} 0.9u {vdd} 0.9002u 0 0.94u 0 0.9402u {vdd}
-+ 1.02u {vdd} 1.02u 0 1.06u 0 1.06u {vdd} 1.1u {vdd} 1.1u 0 1.14u 0 1.14u {vdd}
-+ 1.18u {vdd} 1.18u 0 1.22u 0 1.22u {vdd} 1.26u {vdd} 1.26u 0 1.3u 0 1.3u {vdd}
-+ 1.34u {vdd} 1.34u 0 1.38u 0 1.38u {vdd} 1.42u {vdd} 1.42u 0 1.5u 0 1.501u {vdd}
-+ 1.54u {vdd} 1.54u 0 1.58u 0 1.58u {vdd} 1.62u {vdd} 1.62u 0 1.66u 0 1.66u {vdd}
-+ 1.7u {vdd} 1.7u 0 1.74u 0 1.74u {vdd} 1.78u {vdd} 1.78u 0 1.82u 0 1.82u {vdd}
-+ 1.86u {vdd} 1.86u 0 1.9u 0 1.9u {vdd} 1.94u {vdd} 1.94u 0
-+ 2u 0) r=0
+Vlogic logic_in VSS PWL(
++ 0 0 0.0200u 0 0.0202u {vdd} 0.0600u {vdd} 0.0602u 0 0.1000u 0 0.1002u {vdd} 0.1400u {vdd}
++ 0.1402u 0 0.1800u 0 0.1802u {vdd} 0.2200u {vdd} 0.2202u 0 0.2600u 0 0.2602u {vdd} 0.3000u {vdd}
++ 0.3002u 0 0.3400u 0 0.3402u {vdd} 0.3800u {vdd} 0.3802u 0 0.4200u 0 0.4202u {vdd} 0.5005u {vdd}
++ 0.5007u 0 0.5400u 0 0.5402u {vdd} 0.5800u {vdd} 0.5802u 0 0.6200u 0 0.6202u {vdd} 0.6600u {vdd}
++ 0.6602u 0 0.7000u 0 0.7002u {vdd} 0.7400u {vdd} 0.7402u 0 0.7800u 0 0.7802u {vdd} 0.8200u {vdd}
++ 0.8202u 0 0.8600u 0 0.8602u {vdd} 0.9000u {vdd} 0.9002u 0 0.9400u 0 0.9402u {vdd} 1.0200u {vdd}
++ 1.0202u 0 1.0600u 0 1.0602u {vdd} 1.1000u {vdd} 1.1002u 0 1.1400u 0 1.1402u {vdd} 1.1800u {vdd}
++ 1.1802u 0 1.2200u 0 1.2202u {vdd} 1.2600u {vdd} 1.2602u 0 1.3000u 0 1.3002u {vdd} 1.3400u {vdd}
++ 1.3402u 0 1.3800u 0 1.3802u {vdd} 1.4200u {vdd} 1.4202u 0 1.5005u 0 1.5007u {vdd} 1.5400u {vdd}
++ 1.5402u 0 1.5800u 0 1.5802u {vdd} 1.6200u {vdd} 1.6202u 0 1.6600u 0 1.6602u {vdd} 1.7000u {vdd}
++ 1.7002u 0 1.7400u 0 1.7402u {vdd} 1.7800u {vdd} 1.7802u 0 1.8200u 0 1.8202u {vdd} 1.8600u {vdd}
++ 1.8602u 0 1.9000u 0 1.9002u {vdd} 1.9400u {vdd} 1.9402u 0 2u 0) r=0
 Xlogic logic_in VSS VSS VDD VDD logic_out sky130_fd_sc_hd__clkbuf_4
 Clogic logic_out VSS 0.5p
 

@@ -152,7 +152,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, five hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- Residual offset over the mismatch run: three of 18 samples miss 0.8 mV (worst 3.77 mV at ff_hot). The comparator's decisions in those samples move by millivolts from one cycle to the next, which is not explained yet.
+- Residual offset over the mismatch run: three of 18 samples missed 0.8 mV (worst 3.77 mV at ff_hot) with the trapezoidal rule, whose ringing on VIN and H moved the decisions from one cycle to the next. The macro bench now integrates with Gear's method (see `doc/failures.md`). With the folded-cascode buffer, ss_cold sample 2 still keeps 1.17 mV, because the trim unit's nfet switch to VBN has no gate drive at ss_cold and downward steps stall, and the whole mismatch run has not been repeated.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow.
 - The macro's rows on the extracted core. All figures in the table above are from schematics.
 - `make drift`, the runs at the crossings of the ranges, and the planted faults of the model and the logic.
@@ -177,11 +177,16 @@ To build everything and pass the tests and the sign-off run:
 | `make test` | short tests of the held-error script and the calibration walk |
 | `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
-| `make typ` | `make cal`, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and the held error of each |
-| `make corners` | `make cal` and `make typ` at ss_cold and ff_hot |
-| `make mc` | `make cal` and `make typ` at typical over six fixed-seed mismatch samples |
+| `make typ` | calibration, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs, with the held error of each |
+| `make corners` | `make typ` at ss_cold and ff_hot, with the result in `doc/runs/corners.txt` |
+| `make mc` | the macro bench at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
+| `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
+| `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
+| `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make layout` | draws the core, runs DRC, LVS and extraction, writes its picture, then `make cal` on the extracted core |
 | `make rtl`, `make model` | not built yet; they say so and fail |
+
+The targets from `make corners` on run outside CI and take hours. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
 
 ## Last make typ
 
