@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification raised four more cases. S4 was checked against the first-cut circuit with the macro bench at tt, and S1 with a scratch copy of the buffer bench. S2 and S3 were not simulated yet. S1 to S3 stand in ``signoff/pending``.
+A second reading of the plan and the specification raised four more cases. S4 was checked against the first-cut circuit with the macro bench at tt, and S1 with a scratch copy of the buffer bench. The state of each case in the second revision is given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -88,18 +88,18 @@ A second reading of the plan and the specification raised four more cases. S4 wa
    * - S1
      - Consecutive samples near 0.5 V apart (a sine near 500 kHz) need the buffer to slew for about 0.5 us and then settle at its 1.2 MHz crossover within one hold phase, which the planned buffer cannot do. The ramp moves 20 mV a sample, so no row sees it.
      - serious
-     - Not fixed in the first cut. A scratch copy of the buffer bench (schematic, tt, ideal bias) took about 555 ns to settle a 0.3 to 0.8 V step within 1 mV, longer than the 480 ns hold phase, so the case holds. The faster first stage (stacks in parallel with main load devices, or a folded stage) is the planned change.
-     - Listed as ``settling_full_scale`` in ``signoff/pending``.
+     - The case held in the first cut: a scratch copy of the buffer bench (schematic, tt, ideal bias) took about 555 ns to settle a 0.3 to 0.8 V step within 1 mV. The second revision folds the first stage (crossover 8.1 to 8.7 MHz, slew 5.7 to 7.2 V/us on the schematic).
+     - Closed. The ``settling`` bench (sampler, hold capacitor, buffer and bias with the switched DAC) gives at most 0.001 mV at the sampling instant and at most 0.039 mV at the end of hold after full-scale steps at every corner, against the project's own 0.1 mV rows. The macro bench's sequence includes full-scale alternation.
    * - S2
      - A part calibrated at -20 C and 1.71 V and held at 85 C and 1.89 V: the trim also cancels the constant pedestal, whose correction grows with I/gm, and the supply change shifts the pedestal and the trimmed gates. The total can exceed 1.5 mV, and ``make drift`` as planned changes only temperature.
      - serious
-     - ``make drift`` is to change supply and temperature together over mismatch samples and fail above 1.5 mV.
-     - Listed as ``drift`` in ``signoff/pending``.
+     - ``make drift`` changes supply and temperature together over six mismatch samples: calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, with the code forced from the calibration run.
+     - Open. The target is built, but it has not run on the second revision, so ``drift`` stays in ``signoff/pending``.
    * - S3
      - The converter takes VOUT early in the hold phase, but the held error is judged at its end. On the ramp the buffer still lags by a few mV when the hold begins.
      - serious
-     - The instant at which the converter samples VOUT is to be specified and the held error measured there, with a switched DAC load.
-     - Listed as ``dac_window`` in ``signoff/pending``.
+     - The converter interface is specified: the DAC is connected from falling CLK + 10 ns, and the converter takes VOUT when the DAC switch opens at the rising edge. The held error is VOUT at that instant minus the input at the sampling instant, with the switched DAC in every bench that drives VOUT.
+     - Closed. The ``held_error`` rows and the settling bench's end-of-hold figures measure at that instant.
    * - S4
      - A downward trim step moves a unit gate from VDD back to the mirror node and puts its charge there, which opposes the step when it is judged, so the walk may pass the true toggle by a code or two.
      - serious

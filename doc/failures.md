@@ -78,7 +78,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **DAC switch opening at the decision.** The converter's DAC switch opens 0.2 ns before CMPCLK rises, and VOUT fell by 1.7 mV within 0.3 ns of the rising edge and recovered in about 10 ns (scratch block run at ss_cold). With the switch opened 5 ns after the edge in a scratch stand-in, VOUT at the decision was 0.4 mV below its held level instead. The preamplifier's output is slow (133 kOhm loads), and its difference moved by only 0.13 mV, 0.013 mV at the input, before the latch fired (same run with Gear's method). The part bound to the nodes fell below 0.2 mV without a change to the timing. The converter interface is therefore unchanged. The effect on the threshold itself was not isolated, because the tracking run at ff_hot with the late switch stopped at its first time point (time step too small).
 
-**Downward trim steps stall at ss_cold with the folded-cascode buffer.** In the macro bench at ss_cold, mismatch sample 2, the held offset stayed between 1.02 and 1.21 mV while walk 1 moved the code down from 32 to 3, so the residual offset is 1.17 mV (spread 0.18 mV, held error 1.22 mV). The trim itself works in this sample: with the code forced, the output at the end of track is -4.56 mV at code 3 and +2.49 mV at code 32 (scratch copies of the same deck), and the trim bench gives -7.3 to +9.4 mV at ss_cold. The cause is the switch that returns a unit's gate to VBN. In `trim_unit` it is an nfet_01v8 of W 0.42 um with its gate on VDD, and with VBN at 1.12 V its gate-source voltage is 0.59 V at 1.71 V, below its threshold with body effect at -20 C. An upward step pulls a gate to VDD through the PMOS at once, but a downward step leaves the gate near VDD for far longer than a cycle. The ff_hot samples walk mostly upward and trim normally. A switch that passes VBN at every corner, for example a transmission gate with its PMOS gate on the unit's select, is needed in `trim_unit`, which belongs to the buffer's own design and is not changed here.
+**Downward trim steps stall at ss_cold with the folded-cascode buffer.** In the macro bench at ss_cold, mismatch sample 2, the held offset stayed between 1.02 and 1.21 mV while walk 1 moved the code down from 32 to 3, so the residual offset is 1.17 mV (spread 0.18 mV, held error 1.22 mV). The trim itself works in this sample: with the code forced, the output at the end of track is -4.56 mV at code 3 and +2.49 mV at code 32 (scratch copies of the same deck), and the trim bench gives -7.3 to +9.4 mV at ss_cold. The cause is the switch that returns a unit's gate to VBN. In `trim_unit` it is an nfet_01v8 of W 0.42 um with its gate on VDD, and with VBN at 1.12 V its gate-source voltage is 0.59 V at 1.71 V, below its threshold with body effect at -20 C. An upward step pulls a gate to VDD through the PMOS at once, but a downward step leaves the gate near VDD for far longer than a cycle. The ff_hot samples walk mostly upward and trim normally. The switch is now an lvt pfet to VBN driven through a local inverter (see "Trim gates stuck at VDD at ss_cold" under the folded-cascode buffer). This sample has not been rerun outside CI since, so its figure on the new switch is the CI run's.
 
 ## Calibration logic in ngspice
 
