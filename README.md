@@ -127,54 +127,63 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ## Results
 
-The table is signoff's `spec/table.md` from `signoff run signoff/spuhold.toml`, run by `.ci/run` on a fresh clone of commit fab1d15 on 2026-12-25 (37 minutes on 8 cores; the verdict was SIGNOFF OPEN). The logic has changed since only at its 77-cycle stop, which no run reached. Every transistor figure is from the schematic netlists with estimated wire loads; nothing is extracted yet. Rows of the model, the logic bench and the flow are not measured because those parts are not built.
+The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 52 minutes on one thread (nine or ten runs shared eight cores), so its 21 runs need about 2.5 hours on 8 cores, and the run was stopped with the session after its first eight macro runs. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Held error after trim, 0.3 to 0.8 V, typical corner | at most 1.5 | 0.975 | mV | tt | 0.975 | 0.975 | met on the schematic |
-| Held error after trim, 0.3 to 0.8 V, 500 ns track phase | at most 1.5 | 1.265 | mV | ss_cold | 0.975 | 1.265 | met on the schematic |
-| Held error after trim, fixed-seed mismatch run at the typical corner | at most 1.5 | 0.888 | mV | tt sample 2 | 0.301 | 0.888 | met on the schematic |
-| Residual offset after calibration | at most 0.8 | 0.61445 | mV | ss_cold | 0.2719 | 0.61445 | met on the schematic |
-| Residual offset after calibration, every corner and mismatch sample | at most 0.8 | 3.7688 | mV | ff_hot sample 6 | 0.0225 | 3.7688 | missed on the schematic |
-| Residual offset after calibration, stretch goal | at most 0.3 | 3.7688 | mV | ff_hot sample 6 | 0.0225 | 3.7688 | missed on the schematic (stretch) |
-| Offset before trim, at the reset code (reported) | no limit | -2.2452 | mV | tt | -2.6431 | -0.4142 | measured on the schematic (stretch) |
-| Offset before trim over the mismatch run (reported) | no limit | -2.1122 | mV | tt sample 1 | -3.3158 | 1.339 | measured on the schematic (stretch) |
-| Ready flag after reset is released | at most 80 | 38 | cycles | ss_cold | 37 | 38 | met on the schematic |
-| Supply current at 1 MS/s after calibration | at most 200 | 68.672 | uA | tt | 68.672 | 68.672 | met on the schematic |
-| Largest offset step between adjacent trim codes | at most 0.5 | 0.43664 | mV | tt | 0.39595 | 0.43664 | met on the schematic |
-| Trim steps against the direction of the code | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Held-output rejection of a 100 kHz supply ripple in hold, from .ac | at least 40 | 41.863 | dB | ff_hot | 41.863 | 43.635 | met on the schematic |
-| Hold buffer phase margin into 1 pF, worst trim code | at least 55 | 72.442 | deg | ss_cold | 72.442 | 74.205 | met on the schematic |
-| Bias and hold buffer settled after the supply ramp | at most 10 | 5.6069 | us | ff_hot | 5.2255 | 5.6069 | met on the schematic |
-| Comparator input-referred noise, rms, estimated from .noise | at most 300 | 107.62 | uV | ff_hot | 68.862 | 107.62 | met on the schematic |
-| Model against transistors: held error across the ramp | at most 0.3 |  | mV |  |  |  | not measured |
-| SFDR at 1 MS/s near Nyquist, on the model | at least 66 |  | dB |  |  |  | not measured (stretch) |
-| Calibration logic bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Calibration walk cases that miss their code, including downward steps kicked by 3.8 mV | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| Bottom plate opens before the sampling switch | at least 0.5 | 1.3237 | ns | ff_hot | 1.3237 | 1.6764 | met on the schematic |
-| Sampling switch opens before the bottom plate is grounded again | at least 0.5 | 2.5551 | ns | ff_hot | 2.5551 | 6.665 | met on the schematic |
-| Bottom plate grounded again before the code and swap lines switch | at least 0.5 | 0.7256 | ns | ss_cold | 0.7256 | 1.1126 | met on the schematic |
-| Capacitance from the hold node to VDD in hold | at most 20 | 0.0010523 | fF | ss_cold | 0.00081375 | 0.0010523 | met on the schematic |
-| Rejection of a 100 kHz supply ripple at VNW | at least 25 | 25.612 | dB | ss_cold | 25.612 | 27.85 | met on the schematic |
+| Row | Limit | tt | ss_cold | ff_hot | tt sample 2 | tt sample 3 |
+|---|---|---|---|---|---|---|
+| Held error over the 30-sample sequence (mV) | at most 1.5 | 0.314 | 0.239 | 0.526 | 0.454 | 0.257 |
+| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.013 | 0.079 |
+| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -0.38 | +0.70 |
+| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 14 | 14 |
+| Final code | | 37 | 34 | 39 | 33 | 30 |
+| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own) | 0.010 | 0.063 | 0.036 | 0.342 | 0.172 |
+| Supply current after calibration (µA) | at most 200 | 143.5 | 141.9 | 146.6 | 143.0 | 145.6 |
+| Run time on one thread (minutes) | | 46 | 36 | 52 | 47 | 49 |
+
+The worst held error of each run falls on a full-scale step, and at tt the error is about +0.3 mV at 0.3 V and about 0 at 0.8 V, which is the signal-dependent pedestal. The project's held-offset spread row judges the nominal corners, where it is met. In mismatch samples 2 and 3 the held offset moved by 0.34 and 0.17 mV over four hold phases at a fixed code, which the residual offset did not show, and the cause is not known yet.
+
+The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 66.0, 70.6 and 58.2 degrees at tt, ss_cold and ff_hot, against 55. The row stays open because the bias block in its bench has no layout.
+
+The blocks' benches on the extracted core, run one corner at a time with `signoff sim` before the merge, gave the following. These runs are of the drawn core at its final sizes.
+
+| Bench figure | Value | Run |
+|---|---|---|
+| Largest trim step (ff_hot) | 0.493 mV, no reversal, range -12.0 to +12.4 mV | trim bench, ff_hot |
+| Phase margin, crossover, slew (tt) | 66.2 degrees, 8.39 MHz, 6.16 V/µs, gain 85.5 dB | stability bench, tt |
+| Capacitance from H to VDD | 3.01 fF at ff_hot, 3.57 fF at ss_cold | sampler bench |
+
+The schematic runs of the buffer's benches at tt, ss_cold and ff_hot gave the following.
+
+| Bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest trim step (mV) | 0.377 | 0.320 | 0.437 |
+| Trim range (mV) | -8.67 to +10.18 | -6.63 to +9.40 | -10.99 to +10.82 |
+| Phase margin (degrees) | 70.2 | 74.2 | 64.5 |
+| Crossover (MHz) | 8.45 | 8.14 | 8.73 |
+| Slew rate (V/µs) | 6.43 | 5.65 | 7.24 |
+| Open-loop gain (dB) | 85.5 | 86.0 | 83.5 |
+| Settling error at the sampling instant, up and down (mV) | at most 0.0007 | at most 0.0007 | at most 0.0007 |
+| Settling error at the end of hold, up / down (mV) | 0.032 / 0.032 | 0.022 / 0.002 | 0.039 / 0.035 |
+| Supply rejection at 100 kHz (dB) | 56.3 | 50.7 | 56.3 |
+| Rejection of the path through H alone (dB) | 57.9 | 58.0 | 57.3 |
+| VNW rejection at 100 kHz (dB) | 33.8 | 32.6 (32.9 at ss, 85 C, 1.71 V) | 34.3 |
+| Start-up after the supply ramp (µs) | 2.05 | 2.54 | 1.58 |
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and it is not counted until the logic's power comes from its own flow.
 
-The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, five hold phases at that level and a 0.3 to 0.8 V ramp of 26 samples, and it follows READY so that a short calibration makes a short run. On one thread a run took 7.5 to 13.3 minutes at ss_cold with mismatch (six samples and the nominal one, in a `signoff run` of commit 0d69bbc with nine ngspice processes on eight cores), against the plan's 8 minutes. The cost was cut by `set xtrtol=7`, KLU and the READY-following timeline. The circuit and the stand-in for the converter's logic are unchanged.
+The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases of the residual offset, and a sequence of 30 samples that starts 6 µs after READY: full-scale alternation between 0.3 and 0.8 V, repeats of a level, 2 mV steps after full-scale ones, steps from each end to mid-range, nine fixed-seed random levels and a 20 mV ramp. It follows READY, so a short calibration makes a short run. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold.
 
 ## What is not met yet
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- Residual offset over the mismatch run: three of 18 samples missed 0.8 mV (worst 3.77 mV at ff_hot) with the trapezoidal rule, whose ringing on VIN and H moved the decisions from one cycle to the next. The macro bench now integrates with Gear's method (see `doc/failures.md`). With the folded-cascode buffer, ss_cold sample 2 still keeps 1.17 mV, because the trim unit's nfet switch to VBN has no gate drive at ss_cold and downward steps stall, and the whole mismatch run has not been repeated.
-- The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow.
-- The macro's rows on the extracted core. All figures in the table above are from schematics.
-- `make drift`, the runs at the crossings of the ranges, and the planted faults of the model and the logic.
-- Three cases of the plan's second review: full-scale steps between consecutive samples do not settle in one hold phase, the held error is judged at the end of hold rather than when the converter takes VOUT, and drift under supply and temperature together.
-- The macro bench's run time is above the plan's 8 minutes.
+- The macro's run time. One macro run on the extracted core takes 36 to 52 minutes on one thread against the plan's 6 minutes, so the whole CI takes about 2.5 hours on 8 cores, above its budget. Removing the extracted coupling capacitors below 1 fF cut a run at tt by only 14% (scratch copies of the CI's deck, first 12 µs), so the time lies in the devices and time points.
+- Residual offset over the 18 mismatch samples, which the unfinished CI run judged only in part (tt samples 2 and 3 at 0.013 and 0.079 mV).
+- The core's phase-margin row, open until the bias block is drawn.
+- The planted trim-line fault, which patches the trim stack's schematic, while signoff now simulates the drawn stack.
+- The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
+- `make drift`, `make corners`, `make mc`, `make badinputs` and the crossings are built but have not run on the second revision.
+- The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).
 
 ## Using it
 
