@@ -97,3 +97,9 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 **Trim step over its limit on the extracted core.** With the cascodes, the top mirror, the second stage and the VCN source split into fingers of half their schematic width, each finger fell into a narrower bin of the kit's models, and the folding nodes sat 43 mV higher than in the schematic (0.397 against 0.354 V at tt, code 32). The stacks, which run in triode at the folding nodes, carried more current, and the largest trim step on the extracted core was 0.507 mV at ff_hot against 0.5 mV (trim bench). Those devices are now drawn as single fingers of their schematic width, every finger of the others stays in the bin of its schematic width, and the folding nodes match within 2 mV. The largest step is 0.493 mV at ff_hot on the extracted core, still above the schematic's 0.437 mV. The rest comes from the units' source and drain resistance: xschem's symbols give nrd and nrs of 0.29/W, Magic's netlist gives none, and the kit's default of 0.14/W halves the series resistance of each unit. The schematic with 0.14/W moves the offset at code 0 and tt from -8.67 to -9.97 mV, against -9.68 mV on the extracted core (scratch operating-point decks).
 
 **Core twice as large with the local inverters.** Each switchable unit's PMOS pass to VBN needs its select line on the same side as its inverter's output, so the inverters are drawn turned over, and every TRIM_B line then reaches two channels. Each TRIM_B line gets its own spine, and the core grew from 75,502 to 187,010 um2 (make layout). DRC, LVS and the hold node's couplings are unaffected, and no TRIM_B line couples to H in the extracted netlist. A row of its own for the inverters would keep TRIM_B in one channel and was not tried.
+
+## Sign-off
+
+**Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then need about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. Removing the 6899 capacitors below 1 fF that touch neither H nor VDD (7.9 % of the extracted capacitance) cut the first 12 µs of the tt run from 694 s to 595 s (scratch copies of the CI's deck), so the time lies in the devices and the time points rather than in the parasitics. Not fixed yet.
+
+**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. It stays listed in `signoff/pending` until it moves into the layout script.
