@@ -127,18 +127,18 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 52 minutes on one thread (nine or ten runs shared eight cores), so its 21 runs need about 2.5 hours on 8 cores, and the session ended while it ran, when five of its macro runs had finished. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
+The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 57 minutes on one thread (nine or ten runs shared eight cores), so its 21 runs need about 2.5 hours on 8 cores, and the session ended while it ran, when six of its macro runs had finished. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
 
-| Row | Limit | tt | ss_cold | ff_hot | tt sample 2 | tt sample 3 |
-|---|---|---|---|---|---|---|
-| Held error over the 30-sample sequence (mV) | at most 1.5 | 0.314 | 0.239 | 0.526 | 0.454 | 0.257 |
-| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.013 | 0.079 |
-| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -0.38 | +0.70 |
-| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 14 | 14 |
-| Final code | | 37 | 34 | 39 | 33 | 30 |
-| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own) | 0.010 | 0.063 | 0.036 | 0.342 | 0.172 |
-| Supply current after calibration (µA) | at most 200 | 143.5 | 141.9 | 146.6 | 143.0 | 145.6 |
-| Run time on one thread (minutes) | | 46 | 36 | 52 | 47 | 49 |
+| Row | Limit | tt | ss_cold | ff_hot | tt sample 2 | tt sample 3 | tt sample 5 |
+|---|---|---|---|---|---|---|---|
+| Held error over the 30-sample sequence (mV) | at most 1.5 | 0.314 | 0.239 | 0.526 | 0.454 | 0.257 | 0.417 |
+| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.013 | 0.079 | 0.119 |
+| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -0.38 | +0.70 | -2.36 |
+| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 14 | 14 | 20 |
+| Final code | | 37 | 34 | 39 | 33 | 30 | 38 |
+| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own) | 0.010 | 0.063 | 0.036 | 0.342 | 0.172 | 0.060 |
+| Supply current after calibration (µA) | at most 200 | 143.5 | 141.9 | 146.6 | 143.0 | 145.6 | 141.1 |
+| Run time on one thread (minutes) | | 46 | 36 | 52 | 47 | 49 | 57 |
 
 The worst held error of each run falls on a full-scale step, and at tt the error is about +0.3 mV at 0.3 V and about 0 at 0.8 V, which is the signal-dependent pedestal. The project's held-offset spread row judges the nominal corners, where it is met. In mismatch samples 2 and 3 the held offset moved by 0.34 and 0.17 mV over four hold phases at a fixed code, which the residual offset did not show, and the cause is not known yet.
 
@@ -177,8 +177,8 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- The macro's run time. One macro run on the extracted core takes 36 to 52 minutes on one thread against the plan's 6 minutes, so the whole CI takes about 2.5 hours on 8 cores, above its budget. Removing the extracted coupling capacitors below 1 fF cut a run at tt by only 14% (scratch copies of the CI's deck, first 12 µs), so the time lies in the devices and time points.
-- Residual offset over the 18 mismatch samples, which the unfinished CI run judged only in part (tt samples 2 and 3 at 0.013 and 0.079 mV).
+- The macro's run time. One macro run on the extracted core takes 36 to 57 minutes on one thread against the plan's 6 minutes, so the whole CI takes about 2.5 hours on 8 cores, above its budget. Removing the extracted coupling capacitors below 1 fF cut a run at tt by only 14% (scratch copies of the CI's deck, first 12 µs), so the time lies in the devices and time points.
+- Residual offset over the 18 mismatch samples, which the unfinished CI run judged only in part (tt samples 2, 3 and 5 at 0.013, 0.079 and 0.119 mV).
 - The core's phase-margin row, open until the bias block is drawn.
 - The planted trim-line fault, which patches the trim stack's schematic, while signoff now simulates the drawn stack.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
