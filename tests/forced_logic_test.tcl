@@ -5,26 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts drift_hold.tcl]
 set work [file join $root build tests]
 file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-proc read_file {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+source [file join $root tests check.tcl]
+source [file join $root scripts simulation.tcl]
 
 # write the forced logic for one code and return its text, or the error
 proc forced {code} {

@@ -4,8 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts held_error.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 
 proc run_script {log} {
     global script
@@ -14,17 +13,6 @@ proc run_script {log} {
         return [list fail $output]
     }
     return [list ok $output]
-}
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
 }
 
 proc figure {output} {
