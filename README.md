@@ -144,7 +144,7 @@ The worst held error of each run falls on a full-scale step, and at tt the error
 
 The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 66.0, 70.6 and 58.2 degrees at tt, ss_cold and ff_hot, against 55. The row stays open because the bias block in its bench has no layout.
 
-The blocks' benches on the extracted core, run one corner at a time with `signoff sim` before the merge, gave the following. These runs are of the drawn core at its final sizes.
+The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
 | Bench figure | Value | Run |
 |---|---|---|
@@ -152,7 +152,7 @@ The blocks' benches on the extracted core, run one corner at a time with `signof
 | Phase margin, crossover, slew (tt) | 66.2 degrees, 8.39 MHz, 6.16 V/µs, gain 85.5 dB | stability bench, tt |
 | Capacitance from H to VDD | 3.01 fF at ff_hot, 3.57 fF at ss_cold | sampler bench |
 
-The schematic runs of the buffer's benches at tt, ss_cold and ff_hot gave the following.
+The buffer's benches on the schematic, each run with `signoff sim` at tt, ss_cold and ff_hot before the core was drawn, gave the following.
 
 | Bench figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
