@@ -127,7 +127,7 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 57 minutes on one thread (nine or ten runs shared eight cores), so its 21 runs need about 2.5 hours on 8 cores, and the session ended while it ran, when six of its macro runs had finished. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
+The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 57 minutes on one thread (nine or ten runs shared eight cores), two tt mismatch samples with long walks still ran after 83 minutes, beyond the bench's 60-minute time-out, so its 21 runs need about 2.5 hours on 8 cores, and the session ended while it ran, when six of its macro runs had finished. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | tt sample 2 | tt sample 3 | tt sample 5 |
 |---|---|---|---|---|---|---|---|
