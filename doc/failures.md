@@ -102,4 +102,4 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (57 for tt sample 5) (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then need about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. Removing the 6899 capacitors below 1 fF that touch neither H nor VDD (7.9 % of the extracted capacitance) cut the first 12 µs of the tt run from 694 s to 595 s (scratch copies of the CI's deck), so the time lies in the devices and the time points rather than in the parasitics. The same 12 µs without KLU were still running after more than 1000 s and were stopped, so KLU stays. Not fixed yet.
 
-**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. It stays listed in `signoff/pending` until it moves into the layout script.
+**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core).
