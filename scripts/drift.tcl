@@ -169,11 +169,11 @@ set lines [record_header "Calibration at one end of the temperature and supply r
     "tclsh scripts/drift.tcl $samples $corner (make drift SAMPLES=$samples)"]
 lappend lines "Process $corner, schematic netlists with estimated wire loads, the nominal run and mismatch samples 1 to $samples."
 lappend lines "The cold end is -20 C and 1.71 V, the hot end 85 C and 1.89 V. Each end runs the macro bench"
-lappend lines "(calibration, then its 30-sample sequence). The code found is then forced at the other end by"
+lappend lines "(calibration, then its sequence of held samples). The code found is then forced at the other end by"
 lappend lines "scripts/drift_hold.tcl, which runs the same bench with the walk replaced by fixed levels on the same"
 lappend lines "inverters, so every device keeps its mismatch draw. As a check, the forced deck also runs at the cold"
 lappend lines "end with the code found there (the nominal run and $check_samples mismatch samples), and must match the"
-lappend lines "macro bench within 0.1 mV. The held error is the worst of the 30 samples, in mV. CPU is the ngspice"
+lappend lines "macro bench within 0.1 mV. The held error is the worst of the sequence, in mV. CPU is the ngspice"
 lappend lines "analysis time of one run, in seconds."
 lappend lines ""
 lappend lines [format "%-10s | %-36s | %-36s" "" "calibrated cold, held hot" "calibrated hot, held cold"]

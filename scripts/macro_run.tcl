@@ -14,7 +14,7 @@ if {![string is integer -strict $samples] || $samples < 0} {
 set started [clock seconds]
 
 # choose the input levels of the run
-# The macro mode keeps the bench's own 30-sample sequence.
+# The macro mode keeps the bench's own sequence.
 set levels {}
 switch -- $mode {
     cal - macro {}
@@ -54,8 +54,10 @@ if {$mode ne "macro"} {
         exit 1
     }
 }
-set sequence_samples 30
-regexp -line {^\.param sequence_samples = (\d+)} $deck - sequence_samples
+if {![regexp -line {^\.param sequence_samples = (\d+)} $deck - sequence_samples]} {
+    puts stderr "macro_run: sequence_samples not found in benches/macro.sp"
+    exit 1
+}
 file mkdir build/$name
 set fh [open build/$name/macro_$mode.sp w]
 puts -nonewline $fh $deck
