@@ -1,7 +1,7 @@
 spuhold macro: reset, calibration at 0.55 V, then a sequence of held samples
 
 * sequence timing, in microseconds after READY
-.param sequence_samples = 12
+.param sequence_samples = 7
 .param sequence_start = 6
 .param t_release = 3.3u
 .param t_limit = {t_release + 82u + (sequence_start + sequence_samples + 1) * 1u}
@@ -43,25 +43,20 @@ Rsince since 0 1T
 * input through the front end's 1 kOhm
 * READY rises about 8 ns after a falling edge, so sample k of the sequence changes 20 ns into
 * the track phase, at since = sequence_start + k - 0.488, and is taken 480 ns later.
-* Levels: full-scale steps up and down, each twice, a 2 mV step after a full-scale step each
-* way, the first three levels drawn by Tcl's rand() after srand(7), and a 20 mV ramp.
-* Twelve samples keep every kind of step, because each microsecond of the extracted macro
-* costs about 40 s on one thread.
+* Levels: a full-scale step up and one down, the first two levels drawn by Tcl's rand() after
+* srand(7), and a 20 mV ramp down from the second. The sequence is this short because each
+* microsecond of the extracted macro costs about 50 s of CPU with eight runs at once, and the
+* 21 runs of the locked rows must fit the CI's two hours.
 Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1},
 + -1000, 0.550,
 + 0.512, 0.550, 0.517, 0.300,
 + 1.512, 0.300, 1.517, 0.800,
 + 2.512, 0.800, 2.517, 0.300,
-+ 3.512, 0.300, 3.517, 0.800,
-+ 4.512, 0.800, 4.517, 0.798,
-+ 5.512, 0.798, 5.517, 0.300,
-+ 6.512, 0.300, 6.517, 0.302,
-+ 7.512, 0.302, 7.517, 0.760,
-+ 8.512, 0.760, 8.517, 0.445,
-+ 9.512, 0.445, 9.517, 0.405,
-+ 10.512, 0.405, 10.517, 0.425,
-+ 11.512, 0.425, 11.517, 0.445,
-+ 1000, 0.445)
++ 3.512, 0.300, 3.517, 0.760,
++ 4.512, 0.760, 4.517, 0.445,
++ 5.512, 0.445, 5.517, 0.425,
++ 6.512, 0.425, 6.517, 0.405,
++ 1000, 0.405)
 Rinput vin_src vin 1k
 
 * bench current for the bias

@@ -221,7 +221,7 @@ close $fh
 set benches {}
 foreach {case spec} $cases { lappend benches bad_$case }
 set out build/signoff/badinputs
-puts "badinputs: [llength $benches] cases at tt (schematic, one thread a run)"
+puts "badinputs: [llength $benches] cases at tt (extracted core, one thread a run)"
 set status [simulate badinputs $out [llength $benches] build/badinputs/badinputs.toml {*}$benches \
     --corner tt --samples 0]
 
@@ -294,7 +294,7 @@ foreach {case spec} $cases {
 # record the result
 set lines [record_header "The macro bench's circuit under bad inputs, then back to normal" \
     "tclsh scripts/badinputs.tcl (make badinputs)"]
-lappend lines "Corner tt (1.8 V, 27 C), schematic netlists with estimated wire loads, one run a case."
+lappend lines "Corner tt (1.8 V, 27 C), extracted core with the other blocks as schematics, one run a case."
 lappend lines "Reset is released at 3.3 us. A fault that lasts through a calibration ends at 85 us, and RST_N is"
 lappend lines "then pulsed low for 1 us so that the part calibrates again. The other faults end at about 30 us."
 lappend lines ""

@@ -34,13 +34,13 @@ close $fh
 set names [lmap crossing $crossings {lindex $crossing 0}]
 set out build/signoff/crossings
 set started [clock seconds]
-puts "crossings: [llength $benches] benches at [llength $names] crossings (schematic, one thread a run)"
+puts "crossings: [llength $benches] benches at [llength $names] crossings (extracted core, one thread a run)"
 set status [simulate crossings $out [expr {[llength $benches] * [llength $names]}] build/crossings/crossings.toml \
     {*}$benches --corner [join $names ,] --samples 0]
 
 # figures of each run
 set lines [record_header "Block benches at the crossings of the ranges" "tclsh scripts/crossings.tcl"]
-lappend lines "Schematic netlists with estimated wire loads, nominal runs. Crossings (process, supply, temperature, resistors and capacitors):"
+lappend lines "Extracted core with the other blocks as schematics, nominal runs. Crossings (process, supply, temperature, resistors and capacitors):"
 foreach crossing $crossings {
     lappend lines "  [lindex $crossing 0]: [lrange $crossing 1 end]"
 }

@@ -171,7 +171,7 @@ The buffer's benches on the schematic, each run with `signoff sim` at tt, ss_col
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and it is not counted until the logic's power comes from its own flow.
 
-The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases of the residual offset, and a sequence of 30 samples that starts 6 µs after READY: full-scale alternation between 0.3 and 0.8 V, repeats of a level, 2 mV steps after full-scale ones, steps from each end to mid-range, nine fixed-seed random levels and a 20 mV ramp. It follows READY, so a short calibration makes a short run. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold.
+The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases of the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp. It follows READY, so a short calibration makes a short run. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The sequence was 30 samples long until the CI run of ee4d4e4 showed that the extracted core costs about 40 s of CPU a simulated microsecond.
 
 ## What is not met yet
 
@@ -180,7 +180,6 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The macro's run time. One macro run on the extracted core takes 36 to 57 minutes on one thread against the plan's 6 minutes, so the whole CI takes about 2.5 hours on 8 cores, above its budget. Removing the extracted coupling capacitors below 1 fF cut a run at tt by only 14% (scratch copies of the CI's deck, first 12 µs), so the time lies in the devices and time points.
 - Residual offset over the 18 mismatch samples, which the unfinished CI run judged only in part (tt samples 2, 3 and 5 at 0.013, 0.079 and 0.119 mV).
 - The core's phase-margin row, open until the bias block is drawn.
-- The planted trim-line fault, which patches the trim stack's schematic, while signoff now simulates the drawn stack.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift`, `make corners`, `make mc`, `make badinputs` and the crossings are built but have not run on the second revision.
 - The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).

@@ -100,6 +100,12 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 ## Sign-off
 
-**Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (57 for tt sample 5) (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then need about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. Removing the 6899 capacitors below 1 fF that touch neither H nor VDD (7.9 % of the extracted capacitance) cut the first 12 µs of the tt run from 694 s to 595 s (scratch copies of the CI's deck), so the time lies in the devices and the time points rather than in the parasitics. The same 12 µs without KLU were still running after more than 1000 s and were stopped, so KLU stays. Not fixed yet.
+**Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (57 for tt sample 5) (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then needed about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. The first 8 µs of the CI's tt deck, run with signoff's ngspice settings beside four other runs, took 305 s: 6635 equations, 1065 accepted time points a microsecond, 3.3 Newton iterations a point, 204 s loading the devices and 52 s factoring. The same 8 µs on the schematic core took about half as long (103 against 199 s, both with device bypass and without signoff's settings), so the extraction doubles the cost. The attempts, each on scratch copies of the CI's deck:
+
+1. Removing the 6899 capacitors below 1 fF that touch neither H nor VDD (7.9 % of the extracted capacitance) cut the first 12 µs at tt from 694 s to 595 s. Not taken, because it drops drawn coupling. Without KLU the same 12 µs ran over 1000 s, so KLU stays.
+2. Device bypass (`.option bypass=1`) cut the load time by about 30%, but over the whole tt run the held samples moved by up to 0.37 mV against the run without it (0.20 mV after a full-scale step down), and the held-offset spread rose from 0.010 to 0.072 mV. Not taken.
+3. Driving the 63 TRIM_B lines from the bridges through 3 kOhm instead of the logic's inv_1 cells saved 10% of the load time and nothing overall (312 against 305 s for the first 8 µs). Not taken.
+
+The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
 **Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core).
