@@ -70,9 +70,10 @@ mc: build
 drift: build
 	tclsh scripts/drift.tcl $(or $(SAMPLES),6)
 
-# outside CI: bad inputs during calibration, then normal operation (result in doc/runs/badinputs.txt)
+# outside CI: bad inputs during calibration, then normal operation (CASES="clock_high ..." runs some;
+# result in doc/runs/badinputs.txt)
 badinputs: build
-	tclsh scripts/badinputs.tcl
+	tclsh scripts/badinputs.tcl $(CASES)
 
 # outside CI: the blocks' shortest benches at the crossings of the ranges (result in doc/runs/crossings.txt)
 crossings: build

@@ -187,4 +187,4 @@ Review of the second revision
      - With about 900 devices and about 30 edges a cycle, each ringing the 1 nH supply, a cycle costs about 4 s, so calibration at ss_cold takes about 4 minutes and every 100 further samples about 7 minutes.
      - moderate
      - At most 30 samples after calibration on transistors, the long records on the model, and fewer devices where they carry no function.
-     - The run times in the README, against 6 minutes at ss_cold.
+     - The run times in the README, against 6 minutes at ss_cold. Open: on the extracted core a macro run takes 18 to 37 minutes with eight runs at once, and the sequence after calibration is 7 samples (CI run of 640f199, 107 minutes in all).

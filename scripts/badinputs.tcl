@@ -20,6 +20,19 @@ set cases {
     input_vdd  {85   pulse {ready 1 err 1}           "VIN source at VDD until 85 us"}
 }
 
+# keep only the cases named on the command line, if any
+if {[llength $argv] > 0} {
+    set chosen {}
+    foreach name $argv {
+        if {![dict exists $cases $name]} {
+            puts stderr "badinputs: no case $name"
+            exit 2
+        }
+        dict set chosen $name [dict get $cases $name]
+    }
+    set cases $chosen
+}
+
 # value of a figure, or ? when it was not printed
 proc lookup {values name} {
     if {[dict exists $values $name]} { return [dict get $values $name] }

@@ -127,22 +127,31 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit ee4d4e4 with an empty HOME, started on 2026-12-25. The core's sign-off finished (SIGNOFF OPEN). The macro's sign-off did not finish: one macro run on the extracted core takes 36 to 57 minutes on one thread (nine or ten runs shared eight cores), two tt mismatch samples with long walks still ran after 83 minutes, beyond the bench's 60-minute time-out, so its 21 runs need about 2.5 hours on 8 cores, and the session ended while it ran, when six of its macro runs had finished. The table gives what those runs printed, with `held_error_mv` computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics.
+The figures below come from `.ci/run` on a fresh clone of commit 640f199 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-25. It took 107 minutes. The core's sign-off ended SIGNOFF OPEN. The macro's sign-off ended SIGNOFF FAIL only because `signoff/pending` still listed `residual_offset_mismatch`, which that run met in all 18 samples; the row has since been removed, and no bench or circuit changed. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics. `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
-| Row | Limit | tt | ss_cold | ff_hot | tt sample 2 | tt sample 3 | tt sample 5 |
-|---|---|---|---|---|---|---|---|
-| Held error over the 30-sample sequence (mV) | at most 1.5 | 0.314 | 0.239 | 0.526 | 0.454 | 0.257 | 0.417 |
-| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.013 | 0.079 | 0.119 |
-| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -0.38 | +0.70 | -2.36 |
-| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 14 | 14 | 20 |
-| Final code | | 37 | 34 | 39 | 33 | 30 | 38 |
-| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own) | 0.010 | 0.063 | 0.036 | 0.342 | 0.172 | 0.060 |
-| Supply current after calibration (µA) | at most 200 | 143.5 | 141.9 | 146.6 | 143.0 | 145.6 | 141.1 |
-| Run time on one thread (minutes) | | 46 | 36 | 52 | 47 | 49 | 57 |
+| Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
+|---|---|---|---|---|---|
+| Held error over the 7-sample sequence (mV) | at most 1.5 | 0.313 | 0.239 | 0.413 | 0.837 (ss_cold sample 4) |
+| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.711 (ss_cold sample 4) |
+| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -8.25 to +6.07 |
+| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 36 (ss_cold sample 6) |
+| Final code | | 37 | 34 | 39 | 11 to 52 |
+| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own, nominal corners) | 0.010 | 0.063 | 0.036 | 0.413 (tt sample 2) |
+| Supply current after calibration (µA) | at most 200 (tt) | 143.5 | 141.9 | 146.6 | 131.5 to 148.5 |
+| Largest trim step (mV) | at most 0.5 | 0.430 | 0.368 | 0.493 | |
+| Supply rejection (dB) | at least 40 | 56.7 | 50.5 | 56.6 | |
+| Phase margin, worst of codes 0, 32, 63 (degrees) | at least 55 | 65.6 | 70.4 | 57.6 | |
+| Crossover (MHz) | | 8.36 | 8.14 | 8.43 | |
+| Start-up after the supply ramp (µs) | at most 10 | 2.10 | 2.50 | 1.61 | |
+| Comparator noise (µV) | at most 300 | 84.6 | 68.9 | 107.6 | |
 
-The worst held error of each run falls on a full-scale step, and at tt the error is about +0.3 mV at 0.3 V and about 0 at 0.8 V, which is the signal-dependent pedestal. The project's held-offset spread row judges the nominal corners, where it is met. In mismatch samples 2 and 3 the held offset moved by 0.34 and 0.17 mV over four hold phases at a fixed code, which the residual offset did not show, and the cause is not known yet.
+The project's own rows were all met: settling at most 0.054 mV, hold node to VDD at most 3.46 fF, VNW rejection at least 32.6 dB, and the clock separations at least 0.73 ns. The planted trim-line fault was caught by `trim_step` (0.704 mV at ff_hot on the patched core).
 
-The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 66.0, 70.6 and 58.2 degrees at tt, ss_cold and ff_hot, against 55. The row stays open because the bias block in its bench has no layout.
+The worst held error of each nominal run falls on a full-scale step. The held-offset spread row judges the nominal corners, where it is met. In several mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.41 mV in tt sample 2, 0.32 mV in ss_cold sample 5), which the residual offset averages out. The converter's stand-in switches once at each sampling edge, in opposite directions in alternate cycles, which is a likely cause, but it has not been checked by a run.
+
+Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
+
+The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 58.2 to 70.6 degrees against 55, and the row stays open because the bias block in its bench has no layout.
 
 The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
@@ -177,8 +186,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- The macro's run time. One macro run on the extracted core takes 36 to 57 minutes on one thread against the plan's 6 minutes, so the whole CI takes about 2.5 hours on 8 cores, above its budget. Removing the extracted coupling capacitors below 1 fF cut a run at tt by only 14% (scratch copies of the CI's deck, first 12 µs), so the time lies in the devices and time points.
-- Residual offset over the 18 mismatch samples, which the unfinished CI run judged only in part (tt samples 2, 3 and 5 at 0.013, 0.079 and 0.119 mV).
+- The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The core's phase-margin row, open until the bias block is drawn.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift`, `make corners`, `make mc`, `make badinputs` and the crossings are built but have not run on the second revision.
