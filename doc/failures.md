@@ -109,3 +109,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
 **Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core).
+
+**Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). The same bench meets the row at ss_cold (0.029 mV) and at the six other crossings (at most 0.065 mV). The cause has not been found, and the case is listed in `signoff/pending` until it is mended and kept as a row.
+
+**READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns.
