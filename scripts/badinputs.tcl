@@ -76,7 +76,9 @@ echo "bench: stopped at $&t_end s"
 
 * state just before the fault ends
 let t_fault = t_return - 1n
-let mask = (v(ready) gt half) * (time lt t_return)
+* Skip the first 100 ns: the output inverters start from the bridges' initial low outputs, so
+* READY reads high at the initial operating point until the co-simulated logic's first event.
+let mask = (v(ready) gt half) * (time gt 100n) * (time lt t_return)
 let first_ready = vecmin(time + 1 - mask)
 let fault_ready_us = -1
 if first_ready < 1
