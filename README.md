@@ -189,7 +189,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The core's phase-margin row, open until the bias block is drawn.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
-- `make drift`, `make corners` and `make mc` have not run on the second revision. `make badinputs` has run its clock-stopped and reset cases only (`doc/runs/badinputs.txt`): READY and ERR stay low and the code is kept (or held at 32 in reset) during the fault, and afterwards each case calibrates again within 14 cycles to code 37 with a residual offset of 0.065 mV and 143 µA. The cases without bench current and with the input at 0 V or VDD have not run.
+- `make drift`, `make corners` and `make mc` have not run on the second revision. `make badinputs` has run its clock-stopped and reset cases only (`doc/runs/badinputs.txt`, commit 931f1fc's run at tt on the extracted core): READY and ERR stay low and the code is kept (or held at 32 in reset) during the fault, and afterwards each case calibrates again within 14 cycles to code 37 with a residual offset of 0.065 mV and 143 µA. The cases without bench current and with the input at 0 V or VDD have not run.
 - At the crossings (`make crossings`, `doc/runs/crossings.txt`, extracted core) the settling bench misses at ss, 1.71 V, -20 C with resistors and capacitors low: the end of hold after a full-scale step down is 1.278 mV below its repeat, against the project's 0.1 mV. Its cause is not found yet. Every other crossing meets the settling rows (at most 0.065 mV) and holds at least 58.1 degrees of phase margin.
 - The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).
 

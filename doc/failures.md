@@ -112,4 +112,4 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). The same bench meets the row at ss_cold (0.029 mV) and at the six other crossings (at most 0.065 mV). The cause has not been found, and the case is listed in `signoff/pending` until it is mended and kept as a row.
 
-**READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns.
+**READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, first run of this session) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
