@@ -1,4 +1,4 @@
-# spuhold core layout
+# spuhold core and bias layout
 
 # sampling switch and boost network (cells/sampler.sch)
 set switch_width 2.5
@@ -27,6 +27,7 @@ cd $out
 file delete {*}[glob -nocomplain *.mag *.gds]
 load scratch_area
 source [file join $here buffer.tcl]
+source [file join $here bias.tcl]
 
 # Basic drawing
 
@@ -298,6 +299,7 @@ proc group_ring {kind x1 y1 x2 y2} {
 set cells {}
 set rows {}
 set side_caps {}
+set top_cell spuhold_core
 set ports {VDD VSS VIN H VOUT INN TRK TRK_B BOT VBP VBN VNW}
 for {set bit 62} {$bit >= 0} {incr bit -1} {
     lappend ports "TRIM_B\[$bit\]"
@@ -332,6 +334,13 @@ if {"sampler" in $parts} {
 
 if {"buffer" in $parts} {
     buffer_rows
+}
+
+# The bias block is a cell of its own
+if {"bias" in $parts} {
+    set top_cell bias
+    set ports {VDD VSS IBIAS VBP VBN VNW}
+    bias_rows
 }
 
 # Size every device and gather its terminals
@@ -572,7 +581,7 @@ foreach entry $side_caps {
 
 # Draw
 
-load spuhold_core
+load $top_cell
 box 0 0 0 0
 
 # Place devices, their contacts and shared rings, and collect the stubs
@@ -804,7 +813,7 @@ dict for {net xs} $spine_x {
 
 # Save the cell and write GDS
 select top cell
-save spuhold_core
-gds write spuhold_core.gds
-puts "layout: spuhold_core drawn, [llength $stubs] terminals wired"
+save $top_cell
+gds write $top_cell.gds
+puts "layout: $top_cell drawn, [llength $stubs] terminals wired"
 quit -noprompt
