@@ -9,11 +9,11 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 all: build
 
-# netlists, the drawn core and the compiled calibration logic
-build: netlist build/layout/spuhold_core.gds build/spuhold_cal.vvp spice/cal_logic.spice
+# netlists, the drawn core and bias block, and the compiled calibration logic
+build: netlist build/layout/spuhold_core.gds build/layout/bias/bias.gds build/spuhold_cal.vvp spice/cal_logic.spice
 
-# draw the core and write the schematic that it is compared with
-build/layout/spuhold_core.gds: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
+# draw the core and the bias block, and write the schematic that the core is compared with
+build/layout/spuhold_core.gds build/layout/bias/bias.gds &: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
 	tclsh layout/run.tcl draw
 
 build/spuhold_cal.vvp: rtl/spuhold_cal.sv rtl/spuhold_cal_cosim.sv
@@ -87,8 +87,8 @@ rtl: build/spuhold_cal.vvp
 model:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1
 
-# drawn core: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction, the datasheet picture,
-# and a calibration at typical on the extracted core
+# drawn core and bias block: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction, the datasheet
+# pictures, and a calibration at typical on the extracted core
 layout: build
 	tclsh layout/run.tcl
 

@@ -1,10 +1,11 @@
-# Magic DRC of the drawn core
+# Magic DRC of a drawn cell
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "spuhold_core"}]
 cd $out
 
 # Check the whole cell with the full rule set
-load spuhold_core
+load $cell
 select top cell
 expand
 drc euclidean on

@@ -1,10 +1,11 @@
-# Magic extraction of the drawn core for LVS
+# Magic extraction of a drawn cell for LVS
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "spuhold_core"}]
 cd $out
 
 # Extract devices and connectivity only
-load spuhold_core
+load $cell
 select top cell
 expand
 extract do local
@@ -17,6 +18,6 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice -o spuhold_core.lvs.spice
-puts "extract: spuhold_core.lvs.spice written"
+ext2spice -o $cell.lvs.spice
+puts "extract: $cell.lvs.spice written"
 quit -noprompt

@@ -1,14 +1,15 @@
-# KLayout DRC of the drawn core
+# KLayout DRC of a drawn cell
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : "spuhold_core"}]
 set deck [file join $env(PDK_ROOT) sky130A/libs.tech/klayout/drc/sky130A_mr.drc]
 set report [file normalize [file join $out klayout_drc.lyrdb]]
 file delete $report
 
 # Run the kit's deck on one thread, front end, back end and grid
 puts "klayout drc: running [file tail $deck]"
-exec klayout -b -r $deck -rd input=[file normalize [file join $out spuhold_core.gds]] \
-    -rd report=$report -rd topcell=spuhold_core -rd top_cell=spuhold_core \
+exec klayout -b -r $deck -rd input=[file normalize [file join $out $cell.gds]] \
+    -rd report=$report -rd topcell=$cell -rd top_cell=$cell \
     -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 \
     > [file join $out klayout_drc.log] 2>@1
 

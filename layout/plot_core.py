@@ -1,4 +1,4 @@
-# Drawn core picture
+# Drawn cell picture
 
 import sys
 
@@ -49,4 +49,4 @@ view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.save_image_with_options(png, width, height, 0, 1, 0, db.DBox(), False)
-print(f"plot: {png} written, {width} x {height} pixels, core {box.width():.1f} x {box.height():.1f} um")
+print(f"plot: {png} written, {width} x {height} pixels, cell {box.width():.1f} x {box.height():.1f} um")

@@ -1,4 +1,4 @@
-# Drawn core flow: draw, DRC, LVS, extraction and picture
+# Drawn cells flow: draw, DRC, LVS, extraction and picture
 
 set out build/layout
 set rcfile [file join $env(PDK_ROOT) sky130A/libs.tech/magic/sky130A.magicrc]
@@ -13,18 +13,19 @@ proc step {name script} {
     return $result
 }
 
-proc magic_script {script log} {
+proc magic_script {script log {dir ""}} {
     global rcfile out
-    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > [file join $out $log] 2>@1}
-    set file [open [file join $out $log]]
+    set path [file join [expr {$dir eq "" ? $out : $dir}] $log]
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null > $path 2>@1}
+    set file [open $path]
     set text [read $file]
     close $file
     return $text
 }
 
-proc count {name} {
+proc count {name {dir ""}} {
     global out
-    set path [file join $out $name.count]
+    set path [file join [expr {$dir eq "" ? $out : $dir}] $name.count]
     if {![file exists $path]} {
         return -1
     }
@@ -34,8 +35,23 @@ proc count {name} {
     return $value
 }
 
-file mkdir $out
-file delete {*}[glob -nocomplain [file join $out *.count]]
+# The bias block is drawn in a folder of its own, since each drawing clears its folder of kit cells.
+set bias_out [file join $out bias]
+set bias_env {LAYOUT_CELL bias LAYOUT_PARTS bias LAYOUT_DIR build/layout/bias LAYOUT_SCHEMATIC build/bias.spice}
+
+# Run a script with the bias block's settings
+proc with_bias {script} {
+    global env bias_env
+    set saved [array get env LAYOUT_*]
+    array set env $bias_env
+    set code [catch {uplevel 1 $script} result]
+    array unset env LAYOUT_*
+    array set env $saved
+    return -code $code $result
+}
+
+file mkdir $out $bias_out
+file delete {*}[glob -nocomplain [file join $out *.count] [file join $bias_out *.count]]
 
 # Draw the core and write its schematic
 if {"draw" in $steps} {
@@ -49,6 +65,16 @@ step draw {
     }
     puts "    $line"
     exec tclsh layout/schematic.tcl >@stdout 2>@1
+}
+step "draw bias" {
+    set text [with_bias {magic_script layout/core.tcl draw.log $bias_out}]
+    if {![regexp {layout: bias drawn[^\n]*} $text line]} {
+        puts "layout flow: drawing failed, see $bias_out/draw.log"
+        regexp {Error[^\n]*} $text line
+        puts "    $line"
+        exit 1
+    }
+    puts "    $line"
 }
 }
 
@@ -64,6 +90,16 @@ step "klayout drc" {
         lappend failed "klayout drc"
     }
 }
+step "bias magic drc" {
+    with_bias {magic_script layout/drc.tcl magic_drc.log $bias_out}
+    puts "    magic drc errors = [count magic_drc $bias_out]"
+    if {[count magic_drc $bias_out] != 0} { lappend failed "bias magic drc" }
+}
+step "bias klayout drc" {
+    if {[with_bias {catch {exec tclsh layout/klayout_drc.tcl >@stdout 2>@1}}] || [count klayout_drc $bias_out] != 0} {
+        lappend failed "bias klayout drc"
+    }
+}
 }
 
 # Compare with the schematic
@@ -71,6 +107,11 @@ if {"lvs" in $steps} {
 step lvs {
     if {[catch {exec tclsh layout/lvs.tcl >@stdout 2>@1}]} {
         lappend failed lvs
+    }
+}
+step "bias lvs" {
+    if {[with_bias {catch {exec tclsh layout/lvs.tcl >@stdout 2>@1}}]} {
+        lappend failed "bias lvs"
     }
 }
 }
@@ -92,6 +133,11 @@ step extraction {
         puts [format "    hold node to VDD = %.3f fF" [expr {$hold_to_supply * 1e15}]]
     }
 }
+step "bias extraction" {
+    if {[catch {exec signoff extract signoff/core.toml bias >@stdout 2>@1}]} {
+        lappend failed "bias extraction"
+    }
+}
 }
 
 # Picture for the datasheet
@@ -99,6 +145,9 @@ if {"picture" in $steps} {
 step picture {
     if {[catch {exec $env(PYTHON_EXE) layout/plot_core.py $out/spuhold_core.gds doc/core_layout.png >@stdout 2>@1}]} {
         lappend failed picture
+    }
+    if {[catch {exec $env(PYTHON_EXE) layout/plot_core.py $bias_out/bias.gds doc/bias_layout.png 600 >@stdout 2>@1}]} {
+        lappend failed "bias picture"
     }
 }
 }
