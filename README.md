@@ -2,7 +2,7 @@
 
 spuhold is the self-calibrating sample-and-hold in front of the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It holds inputs of 0.3 to 0.8 V at 1 MS/s within 1.5 mV, offset included, after a calibration that runs once at power-up. During calibration a StrongARM comparator compares the held output with the input, and up/down-counter logic walks the code of an L-decomposed trim device in the hold buffer's first-stage load until the offset is nulled.
 
-This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core and simulated from their extracted netlist. The comparator, the bias block and the clock generator are still simulated as schematics with estimated wire loads.
+This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, the bias block is drawn as a cell of its own (`layout/bias.tcl`), and both are simulated from their extracted netlists. The comparator and the clock generator are still simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -151,7 +151,7 @@ The worst held error of each nominal run falls on a full-scale step. The held-of
 
 Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
 
-The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 58.2 to 70.6 degrees against 55, and the row stays open because the bias block in its bench has no layout.
+The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 58.2 to 70.6 degrees against 55, and the row stayed open because the bias block in its bench had no layout then.
 
 The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
@@ -187,7 +187,6 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
 - The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
-- The core's phase-margin row, open until the bias block is drawn.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift`, `make corners` and `make mc` have not run on the second revision. `make badinputs` has run its clock-stopped and reset cases only (`doc/runs/badinputs.txt`, commit 931f1fc's run at tt on the extracted core): READY and ERR stay low and the code is kept (or held at 32 in reset) during the fault, and afterwards each case calibrates again within 14 cycles to code 37 with a residual offset of 0.065 mV and 143 µA. The cases without bench current and with the input at 0 V or VDD have not run.
 - At the crossings (`make crossings`, `doc/runs/crossings.txt`, extracted core) the settling bench misses at ss, 1.71 V, -20 C with resistors and capacitors low: the end of hold after a full-scale step down is 1.278 mV below its repeat, against the project's 0.1 mV. Its cause is not found yet. Every other crossing meets the settling rows (at most 0.065 mV) and holds at least 58.1 degrees of phase margin.

@@ -98,6 +98,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Core twice as large with the local inverters.** Each switchable unit's PMOS pass to VBN needs its select line on the same side as its inverter's output, so the inverters are drawn turned over, and every TRIM_B line then reaches two channels. Each TRIM_B line gets its own spine, and the core grew from 75,502 to 187,010 um2 (make layout). DRC, LVS and the hold node's couplings are unaffected, and no TRIM_B line couples to H in the extracted netlist. A row of its own for the inverters would keep TRIM_B in one channel and was not tried.
 
+**Bias cell named after a kit device.** The first drawing of the bias block saved its cell under the name of the last kit transistor placed, because the drawing loop of `layout/core.tcl` keeps each placed device's cell name in `cell`, which the script also used for the cell being drawn. The drawn cell's name is now kept in `top_cell`, and the core's drawing is unchanged (its GDS compared layer by layer with the one drawn before the change).
+
 ## Sign-off
 
 **Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (57 for tt sample 5) (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then needed about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. The first 8 µs of the CI's tt deck, run with signoff's ngspice settings beside four other runs, took 305 s: 6635 equations, 1065 accepted time points a microsecond, 3.3 Newton iterations a point, 204 s loading the devices and 52 s factoring. The same 8 µs on the schematic core took about half as long (103 against 199 s, both with device bypass and without signoff's settings), so the extraction doubles the cost. The attempts, each on scratch copies of the CI's deck:
