@@ -146,9 +146,9 @@ foreach corner $corner_list {
 set lines [record_header "Macro bench runs of make $name" \
     "tclsh scripts/macro_run.tcl $name $mode $corners $samples (make $name)"]
 if {$samples == 0} {
-    lappend lines "Schematic netlists with estimated wire loads, the nominal run at each corner."
+    lappend lines "Drawn core and bias block extracted, the other blocks as schematics, the nominal run at each corner."
 } else {
-    lappend lines "Schematic netlists with estimated wire loads, fixed-seed mismatch samples 1 to $samples at each corner."
+    lappend lines "Drawn core and bias block extracted, the other blocks as schematics, fixed-seed mismatch samples 1 to $samples at each corner."
 }
 lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
 lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
