@@ -229,8 +229,9 @@ foreach {case spec} $cases {
 # run every case at typical
 set fh [open build/badinputs/badinputs.toml w]
 puts $fh "# written by scripts/badinputs.tcl\ninclude = \"signoff/spuhold.toml\""
+# The fault cases run about 110 us, near 50 s of CPU a microsecond with other runs beside them.
 foreach {case spec} $cases {
-    puts $fh "\n\[\[bench\]\]\nname = \"bad_$case\"\ndeck = \"build/badinputs/$case.sp\"\nminutes = 60"
+    puts $fh "\n\[\[bench\]\]\nname = \"bad_$case\"\ndeck = \"build/badinputs/$case.sp\"\nminutes = 180"
 }
 close $fh
 set benches {}
