@@ -63,11 +63,21 @@ foreach bench $benches {
         lappend lines "$bench $name: [join $figures { }]"
     }
 }
+
+# rows of signoff/spuhold.toml judged at the crossings by signoff sim
+lappend lines ""
+if {[file readable $out/spec/table.md]} {
+    lappend lines "Rows of signoff/spuhold.toml at the crossings, from signoff sim's table:"
+    foreach line [split [string trim [read_file $out/spec/table.md]] "\n"] { lappend lines $line }
+} else {
+    lappend lines "signoff sim wrote no table of rows."
+    incr missing
+}
 lappend lines ""
 if {$status || $missing} {
-    lappend lines "Failures: signoff sim exit [expr {$status ? "non-zero" : 0}], $missing runs without a log."
+    lappend lines "Failures: signoff sim exit [expr {$status ? "non-zero (a missed row or a failed run)" : 0}], $missing runs or tables missing."
 } else {
-    lappend lines "Every run completed. The figures are printed, not judged, since the rows hold at the named corners."
+    lappend lines "Every run completed and every row of these benches holds at every crossing."
 }
 lappend lines "Wall time [expr {([clock seconds] - $started) / 60}] minutes."
 write_record crossings $lines
