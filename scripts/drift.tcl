@@ -16,31 +16,9 @@ set check_samples [expr {$samples == 0 ? 0 : 2}]
 set started [clock seconds]
 file mkdir build/drift
 
-# value at a path of keys, or the default that comes last
-proc lookup {dictionary args} {
-    set keys [lrange $args 0 end-1]
-    if {[dict exists $dictionary {*}$keys]} { return [dict get $dictionary {*}$keys] }
-    return [lindex $args end]
-}
-
-proc figures {text} {
-    set values [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^([a-z_]+) = (\S+)$} $line - name value]} { dict set values $name $value }
-    }
-    return $values
-}
-
 proc run_key {dir} {
     if {[regexp {_sample_(\d+)$} [file tail $dir] - seed]} { return sample_$seed }
     return nominal
-}
-
-proc cpu_seconds {text} {
-    if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
-        return [format %.0f $seconds]
-    }
-    return ?
 }
 
 # run one bench at one end of the ranges
@@ -54,30 +32,14 @@ proc simulate_end {config bench end out sample_count} {
 }
 
 # write the configuration of the forced-code runs
-set cells {}
-if {![regexp -line {^cells = \[(.*)\]$} [read_file signoff/spuhold.toml] - listed]} {
-    puts stderr "drift: no cell list in signoff/spuhold.toml"
+set benches {}
+foreach from {cold hot cold} name {drift_hold_hot drift_hold_cold drift_check} {
+    lappend benches $name "tclsh scripts/drift_hold.tcl build/drift/codes_$from.txt" 60
+}
+if {[catch {write_forced_config build/drift/drift.toml scripts/drift.tcl $benches} message]} {
+    puts stderr "drift: $message"
     exit 1
 }
-foreach cell [split $listed ,] { lappend cells [string trim $cell] }
-# every kit cell that the macro bench instantiates
-set kit_cells {}
-foreach path [concat benches/macro.sp benches/converter.spice [glob spice/*.spice]] {
-    foreach cell [regexp -all -inline {sky130_fd_sc_hd__\w+} [read_file $path]] {
-        if {$cell ni $kit_cells} { lappend kit_cells $cell }
-    }
-}
-foreach cell [lsort $kit_cells] { lappend cells "\"$cell\"" }
-set fh [open build/drift/drift.toml w]
-puts $fh "# written by scripts/drift.tcl"
-puts $fh "include = \"signoff/spuhold.toml\""
-foreach {end from} {hot cold cold hot cold cold} name {drift_hold_hot drift_hold_cold drift_check} {
-    puts $fh "\n\[\[bench\]\]\nname = \"$name\""
-    puts $fh "command = \"tclsh scripts/drift_hold.tcl build/drift/codes_$from.txt\""
-    puts $fh "cell = \[[join $cells {, }]\]\nminutes = 60"
-    puts $fh "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$name.held_error_mv\"\nmax = 1.5\nunit = \"mV\""
-}
-close $fh
 
 # calibrate at each end with the macro bench
 set failures {}

@@ -87,10 +87,80 @@ proc record_header {title command} {
     return $lines
 }
 
-proc write_record {name lines} {
-    file mkdir doc/runs
-    set fh [open doc/runs/$name.txt w]
+proc write_record {name lines {folder doc/runs}} {
+    file mkdir $folder
+    set fh [open $folder/$name.txt w]
     puts $fh [join $lines "\n"]
     close $fh
-    puts "[join $lines "\n"]\n\nWritten to doc/runs/$name.txt"
+    puts "[join $lines "\n"]\n\nWritten to $folder/$name.txt"
+}
+
+# value at a path of keys, or the default that comes last
+proc lookup {dictionary args} {
+    set keys [lrange $args 0 end-1]
+    if {[dict exists $dictionary {*}$keys]} { return [dict get $dictionary {*}$keys] }
+    return [lindex $args end]
+}
+
+proc figures {text} {
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line - name value]} { dict set values $name $value }
+    }
+    return $values
+}
+
+proc cpu_seconds {text} {
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
+        return [format %.0f $seconds]
+    }
+    return ?
+}
+
+# macro bench with LEVELS in place of its input sequence, one a cycle
+proc sequence_deck {deck levels} {
+    set previous 0.550
+    set table [list "Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1}," "+ -1000, $previous,"]
+    set index 0
+    foreach level $levels {
+        lappend table "+ $index.512, $previous, $index.517, $level,"
+        set previous $level
+        incr index
+    }
+    lappend table "+ 1000, $previous)"
+    set count [regsub -line {^\.param sequence_samples = .*$} $deck ".param sequence_samples = [llength $levels]" deck]
+    incr count [regsub {\nBinput vin_src[^\n]*\n(\+[^\n]*\n)+} $deck "\n[join $table \n]\n" deck]
+    if {$count != 2} { error "no input sequence in the macro bench" }
+    return $deck
+}
+
+# configuration of forced-code benches, each a name, a command and minutes
+proc write_forced_config {path writer benches} {
+    set cells {}
+    if {![regexp -line {^cells = \[(.*)\]$} [read_file signoff/spuhold.toml] - listed]} {
+        error "no cell list in signoff/spuhold.toml"
+    }
+    foreach cell [split $listed ,] { lappend cells [string trim $cell] }
+
+    # every kit cell that the macro bench instantiates
+    set kit_cells {}
+    foreach deck [concat benches/macro.sp benches/converter.spice [glob spice/*.spice]] {
+        foreach cell [regexp -all -inline {sky130_fd_sc_hd__\w+} [read_file $deck]] {
+            if {$cell ni $kit_cells} { lappend kit_cells $cell }
+        }
+    }
+    foreach cell [lsort $kit_cells] { lappend cells "\"$cell\"" }
+
+    # Each bench lists every cell, so that signoff writes all of them into the netlist
+    # that the command includes in its own deck.
+    set fh [open $path w]
+    puts $fh "# written by $writer"
+    puts $fh "include = \"signoff/spuhold.toml\""
+    foreach {name command minutes} $benches {
+        puts $fh "\n\[\[bench\]\]\nname = \"$name\""
+        puts $fh "command = \"$command\""
+        puts $fh "cell = \[[join $cells {, }]\]\nminutes = $minutes"
+        puts $fh "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$name.held_error_mv\"\nmax = 1.5\nunit = \"mV\""
+    }
+    close $fh
 }
