@@ -53,7 +53,10 @@ export JOBS
 cal: build
 	tclsh scripts/macro_run.tcl cal cal tt 0
 
-# whole macro at typical: calibration, then one sample per converter code and full-scale steps
+# whole macro at typical: calibration, then one sample per converter code and full-scale steps,
+# split into forced-code runs (CODE=N skips the calibration, READY_CYCLES=N sets READY's cycle,
+# CHUNKS=N sets the number of runs, TYP_CODES=N shortens the ramp for a trial)
+export CODE READY_CYCLES CHUNKS TYP_CODES
 typ: build
 	tclsh scripts/macro_run.tcl typ typ tt 0
 

@@ -11,83 +11,101 @@ if {![string is integer -strict $samples] || $samples < 0} {
     puts stderr "macro_run: mismatch samples must be 0 or more"
     exit 2
 }
+if {$mode ni {cal typ macro}} {
+    puts stderr "macro_run: mode must be cal, typ or macro"
+    exit 2
+}
 set started [clock seconds]
+set corner_list [split $corners ,]
 
-# choose the input levels of the run
-# The macro mode keeps the bench's own sequence.
-set levels {}
-switch -- $mode {
-    cal - macro {}
-    typ {
-        for {set code 0} {$code < 285} {incr code} {
-            lappend levels [format %.6f [expr {0.3 + 0.5 * $code / 284.0}]]
-        }
-        for {set pair 0} {$pair < 5} {incr pair} {
-            lappend levels 0.300000 0.800000
-        }
-    }
-    default {
-        puts stderr "macro_run: mode must be cal, typ or macro"
-        exit 2
-    }
+# setting from the environment, or its default
+proc setting {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} { return $env($name) }
+    return $default
 }
 
-# write the input table in the macro bench's form
-set deck [read_file benches/macro.sp]
-if {$mode ne "macro"} {
-    set previous 0.550
-    set table [list "Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1}," "+ -1000, $previous,"]
-    set index 0
-    foreach level $levels {
-        lappend table "+ $index.512, $previous, $index.517, $level,"
-        set previous $level
-        incr index
-    }
-    lappend table "+ 1000, $previous)"
+proc usage_error {message} {
+    puts stderr "macro_run: $message"
+    exit 2
+}
 
-    # copy the macro bench with this run's sequence
-    set count 0
-    incr count [regsub -line {^\.param sequence_samples = .*$} $deck ".param sequence_samples = [llength $levels]" deck]
-    incr count [regsub {\nBinput vin_src[^\n]*\n(\+[^\n]*\n)+} $deck "\n[join $table \n]\n" deck]
-    if {$count != 2} {
-        puts stderr "macro_run: sequence not found in benches/macro.sp"
-        exit 1
+# read the settings of the split ramp
+# Each chunk holds about 40 samples, which keeps a forced run near 57 us of simulation.
+set levels {}
+set forced_codes [split [setting CODE ""] ,]
+if {$mode eq "typ"} {
+    set ramp_codes [setting TYP_CODES 285]
+    if {![string is integer -strict $ramp_codes] || $ramp_codes < 2} { usage_error "TYP_CODES must be 2 or more" }
+    for {set code 0} {$code < $ramp_codes} {incr code} {
+        lappend levels [format %.6f [expr {0.3 + 0.5 * $code / ($ramp_codes - 1.0)}]]
     }
+    for {set pair 0} {$pair < 5} {incr pair} {
+        lappend levels 0.300000 0.800000
+    }
+    set chunks [setting CHUNKS [expr {([llength $levels] + 39) / 40}]]
+    if {![string is integer -strict $chunks] || $chunks < 1 || $chunks > [llength $levels]} {
+        usage_error "CHUNKS must be 1 to [llength $levels]"
+    }
+    if {[llength $forced_codes] ni [list 0 1 [llength $corner_list]]} {
+        usage_error "CODE must be one code, or one for each of $corners"
+    }
+    foreach code $forced_codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} { usage_error "code '$code' is not 0 to 63" }
+    }
+    set forced_ready [setting READY_CYCLES 10]
+    if {![string is integer -strict $forced_ready] || $forced_ready < 1} { usage_error "READY_CYCLES must be 1 or more" }
+} elseif {[llength $forced_codes] > 0} {
+    usage_error "CODE applies to make typ and make corners only"
+}
+set calibrate [expr {$mode ne "typ" || [llength $forced_codes] == 0}]
+
+# write the macro bench, with no sequence for a calibration alone
+# The macro mode keeps the bench's own sequence.
+set deck [read_file benches/macro.sp]
+set bench_mode [expr {$mode eq "macro" ? "macro" : "cal"}]
+if {$bench_mode eq "cal" && [catch {sequence_deck $deck {}} deck]} {
+    puts stderr "macro_run: $deck"
+    exit 1
 }
 if {![regexp -line {^\.param sequence_samples = (\d+)} $deck - sequence_samples]} {
     puts stderr "macro_run: sequence_samples not found in benches/macro.sp"
     exit 1
 }
 file mkdir build/$name
-set fh [open build/$name/macro_$mode.sp w]
+set fh [open build/$name/macro_$bench_mode.sp w]
 puts -nonewline $fh $deck
 close $fh
 
 # write a configuration with this one bench added
-set bench macro_$mode
+set bench macro_$bench_mode
 set fh [open build/$name/$name.toml w]
 puts $fh "# written by scripts/macro_run.tcl"
 puts $fh "include = \"signoff/spuhold.toml\""
-puts $fh "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"build/$name/macro_$mode.sp\"\nminutes = 180"
+puts $fh "\n\[\[bench\]\]\nname = \"$bench\"\ndeck = \"build/$name/macro_$bench_mode.sp\"\nminutes = 180"
 close $fh
 
 # run it
 set out build/signoff/$name
-set corner_list [split $corners ,]
 # A mismatch run has the samples alone, since this bench has no rows of its own.
 set runs [expr {$samples == 0 ? 1 : $samples}]
 set total [expr {[llength $corner_list] * $runs}]
-puts "macro_run: $mode at $corners, $sequence_samples samples after calibration, $samples mismatch samples,\
-      $total runs (extracted core, one thread a run)"
-set status [simulate macro_run $out $total build/$name/$name.toml $bench --corner $corners --samples $samples]
+set failures {}
+set rows {}
+if {$calibrate} {
+    puts "macro_run: $bench_mode at $corners, $sequence_samples samples after calibration, $samples mismatch samples,\
+          $total runs (extracted core, one thread a run)"
+    set status [simulate macro_run $out $total build/$name/$name.toml $bench --corner $corners --samples $samples]
+    if {$status} { lappend failures "signoff sim reported a failed run (see $out)" }
+} else {
+    puts "macro_run: calibration skipped, code [join $forced_codes ,] forced with READY at cycle $forced_ready"
+}
 
 # figures of each run, with the held error of its sequence
 set names {ready_cycles err code offset_before_mv residual_signed_mv residual_offset_mv
            held_offset_spread_mv comparator_disturbance_mv supply_current_ua}
-set failures {}
-if {$status} { lappend failures "signoff sim reported a failed run (see $out)" }
-set rows {}
-foreach corner $corner_list {
+set calibration [dict create]
+foreach corner [expr {$calibrate ? $corner_list : {}}] {
     set dirs [glob -nocomplain -type d $out/spec/$bench/$corner $out/spec/$bench/${corner}_sample_*]
     set dirs [lsort -dictionary $dirs]
     if {[llength $dirs] != $runs} {
@@ -95,23 +113,17 @@ foreach corner $corner_list {
     }
     foreach dir $dirs {
         set run [file tail $dir]
-        set values [dict create]
         set text ""
         if {[file readable $dir/run.log]} { set text [read_file $dir/run.log] }
-        foreach line [split $text "\n"] {
-            if {[regexp {^([a-z_]+) = (\S+)$} $line - figure value]} { dict set values $figure $value }
-        }
+        set values [figures $text]
+        dict set calibration $run $values
         set row [list $run]
         foreach figure $names {
-            if {[dict exists $values $figure]} {
-                lappend row [dict get $values $figure]
-            } else {
-                lappend row ?
-                lappend failures "$run: no $figure"
-            }
+            lappend row [lookup $values $figure ?]
+            if {![dict exists $values $figure]} { lappend failures "$run: no $figure" }
         }
         set held ?
-        if {$mode ne "cal"} {
+        if {$bench_mode ne "cal"} {
             if {[catch {exec tclsh scripts/held_error.tcl $dir/run.log 2>@1} output]} {
                 lappend failures "$run: held error script failed: [lindex [split $output \n] end]"
             } else {
@@ -121,10 +133,7 @@ foreach corner $corner_list {
                 close $fh
             }
         }
-        lappend row $held
-        set cpu ?
-        if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} { set cpu [format %.0f $seconds] }
-        lappend row $cpu
+        lappend row $held [cpu_seconds $text]
         lappend rows $row
 
         # limits of the specification and the project's spread row
@@ -142,23 +151,37 @@ foreach corner $corner_list {
     }
 }
 
-# record the result
+# the ramp and the full-scale pairs as forced-code runs
+if {$mode eq "typ"} { source scripts/typ_chunks.tcl }
+
+# record the result, with the settings that shaped the run
+set make_command "make $name"
+foreach setting {CODE READY_CYCLES CHUNKS TYP_CODES} {
+    if {[setting $setting ""] ne ""} { append make_command " $setting=[setting $setting {}]" }
+}
 set lines [record_header "Macro bench runs of make $name" \
-    "tclsh scripts/macro_run.tcl $name $mode $corners $samples (make $name)"]
+    "tclsh scripts/macro_run.tcl $name $mode $corners $samples ($make_command)"]
 if {$samples == 0} {
     lappend lines "Drawn core and bias block extracted, the other blocks as schematics, the nominal run at each corner."
 } else {
     lappend lines "Drawn core and bias block extracted, the other blocks as schematics, fixed-seed mismatch samples 1 to $samples at each corner."
 }
-lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
-lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
-lappend lines "Offsets and errors in mV, supply current in uA, CPU in seconds of ngspice analysis."
-lappend lines ""
-set format "%-18s %5s %3s %4s %8s %8s %8s %7s %8s %7s %7s %5s"
-lappend lines [format $format run cycles err code before residual |resid| spread disturb supply held cpu]
-foreach row $rows {
-    lappend lines [format $format {*}$row]
+if {$mode eq "macro"} {
+    lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
+    lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
+} else {
+    lappend lines "Calibration at 0.55 V, then four hold phases of the residual offset."
 }
+if {$calibrate} {
+    lappend lines "Offsets and errors in mV, supply current in uA, CPU in seconds of ngspice analysis."
+    lappend lines ""
+    set format "%-18s %5s %3s %4s %8s %8s %8s %7s %8s %7s %7s %5s"
+    lappend lines [format $format run cycles err code before residual |resid| spread disturb supply held cpu]
+    foreach row $rows {
+        lappend lines [format $format {*}$row]
+    }
+}
+if {$mode eq "typ"} { lappend lines {*}$chunk_lines }
 lappend lines ""
 if {[llength $failures] == 0} {
     lappend lines "Every run met the limits (ready_cycles 80, residual offset 0.8 mV, spread 0.1 mV, held error 1.5 mV)."
@@ -167,5 +190,10 @@ if {[llength $failures] == 0} {
     foreach failure $failures { lappend lines "  $failure" }
 }
 lappend lines "Wall time [expr {([clock seconds] - $started) / 60}] minutes."
-write_record $name $lines
+# A shortened ramp is a trial of the scripts, not the target's result, so it stays in build.
+if {$mode eq "typ" && $ramp_codes != 285} {
+    write_record $name $lines build/$name
+} else {
+    write_record $name $lines
+}
 exit [expr {[llength $failures] > 0}]
