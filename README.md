@@ -198,7 +198,13 @@ You need the tools of this machine kind on your PATH (ngspice 45 with its Icarus
 
 To run the whole macro at typical (calibration, then one held sample per converter code, with the held error of each):
 
-    make typ
+    make typ JOBS=8
+
+The calibration runs first, and the ramp then runs at the code found as eight forced-code runs of about 40 samples, all at once. With about 50 s of CPU a simulated microsecond when eight runs share the machine, this is estimated at a little over an hour (about 20 minutes of calibration and 50 minutes of ramp), not measured. `make corners JOBS=8` does the same at ss_cold and ff_hot, estimated at about two hours, and `make mc JOBS=8` runs the calibration and the macro bench's own 7-sample sequence over 30 mismatch samples, estimated at two to three hours.
+
+To run the ramp again at a known code without the calibration, give the code and READY's cycle from the calibration run (the converter's stand-in repeats every two cycles, so the parity of READY matters):
+
+    make typ CODE=37 READY_CYCLES=13 JOBS=8
 
 To build everything and pass the tests and the sign-off run:
 
@@ -210,16 +216,25 @@ To build everything and pass the tests and the sign-off run:
 | `make test` | short tests of the held-error script and the calibration walk |
 | `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
-| `make typ` | calibration, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs, with the held error of each |
+| `make typ` | calibration at typical, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs at the code found, split into forced-code runs of about 40 samples, with the held error of every sample in `doc/runs/typ.txt` |
 | `make corners` | `make typ` at ss_cold and ff_hot, with the result in `doc/runs/corners.txt` |
-| `make mc` | the macro bench at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
+| `make mc` | calibration and the macro bench's own 7-sample sequence (with its full-scale steps, not the 285-code ramp) at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
 | `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
 | `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make layout` | draws the core, runs DRC, LVS and extraction, writes its picture, then `make cal` on the extracted core |
 | `make rtl`, `make model` | not built yet; they say so and fail |
 
-The targets from `make corners` on run outside CI and take hours. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
+The targets from `make typ` on run outside CI and take an hour or more. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
+
+| Setting of `make typ` and `make corners` | Effect |
+|---|---|
+| `CODE=N` | skips the calibration and forces code N (or one code per corner, with commas) |
+| `READY_CYCLES=N` | READY's cycle for `CODE` (10 if not given) |
+| `CHUNKS=N` | the number of forced-code runs (by default one per 40 samples) |
+| `TYP_CODES=N` | a ramp of N codes for a trial of the scripts, whose result stays in `build/` (for example `build/typ/typ.txt`) |
+
+Each forced-code run after the first begins with the last level of the run before it, so every judged sample follows the same step as in one long run. The first forced run also measures the residual offset and the held-offset spread, which must match the calibration run within 0.1 mV. A forced run costs about 17 µs of reset and residual offset ahead of its samples, so `make mc` keeps the macro bench's short sequence: the ramp over 30 mismatch samples would take about 100 CPU hours.
 
 ## Last make typ (first cut)
 
