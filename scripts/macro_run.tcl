@@ -169,8 +169,10 @@ if {$samples == 0} {
 if {$mode eq "macro"} {
     lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"
     lappend lines "sequence (scripts/held_error.tcl, its per-sample table in held_error.txt of each run folder)."
-} else {
+} elseif {$calibrate} {
     lappend lines "Calibration at 0.55 V, then four hold phases of the residual offset."
+} else {
+    lappend lines "No calibration run: code [join $forced_codes ,] forced with READY at cycle $forced_ready (CODE given)."
 }
 if {$calibrate} {
     lappend lines "Offsets and errors in mV, supply current in uA, CPU in seconds of ngspice analysis."
