@@ -24,8 +24,11 @@ proc simulation_count {out} {
     set started 0
     set finished 0
     foreach dir [glob -nocomplain -type d [file join $out spec * *]] {
+        # signoff writes some folders ahead of their runs, which start with their first log
+        set logs [glob -nocomplain -type f [file join $dir *.log]]
+        if {[llength $logs] == 0} { continue }
         incr started
-        foreach log [glob -nocomplain -type f [file join $dir *.log]] {
+        foreach log $logs {
             set text [read_file $log]
             if {[string match "*Total analysis time*" $text]
                 || [string match "*Simulation executed from .control section*" $text]} {
