@@ -19,12 +19,9 @@ foreach corner $corner_list {
         set code [expr {int($code)}]
         set ready [expr {int($ready)}]
     }
-    lappend code_lines "$corner:nominal $code $ready"
+    lappend code_lines [list $corner:nominal $code $ready]
     lappend chunk_corners $corner
 }
-set fh [open build/$name/codes.txt w]
-puts $fh [join $code_lines "\n"]
-close $fh
 
 # split the levels into chunks
 # Every chunk after the first is led in by the last level of the one before, so that each
@@ -43,11 +40,22 @@ for {set chunk 1} {$chunk <= $chunks} {incr chunk} {
     dict set chunk_first $chunk $first
     dict set chunk_count $chunk [llength $chunk_levels]
 
+    # Move READY by the samples that the chunk leaves out before its first level. The
+    # converter stand-in repeats every two cycles, so each sample then meets the same
+    # edges as in one long run.
+    set shift [expr {$chunk > 1 ? $first - 1 : 0}]
+    set fh [open build/$name/codes_$chunk.txt w]
+    foreach line $code_lines {
+        lassign $line key code ready
+        puts $fh "$key $code [expr {$ready + $shift}]"
+    }
+    close $fh
+
     # Allow three minutes a simulated microsecond: reset, READY at cycle 10 or 11, six
     # cycles of the residual offset, then the levels.
     set minutes [expr {3 * (18 + [llength $chunk_levels])}]
     lappend benches ${name}_chunk_$chunk \
-        "tclsh scripts/drift_hold.tcl build/$name/codes.txt build/$name/levels_$chunk.txt" $minutes
+        "tclsh scripts/drift_hold.tcl build/$name/codes_$chunk.txt build/$name/levels_$chunk.txt" $minutes
     lappend chunk_names ${name}_chunk_$chunk
 }
 if {[catch {write_forced_config build/$name/chunks.toml scripts/macro_run.tcl $benches} message]} {
@@ -147,7 +155,8 @@ lappend chunk_lines ""
 lappend chunk_lines "Sequence: a ramp of $ramp_codes codes from 0.3 to 0.8 V, then five full-scale pairs (0.3, 0.8 V),"
 lappend chunk_lines "[llength $levels] samples in $chunks forced-code runs of up to $size (scripts/drift_hold.tcl with the levels"
 lappend chunk_lines "of each). Each run after the first is led in by the last level of the one before, which is not"
-lappend chunk_lines "judged again. Each run releases reset with READY on a cycle of the same parity as the calibration."
+lappend chunk_lines "judged again. READY is placed so that every sample falls on a cycle of the same parity as in one"
+lappend chunk_lines "long run after the calibration, since the converter stand-in repeats every two cycles."
 lappend chunk_lines ""
 set format "%-8s %5s %4s %7s %8s %7s %7s %8s %5s"
 lappend chunk_lines [format $format corner chunk code samples residual spread supply held cpu]

@@ -234,7 +234,7 @@ The targets from `make typ` on run outside CI and take an hour or more. They run
 | `CHUNKS=N` | the number of forced-code runs (by default one per 40 samples) |
 | `TYP_CODES=N` | a ramp of N codes for a trial of the scripts, whose result stays in `build/` (for example `build/typ/typ.txt`) |
 
-Each forced-code run after the first begins with the last level of the run before it, so every judged sample follows the same step as in one long run. The first forced run also measures the residual offset and the held-offset spread, which must match the calibration run within 0.1 mV. The calibration runs in `build/signoff/typ` and the forced runs in `build/signoff/typ-chunks` (`corners` in place of `typ` for `make corners`), each with its deck and log. A forced run costs about 17 µs of reset and residual offset ahead of its samples, so `make mc` keeps the macro bench's short sequence: the ramp over 30 mismatch samples would take about 100 CPU hours.
+Each forced-code run after the first begins with the last level of the run before it, so every judged sample follows the same step as in one long run, and its READY is moved so that every sample falls on a clock cycle of the same parity as in one long run. The first forced run also measures the residual offset and the held-offset spread, which must match the calibration run within 0.1 mV. The calibration runs in `build/signoff/typ` and the forced runs in `build/signoff/typ-chunks` (`corners` in place of `typ` for `make corners`), each with its deck and log. A forced run costs about 17 µs of reset and residual offset ahead of its samples, so `make mc` keeps the macro bench's short sequence: the ramp over 30 mismatch samples would take about 100 CPU hours.
 
 ## Last make typ (first cut)
 
