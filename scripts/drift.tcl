@@ -50,7 +50,11 @@ foreach end {cold hot} {
         lappend failures "signoff sim ended non-zero for the macro bench at the $end end (a missed row or a failed run)"
     }
     set codes {}
-    foreach dir [lsort [glob -nocomplain -type d $out/spec/macro/*]] {
+    set dirs [lsort [glob -nocomplain -type d $out/spec/macro/*]]
+    if {[llength $dirs] != $samples + 1} {
+        lappend failures "the $end end has [llength $dirs] of [expr {$samples + 1}] calibration runs"
+    }
+    foreach dir $dirs {
         set key [run_key $dir]
         set log [read_file $dir/run.log]
         set values [figures $log]
@@ -82,7 +86,11 @@ foreach {bench end from sample_count} [list drift_hold_hot hot cold $samples dri
     if {[simulate_end build/drift/drift.toml $bench $end $out $sample_count]} {
         lappend failures "signoff sim ended non-zero for $bench (a missed row or a failed run)"
     }
-    foreach dir [lsort [glob -nocomplain -type d $out/spec/$bench/*]] {
+    set dirs [lsort [glob -nocomplain -type d $out/spec/$bench/*]]
+    if {[llength $dirs] != $sample_count + 1} {
+        lappend failures "$bench has [llength $dirs] of [expr {$sample_count + 1}] runs"
+    }
+    foreach dir $dirs {
         set key [run_key $dir]
         set text ""
         if {[file readable $dir/command.log]} { set text [read_file $dir/command.log] }
