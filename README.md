@@ -125,6 +125,18 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ![Drawn core](doc/core_layout.png)
 
+### Bias block
+
+The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. Its estimated wire loads were removed from the schematic when it was drawn, so every bench simulates its extracted netlist.
+
+| Figure of the drawn bias block | Value |
+|---|---|
+| Size | 91.0 x 75.7 um (6,888 um2) |
+| Magic DRC, full rules, and KLayout DRC | 0 errors |
+| LVS in netgen | 75 devices and 6 ports match, sizes included |
+
+![Drawn bias block](doc/bias_layout.png)
+
 ## Results
 
 The figures below come from `.ci/run` on a fresh clone of commit 640f199 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-25. It took 107 minutes. The core's sign-off ended SIGNOFF OPEN. The macro's sign-off ended SIGNOFF FAIL only because `signoff/pending` still listed `residual_offset_mismatch`, which that run met in all 18 samples; the row has since been removed, and no bench or circuit changed. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics. `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
