@@ -60,6 +60,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=VBP}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=VBP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
 T {W 50 L 1: VBP at 5 um per uA, the density every VBP device copies} 60 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 600 0 0 {name=Cest_vbp
+m=1
+value=50f}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l13 lab=VBP}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l14 lab=VSS}
+T {wire estimate: VBP to its consumers} 20 640 0 0 0.2 0.2 {}
 T {VBN: diode of 64 trim units} 900 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3
 L=1
@@ -109,6 +115,12 @@ C {devices/lab_pin.sym} 880 400 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l26 lab=VSS}
 T {W 30 L 10: 2.5 pF on VBN beside about 4.5 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 600 0 0 {name=Cest_vbn
+m=1
+value=100f}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l27 lab=VBN}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l28 lab=VSS}
+T {wire estimate: VBN along both stacks} 920 640 0 0 0.2 0.2 {}
 T {VNW: follower on a VSS-referenced vref, decoupled} 1800 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP2
 L=4
@@ -158,6 +170,12 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l42 lab=VNW}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l44 lab=VSS}
 T {W 60 L 16: 8 pF MOS decoupling of VNW} 1860 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 800 0 0 {name=Cest_vnw
+m=1
+value=30f}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l45 lab=VNW}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l46 lab=VSS}
+T {wire estimate: VNW to the pair's well} 1820 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MPR
 L=1
 W=7.5

@@ -2,7 +2,7 @@
 
 spuhold is the self-calibrating sample-and-hold in front of the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It holds inputs of 0.3 to 0.8 V at 1 MS/s within 1.5 mV, offset included, after a calibration that runs once at power-up. During calibration a StrongARM comparator compares the held output with the input, and up/down-counter logic walks the code of an L-decomposed trim device in the hold buffer's first-stage load until the offset is nulled.
 
-This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, the bias block is drawn as a cell of its own (`layout/bias.tcl`), and both are simulated from their extracted netlists. The comparator and the clock generator are still simulated as schematics with estimated wire loads.
+This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, and the core is simulated from its extracted netlist. The bias block is drawn as a cell of its own (`layout/bias.tcl`) and signed off with the core, but the macro's benches still simulate its schematic, as they do the comparator and the clock generator, each with estimated wire loads.
 
 ## Block diagram
 
@@ -127,7 +127,7 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ### Bias block
 
-The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. Its estimated wire loads were removed from the schematic when it was drawn, so every bench simulates its extracted netlist.
+The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. The core's stability bench in `signoff/core.toml` simulates its extracted netlist. The macro's benches in `signoff/spuhold.toml` keep its schematic with estimated wire loads, because with the drawn bias extracted the largest trim step read 0.504 mV at ff_hot against the 0.5 mV limit (CI rehearsal of commit 1535a47). The cause is not found yet, and `signoff/pending` lists it.
 
 | Figure of the drawn bias block | Value |
 |---|---|
@@ -201,7 +201,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift`, `make corners` and `make mc` have not run on the second revision. `make badinputs` has run its clock-stopped and reset cases only (`doc/runs/badinputs.txt`, commit 931f1fc's run at tt on the extracted core): READY and ERR stay low and the code is kept (or held at 32 in reset) during the fault, and afterwards each case calibrates again within 14 cycles to code 37 with a residual offset of 0.065 mV and 143 µA. The cases without bench current and with the input at 0 V or VDD have not run.
-- At the crossings (`make crossings`, `doc/runs/crossings.txt`, extracted core) the settling bench misses at ss, 1.71 V, -20 C with resistors and capacitors low: the end of hold after a full-scale step down is 1.278 mV below its repeat, against the project's 0.1 mV. Its cause is not found yet. Every other crossing meets the settling rows (at most 0.065 mV) and holds at least 58.1 degrees of phase margin.
+- `make crossings` has not run again since the bias block was drawn and the settling bench moved to Gear's method. Its last record (`doc/runs/crossings.txt`, extracted core) shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That miss came from the trapezoidal rule at the sampling edge, and the same deck with Gear's method gives 0.057 mV (`doc/failures.md`). Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
 - The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).
 
 ## Using it

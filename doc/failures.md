@@ -100,6 +100,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Bias cell named after a kit device.** The first drawing of the bias block saved its cell under the name of the last kit transistor placed, because the drawing loop of `layout/core.tcl` keeps each placed device's cell name in `cell`, which the script also used for the cell being drawn. The drawn cell's name is now kept in `top_cell`, and the core's drawing is unchanged (its GDS compared layer by layer with the one drawn before the change).
 
+**Trim step over its limit with the drawn bias block.** With the bias block drawn and the macro's benches simulating it as extracted, the trim bench gave a largest step of 0.504 mV at ff_hot against the 0.5 mV limit, where the schematic bias had given 0.493 mV (CI rehearsal of commit 1535a47, against the CI run of 640f199). The whole trim range grew by the same 2.4 percent (-12.29 to +12.58 mV against -12.00 to +12.36 mV), so the unit current of the trim stacks rose, which points at VBN's level rather than at a single unit. The trim bench is a DC sweep, so the extracted capacitance cannot move it, and the likely cause is a device property that the drawing changes, such as the diffusion shared along the 64-unit VBN diode or the fingers of the VBP mirror. It has not been found yet. The macro's benches keep the bias schematic with its estimated wire loads until it is, `signoff/core.toml` signs off the drawn bias with the core, and LVS compares the drawing with that schematic less its wire loads.
+
 ## Sign-off
 
 **Macro runs too slow on the extracted core.** In the CI run of commit ee4d4e4 one macro run took 36 minutes at ss_cold, 46 at tt and 52 at ff_hot on one thread (57 for tt sample 5) (nine or ten runs on eight cores), against about 30 minutes on the schematic with Gear's method and the plan's 6. The 21 macro runs of the locked rows then needed about 2.5 hours on 8 cores, and the run was stopped before it ended. The extracted core holds 714 devices and 8117 capacitors. The first 8 µs of the CI's tt deck, run with signoff's ngspice settings beside four other runs, took 305 s: 6635 equations, 1065 accepted time points a microsecond, 3.3 Newton iterations a point, 204 s loading the devices and 52 s factoring. The same 8 µs on the schematic core took about half as long (103 against 199 s, both with device bypass and without signoff's settings), so the extraction doubles the cost. The attempts, each on scratch copies of the CI's deck:
