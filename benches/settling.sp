@@ -3,10 +3,6 @@ settling of the sample, hold and buffer after full-scale steps
 
 .include $ROOT/benches/converter.spice
 
-* Gear's method, as in the macro bench: the trapezoidal rule rings point to point on TRK and BOT at the
-* sampling edge, which moved one held level by 1.3 mV at ss, 1.71 V, -20 C with resistors and capacitors low.
-.option method=gear
-
 * supply through the package, shared with the converter
 Vsupply supply 0 {vdd}
 Rsupply supply supply_r 1

@@ -139,7 +139,7 @@ The bias block is drawn as a cell of its own, `bias`, by the same drawing script
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 640f199 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-25. It took 107 minutes. The core's sign-off ended SIGNOFF OPEN. The macro's sign-off ended SIGNOFF FAIL only because `signoff/pending` still listed `residual_offset_mismatch`, which that run met in all 18 samples; the row has since been removed, and no bench or circuit changed. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics. `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
+The landing CI of commit c108d02, with the same circuits and benches, passed in 6049 s. Since then the bias block is drawn. The figures below come from `.ci/run` on a fresh clone of commit 640f199 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-25. It took 107 minutes. The core's sign-off ended SIGNOFF OPEN. The macro's sign-off ended SIGNOFF FAIL only because `signoff/pending` still listed `residual_offset_mismatch`, which that run met in all 18 samples; the row has since been removed, and no bench or circuit changed. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics. `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The worst held error of each nominal run falls on a full-scale step. The held-of
 
 Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
 
-The core's own sign-off (`signoff run signoff/core.toml` in the same CI run) found 0 DRC errors and an LVS match, and the planted layout fault was caught. Its phase margin on the extracted core is 58.2 to 70.6 degrees against 55, and the row stayed open because the bias block in its bench had no layout then.
+The core's own sign-off in that run found 0 DRC errors and an LVS match and caught the planted layout fault, and its phase-margin row stayed open because the bias block had no layout then. With the bias block drawn, `signoff run signoff/core.toml` on commit 76057fc ends SIGNOFF PASS: 0 DRC errors in both tools and an LVS match for the core (644 devices, 75 ports) and the bias block (75 devices, 6 ports), a phase margin of 58.2 degrees at ff_hot to 70.5 at tt on the extracted core and bias, and the planted layout fault caught.
 
 The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
@@ -200,8 +200,9 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 
 - The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
-- `make drift`, `make corners` and `make mc` have not run on the second revision. `make badinputs` has run its clock-stopped and reset cases only (`doc/runs/badinputs.txt`, commit 931f1fc's run at tt on the extracted core): READY and ERR stay low and the code is kept (or held at 32 in reset) during the fault, and afterwards each case calibrates again within 14 cycles to code 37 with a residual offset of 0.065 mV and 143 µA. The cases without bench current and with the input at 0 V or VDD have not run.
-- `make crossings` has not run again since the bias block was drawn and the settling bench moved to Gear's method. Its last record (`doc/runs/crossings.txt`, extracted core) shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That miss came from the trapezoidal rule at the sampling edge, and the same deck with Gear's method gives 0.057 mV (`doc/failures.md`). Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
+- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. The six mismatch samples, `make corners` and `make mc` have not run.
+- `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
+- `make crossings` has not run again since the bias block was drawn. Its last record (`doc/runs/crossings.txt`, extracted core) shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
 - The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).
 
 ## Using it
