@@ -53,28 +53,25 @@ proc with_bias {script} {
 file mkdir $out $bias_out
 file delete {*}[glob -nocomplain [file join $out *.count] [file join $bias_out *.count]]
 
+# Stop the flow unless Magic reports the cell drawn
+proc check_drawn {text cell dir} {
+    if {![regexp "layout: $cell drawn\[^\n\]*" $text line]} {
+        puts "layout flow: drawing failed, see $dir/draw.log"
+        regexp {Error[^\n]*} $text line
+        puts "    $line"
+        exit 1
+    }
+    puts "    $line"
+}
+
 # Draw the core and write its schematic
 if {"draw" in $steps} {
 step draw {
-    set text [magic_script layout/core.tcl draw.log]
-    if {![regexp {layout: spuhold_core drawn[^\n]*} $text line]} {
-        puts "layout flow: drawing failed, see $out/draw.log"
-        regexp {Error[^\n]*} $text line
-        puts "    $line"
-        exit 1
-    }
-    puts "    $line"
+    check_drawn [magic_script layout/core.tcl draw.log] spuhold_core $out
     exec tclsh layout/schematic.tcl >@stdout 2>@1
 }
 step "draw bias" {
-    set text [with_bias {magic_script layout/core.tcl draw.log $bias_out}]
-    if {![regexp {layout: bias drawn[^\n]*} $text line]} {
-        puts "layout flow: drawing failed, see $bias_out/draw.log"
-        regexp {Error[^\n]*} $text line
-        puts "    $line"
-        exit 1
-    }
-    puts "    $line"
+    check_drawn [with_bias {magic_script layout/core.tcl draw.log $bias_out}] bias $bias_out
 
     # Write the bias netlist less its estimated wire loads for LVS
     set file [open build/bias.spice]
