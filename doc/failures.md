@@ -114,7 +114,7 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core).
 
-**Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot (`signoff sim` of commit 76057fc). At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot, but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
+**Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
 
 **READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, first run of this session) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
 
