@@ -127,7 +127,7 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ### Bias block
 
-The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. The core's stability bench in `signoff/core.toml` simulates its extracted netlist. The macro's benches in `signoff/spuhold.toml` keep its schematic with estimated wire loads, because with the drawn bias extracted the largest trim step read 0.504 mV at ff_hot against the 0.5 mV limit (CI rehearsal of commit 1535a47). The cause is not found yet, and `signoff/pending` lists it.
+The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. The core's stability bench in `signoff/core.toml` simulates its extracted netlist. The macro's benches in `signoff/spuhold.toml` keep its schematic with estimated wire loads, because with the drawn bias extracted the largest trim step read 0.504 mV at ff_hot against the 0.5 mV limit (CI rehearsal of commit 1535a47). `doc/failures.md` traces the shift to the drawing's finger widths and the VBN diode's shared diffusion, and `signoff/pending` lists it.
 
 | Figure of the drawn bias block | Value |
 |---|---|
@@ -200,7 +200,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 
 - The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
-- The drawn bias block in the macro. With it extracted in every bench, the CI rehearsal of commit 1535a47 read a largest trim step of 0.504 mV at ff_hot against 0.5 (0.493 mV with the schematic), so the macro's benches keep the bias schematic with its estimated wire loads until the cause is found (`doc/failures.md`).
+- The drawn bias block in the macro. With it extracted in every bench, the CI rehearsal of commit 1535a47 read a largest trim step of 0.504 mV at ff_hot against 0.5 (0.493 mV with the schematic), so the macro's benches keep the bias schematic with its estimated wire loads. The drawing's 12.5 µm fingers move VBP by 3.7 mV and the VBN diode's shared diffusion moves VBN by about 16 mV (`doc/failures.md`), and neither is mended yet.
 - `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. The six mismatch samples, `make corners` and `make mc` have not run.
 - `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
 - `make crossings` has not run again since the bias block was drawn. Its last record (`doc/runs/crossings.txt`, extracted core) shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.

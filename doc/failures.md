@@ -100,7 +100,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Bias cell named after a kit device.** The first drawing of the bias block saved its cell under the name of the last kit transistor placed, because the drawing loop of `layout/core.tcl` keeps each placed device's cell name in `cell`, which the script also used for the cell being drawn. The drawn cell's name is now kept in `top_cell`, and the core's drawing is unchanged (its GDS compared layer by layer with the one drawn before the change).
 
-**Trim step over its limit with the drawn bias block.** With the bias block drawn and the macro's benches simulating it as extracted, the trim bench gave a largest step of 0.504 mV at ff_hot against the 0.5 mV limit, where the schematic bias had given 0.493 mV (CI rehearsal of commit 1535a47, against the CI run of 640f199). The whole trim range grew by the same 2.4 percent (-12.29 to +12.58 mV against -12.00 to +12.36 mV), so the unit current of the trim stacks rose, which points at VBN's level rather than at a single unit. The trim bench is a DC sweep, so the extracted capacitance cannot move it, and the likely cause is a device property that the drawing changes, such as the diffusion shared along the 64-unit VBN diode or the fingers of the VBP mirror. An operating point of the trim bench's circuit at ff_hot, code 32, with each bias netlist (scratch decks from the CI rehearsal's and a `signoff sim` run's trim folders) puts VBN at 1.0598 V with the drawn bias against 1.0726 V with the schematic, VBP at 0.9507 V against 0.9470 V and VNW at 1.0375 V against 1.0469 V. VBP moves by 3.7 mV although the VBP diode's size is unchanged, and the drawing splits that diode (W 50 um) and the VBN source (W 125 um) into fingers of 12.5 um, which the kit's binned models may treat differently from one wide device. That is the first suspect, and it has not been tried yet. The macro's benches keep the bias schematic with its estimated wire loads until it is, `signoff/core.toml` signs off the drawn bias with the core, and LVS compares the drawing with that schematic less its wire loads.
+**Trim step over its limit with the drawn bias block.** With the bias block drawn and the macro's benches simulating it as extracted, the trim bench gave a largest step of 0.504 mV at ff_hot against the 0.5 mV limit, where the schematic bias had given 0.493 mV (CI rehearsal of commit 1535a47, against the CI run of 640f199). The whole trim range grew by the same 2.4 percent (-12.29 to +12.58 mV against -12.00 to +12.36 mV), so the unit current of the trim stacks rose, which points at VBN's level rather than at a single unit. The trim bench is a DC sweep, so the extracted capacitance cannot move it, and the likely cause is a device property that the drawing changes, such as the diffusion shared along the 64-unit VBN diode or the fingers of the VBP mirror. An operating point of the trim bench's circuit at ff_hot, code 32, with each bias netlist (scratch decks from the CI rehearsal's and a `signoff sim` run's trim folders) puts VBN at 1.0598 V with the drawn bias against 1.0726 V with the schematic, VBP at 0.9507 V against 0.9470 V and VNW at 1.0375 V against 1.0469 V. VBP moves by 3.7 mV although the VBP diode's size is unchanged, and the drawing splits that diode (W 50 um) and the VBN source (W 125 um) into fingers of 12.5 um, which the kit's binned models may treat differently from one wide device. The same deck with the schematic's VBP diode and VBN source split into 12.5 um devices (m=4 and m=10) gives VBP 0.9507 V, exactly as drawn, so the finger width accounts for VBP. VBN still sits 15.6 mV above the drawn bias's, which leaves the 64-unit diode itself: the schematic gives each unit its own drain and source with xschem's nrd and nrs, while the drawing shares diffusion along the chain and its extraction gives no such resistance. Neither has been mended yet. A schematic that matches the drawing (the fingers, and no nrd or nrs on the chain) would bring the macro's schematic bias to the drawn one, and the trim step's margin at ff_hot (0.493 of 0.5 mV) would still need a smaller unit step. The macro's benches keep the bias schematic with its estimated wire loads until it is, `signoff/core.toml` signs off the drawn bias with the core, and LVS compares the drawing with that schematic less its wire loads.
 
 ## Sign-off
 
