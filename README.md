@@ -163,7 +163,7 @@ The worst held error of each nominal run falls on a full-scale step. The held-of
 
 Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
 
-The core's own sign-off in that run found 0 DRC errors and an LVS match and caught the planted layout fault, and its phase-margin row stayed open because the bias block had no layout then. With the bias block drawn, `signoff run signoff/core.toml` on commit 76057fc ends SIGNOFF PASS: 0 DRC errors in both tools and an LVS match for the core (644 devices, 75 ports) and the bias block (75 devices, 6 ports), a phase margin of 58.2 degrees at ff_hot to 70.5 at tt on the extracted core and bias, and the planted layout fault caught.
+The core's own sign-off in that run found 0 DRC errors and an LVS match and caught the planted layout fault, and its phase-margin row stayed open because the bias block had no layout then. With the bias block drawn, `signoff run signoff/core.toml` on commit 76057fc ends SIGNOFF PASS: 0 DRC errors in both tools and an LVS match for the core (644 devices, 75 ports) and the bias block (75 devices, 6 ports), a phase margin of 58.2 degrees at ff_hot, 66.0 at tt and 70.5 at ss_cold on the extracted core and bias, and the planted layout fault caught.
 
 The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
