@@ -79,8 +79,9 @@ set key nominal
 if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} { set key "sample_$env(SIGNOFF_SEED)" }
 if {![file readable $codes_file]} { fail "cannot read the codes file '$codes_file'" }
 set code ""
+set code_lines [split [read_file $codes_file] "\n"]
 foreach wanted [list "$env(SIGNOFF_CORNER):$key" $key] {
-    foreach line [split [read_file $codes_file] "\n"] {
+    foreach line $code_lines {
         if {[lindex $line 0] eq $wanted} { lassign $line - code ready_cycles }
     }
     if {$code ne ""} { break }
