@@ -129,6 +129,8 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. The core's stability bench in `signoff/core.toml` simulates its extracted netlist. The macro's benches in `signoff/spuhold.toml` keep its schematic with estimated wire loads, because with the drawn bias extracted the largest trim step read 0.504 mV at ff_hot against the 0.5 mV limit (CI rehearsal of commit 1535a47). `doc/failures.md` traces the shift to the drawing's finger widths and the VBN diode's shared diffusion, and `signoff/pending` lists it.
 
+The figures below are from the drawn layout, in `signoff run signoff/core.toml` on commit 76057fc.
+
 | Figure of the drawn bias block | Value |
 |---|---|
 | Size | 91.0 x 75.7 um (6,888 um2) |

@@ -116,6 +116,12 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
 
+**No fault flagged with the input at VDD during calibration.** With VIN held at VDD until 85 µs, the part raised READY at 14.5 µs with code 35 and ERR low, where the bad-input case expects READY and ERR raised (`make badinputs`, commit 1535a47, tt, extracted core). The held output and the input both sit at the rail, so the comparator still sees decisions that alternate with the trim code, and the walk ends as on a valid input. After the input returns and RST_N is pulsed, the part calibrates again to code 37 with a residual offset of 0.038 mV. Not mended: the logic would need a check that the held output lies inside the input range, or the converter must keep VIN at its calibration level. The case stays in the record as a listed miss.
+
+**make drift passed with no runs.** With no run folders under its output, `make drift` wrote "Every run completed" and exited 0, because each phase only looped over the folders that it found (read in the script, not met in a run). Each phase now fails unless it finds one folder for the nominal run and each mismatch sample.
+
+**Held-offset spread at the ends of the ranges.** At the ends of `make drift` (tt at -20 C and 1.71 V, and at 85 C and 1.89 V, commit 21c90c2, extracted core) the held offset spread over four hold phases by 0.294 and 0.163 mV against the project's 0.1 mV, which is met at the three signed corners. The cause has not been looked for. The worst held error at both ends is still within 1.5 mV.
+
 **READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, first run of this session) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
 
 **Forced-code runs counted as running before they started.** In the first split run of `make typ` (a shortened ramp in two forced-code runs, one at a time) the progress lines reported both runs as running while the first was still alone. signoff writes each command bench's folder ahead of its run, and the count took every folder as started. A folder now counts once its run has written a log.
