@@ -161,7 +161,7 @@ The landing CI of commit c108d02, with the same circuits and benches, passed in 
 
 The project's own rows were all met: settling at most 0.054 mV, hold node to VDD at most 3.46 fF, VNW rejection at least 32.6 dB, and the clock separations at least 0.73 ns. The planted trim-line fault was caught by `trim_step` (0.704 mV at ff_hot on the patched core).
 
-The worst held error of each nominal run falls on a full-scale step. The held-offset spread row judges the nominal corners, where it is met. In several mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.41 mV in tt sample 2, 0.32 mV in ss_cold sample 5), which the residual offset averages out. The converter's stand-in switches once at each sampling edge, in opposite directions in alternate cycles, which is a likely cause, but it has not been checked by a run.
+The worst held error of each nominal run falls on a full-scale step. The held-offset spread row judges the nominal corners, where it is met. In several mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.41 mV in tt sample 2, 0.32 mV in ss_cold sample 5), which the residual offset averages out. Scratch copies of tt sample 2's deck show that this is numerical: the converter's stand-in switches once at each sampling edge, in opposite directions in alternate cycles, and at the default tolerance that edge leaves a different error in the sampled charge in the two kinds of cycle. Moving that edge 20 ns later, or running the unchanged deck at reltol 1e-4, brings the spread of that sample to 0.054 or 0.022 mV (`doc/failures.md`). The benches keep the default tolerance for the CI's time, so a mismatch sample's held figures carry up to about 0.4 mV of this error.
 
 Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
 
@@ -216,7 +216,7 @@ To run the whole macro at typical (calibration, then one held sample per convert
 
     make typ JOBS=8
 
-The calibration runs first, and the ramp then runs at the code found as eight forced-code runs of about 40 samples, all at once. With about 50 s of CPU a simulated microsecond when eight runs share the machine, this is estimated at a little over an hour (about 20 minutes of calibration and 50 minutes of ramp), not measured. `make corners JOBS=8` does the same at ss_cold and ff_hot, estimated at about two hours, and `make mc JOBS=8` runs the calibration and the macro bench's own 7-sample sequence over 30 mismatch samples, estimated at two to three hours.
+The calibration runs first, and the ramp then runs at the code found as eight forced-code runs of about 40 samples, all at once. With about 50 s of CPU a simulated microsecond when eight runs share the machine, this took 76 minutes on commit 5e70279 (12 minutes of calibration and 64 of ramp) with `make mc` running beside it. `make corners JOBS=8` does the same at ss_cold and ff_hot, estimated at about two hours, and `make mc JOBS=8` runs the calibration and the macro bench's own 7-sample sequence over 30 mismatch samples, estimated at two to three hours.
 
 To run the ramp again at a known code without the calibration, give the code and READY's cycle from the calibration run (the converter's stand-in repeats every two cycles, so the parity of READY matters):
 
@@ -252,11 +252,11 @@ The targets from `make typ` on run outside CI and take an hour or more. They run
 
 Each forced-code run after the first begins with the last level of the run before it, so every judged sample follows the same step as in one long run, and its READY is moved so that every sample falls on a clock cycle of the same parity as in one long run. The first forced run also measures the residual offset and the held-offset spread, which must match the calibration run within 0.1 mV. The calibration runs in `build/signoff/typ` and the forced runs in `build/signoff/typ-chunks` (`corners` in place of `typ` for `make corners`), each with its deck and log. A forced run costs about 17 µs of reset and residual offset ahead of its samples, so `make mc` keeps the macro bench's short sequence: the ramp over 30 mismatch samples would take about 100 CPU hours.
 
-## Last make typ (first cut)
+## Last make typ
 
-This run is of the first cut, with its mirror-load buffer, and `make typ` has not run on the second revision yet. `make typ` at tt, on the schematics, with the circuit and logic of commit f21e6e3, took 58 minutes on one thread. READY rose at cycle 38 of the logic's count (37 whole cycles by the bench's count from the release of reset), with ERR low and code 39. The offset before trim was -2.25 mV and the residual offset 0.27 mV. Over the 285 codes from 0.30 to 0.80 V the held error lay between -0.02 and +0.36 mV, and the worst was 0.362 mV at 0.80 V. It rises with the input, from about 0.1 mV at 0.3 V, which is the signal-dependent pedestal and the buffer's common-mode error. A few isolated codes stand 0.1 to 0.35 mV off the curve.
+`make typ JOBS=8` on commit 5e70279 (`doc/runs/typ.txt`, extracted core, tt) took 76 minutes of wall time on this machine with the 30 runs of `make mc` and scratch runs sharing its 8 cores, so its CPU figures (725 s for the calibration, 3729 to 3823 s for each forced run of 36 or 37 samples) overstate a run alone. The calibration raised READY at cycle 13 with ERR low and code 37. The offset before trim was -1.62 mV, the residual offset 0.065 mV and the held-offset spread 0.010 mV, and the forced runs matched them within 0.001 mV. Over the 285 codes of the ramp and the five full-scale pairs (295 samples) the worst held error was +0.339 mV, at 342.3 mV. The held error falls with the input, from about +0.27 to +0.34 mV at 0.3 V to about 0 at 0.8 V (the lowest, -0.120 mV, at 793.0 mV), which is the pedestal's and the buffer's dependence on the input. After a full-scale step down to 0.3 V it is +0.312 to +0.328 mV, and after a step up to 0.8 V -0.024 to +0.026 mV, so the steps add nothing that the level itself does not. Near 0.3 V consecutive samples alternate by about 0.08 mV (for example 0.240 and 0.319 mV), with the converter stand-in's two-cycle pattern (see the held-offset spread under Results).
 
-On the signoff bench's faster ramp (20 mV a sample) the held error at tt is 0.5 to 0.7 mV larger (0.79 to 0.98 mV). The extra part grows with the ramp's slope, which points to the buffer's slow settling of its tracking lag within the hold phase; it was not isolated.
+The two plots below are still those of the first cut, with its mirror-load buffer, on the schematics: `make plots` does not yet read the split runs (`signoff/pending`, plots).
 
 ![Held error against converter code, make typ at tt, schematic of the first cut](doc/held_error_typ.png)
 
