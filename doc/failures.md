@@ -74,7 +74,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Held offset alternating from cycle to cycle.** At a fixed code the held offset alternated by 0.55 mV from one hold phase to the next (scratch block run at ss_cold of the sampler, hold capacitor, buffer at code 32, bias, clock generator, comparator and converter stand-in), and by 1.08 mV over the four hold phases after READY in the macro bench at ff_hot, mismatch sample 6, with the first-cut buffer. In the same macro run the held offset of the downward walk went up and down by about 0.65 mV from code to code. The cause is numerical. With the trapezoidal rule and the large time steps of the hold phase, VIN (behind 1 kOhm) and H rang from one time point to the next by about 0.5 mV and 0.1 mV, and the ringing that was left at each clock edge depended on the step sequence, which the stand-in's pattern repeats every two cycles. With the stand-in's switching removed the alternation disappeared, though one hold phase of seven still read 1 mV off. The macro bench now integrates with Gear's method. The block run then held -2.70 to -2.84 mV with no alternation, and the macro run at ff_hot sample 6 gave a held offset that falls monotonically by 0.2 to 0.45 mV a code in both walks and a spread of 0.12 mV over the four hold phases. The run took 38 minutes on one thread against 27 with the trapezoidal rule.
 
-**Held-offset spread over mismatch samples at the default tolerance.** In `make mc` (commit 5e70279, tt, extracted core) many mismatch samples read a held-offset spread above the project's 0.1 mV, where the nominal run reads 0.010 mV. The held offset alternates from one hold phase to the next at the final code: -0.263, +0.149, -0.184 and +0.150 mV at code 33 in sample 2 (spread 0.413 mV, as in the CI's tt sample 2). Four scratch copies of that sample's deck, with the sequence cut and run by ngspice with signoff's settings and the sample's seed beside other runs, separate the causes. With the DAC's connect switch held open the alternation stays (-0.286, +0.043, -0.286, +0.043 mV), so the DAC is not the cause. With the stand-in's logic held low it goes (0.133, 0.114, 0.204, 0.071 mV at code 34, and 5079 time points instead of 23223). With the stand-in's one edge at the sampling instant, which falls in alternate cycles and rises in the others, moved 20 ns later, it goes as well (0.137, 0.184, 0.165, 0.191 mV at code 34). And the unchanged deck at reltol 1e-4 gives -0.127, -0.109, -0.124 and -0.105 mV at code 33, a spread of 0.022 mV, with 50242 time points and 2778 s of analysis against 23223 and about 1600 s. So the alternation is numerical: at the default tolerance the supply edge that falls on the sampling instant, rising in one cycle and falling in the next, leaves a different error in the sampled charge in the two kinds of cycle, as in the settling bench's crossing below. The circuit is unchanged. The macro bench keeps the default tolerance, because the tighter one roughly doubles its time points and the CI's two hours cannot carry it, and the spread row stays judged at the three signed corners. At the default tolerance a mismatch sample's held figures can therefore move by up to about 0.4 mV from one cycle to the next, which the 1.5 mV limit of the held error still covers.
+**Held-offset spread over mismatch samples at the default tolerance.** In `make mc` (`doc/runs/mc.txt`, tt, extracted core) 16 of 30 mismatch samples read a held-offset spread above the project's 0.1 mV (up to 0.480 mV in sample 30), where the nominal run reads 0.010 mV. The held offset alternates from one hold phase to the next at the final code: -0.263, +0.149, -0.184 and +0.150 mV at code 33 in sample 2 (spread 0.413 mV, as in the CI's tt sample 2). Four scratch copies of that sample's deck, with the sequence cut and run by ngspice with signoff's settings and the sample's seed beside other runs, separate the causes. With the DAC's connect switch held open the alternation stays (-0.286, +0.043, -0.286, +0.043 mV), so the DAC is not the cause. With the stand-in's logic held low it goes (0.133, 0.114, 0.204, 0.071 mV at code 34, and 5079 time points instead of 23223). With the stand-in's one edge at the sampling instant, which falls in alternate cycles and rises in the others, moved 20 ns later, it goes as well (0.137, 0.184, 0.165, 0.191 mV at code 34). And the unchanged deck at reltol 1e-4 gives -0.127, -0.109, -0.124 and -0.105 mV at code 33, a spread of 0.022 mV, with 50242 time points and 2778 s of analysis against 23223 and about 1600 s. So the alternation is numerical: at the default tolerance the supply edge that falls on the sampling instant, rising in one cycle and falling in the next, leaves a different error in the sampled charge in the two kinds of cycle, as in the settling bench's crossing below. The circuit is unchanged. The macro bench keeps the default tolerance, because the tighter one roughly doubles its time points and the CI's two hours cannot carry it, and the spread row stays judged at the three signed corners. At the default tolerance a mismatch sample's held figures can therefore move by up to about 0.4 mV from one cycle to the next, which the 1.5 mV limit of the held error still covers.
 
 **Decision threshold bound to the nodes.** In the trapezoidal runs the threshold at ss_cold lay at +0.3 to +0.65 mV of held offset in both swap states, so the swap could not cancel it. With Gear's method and the first-cut buffer, ss_cold sample 2 toggled between +0.11 and +0.46 mV before the swap and between -0.53 and -0.19 mV after it. The comparator's own offset (about 0.32 mV) now flips with the swap, less than 0.1 mV stays with the nodes, and the residual offset is 0.18 mV with a spread of 0.03 mV (code 40). At ff_hot sample 6 the first-cut buffer still left -0.72 mV with the nodes (toggles between -2.34 and -1.89 mV before the swap and between +0.45 and +0.89 mV after it) and a residual offset of -0.60 mV. There its downward steps raised the held offset by up to 4.5 mV, and the climb back was judged while that kick decayed. With the folded-cascode buffer the same sample toggled between +0.18 and +0.50 mV and between -0.87 and -0.55 mV, -0.19 mV stays with the nodes, and the residual offset is 0.20 mV with a spread of 0.03 mV and a held error of 0.40 mV. Sample 1 at ff_hot toggled between -1.25 and -0.91 mV and between +0.80 and +1.18 mV, which leaves a comparator offset of 1.03 mV that flips with the swap and -0.05 mV with the nodes, and its residual offset is 0.08 mV (spread 0.04 mV, held error 0.22 mV). These macro runs are single mismatch samples of the macro bench, run by ngspice on the deck that signoff wrote for the corner, with the sample's seed.
 
