@@ -141,7 +141,7 @@ The figures below are from the drawn layout, in `signoff run signoff/core.toml` 
 
 ## Results
 
-The landing CI of commit c108d02, with the same circuits and benches, passed in 6049 s. Since then the bias block is drawn. The figures below come from `.ci/run` on a fresh clone of commit 640f199 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-25. It took 107 minutes. The core's sign-off ended SIGNOFF OPEN. The macro's sign-off ended SIGNOFF FAIL only because `signoff/pending` still listed `residual_offset_mismatch`, which that run met in all 18 samples; the row has since been removed, and no bench or circuit changed. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics. `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
+The figures below come from `.ci/run` on a fresh clone of commit c1e3224 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-26. It took 4361 s (73 minutes), with the last runs of `make mc` beside it for its first half hour. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with only the six rows of the model, the logic bench, the reset test and the flow open (`signoff/pending`). Every row's figure equals that of the earlier CI run of 640f199, whose circuits and benches are the same, and the landing CI of commit 5e70279 passed in 6175 s. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics (signoff's table calls every simulated figure 'on the schematic'). `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -163,9 +163,9 @@ The project's own rows were all met: settling at most 0.054 mV, hold node to VDD
 
 The worst held error of each nominal run falls on a full-scale step. The held-offset spread row judges the nominal corners, where it is met. In several mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.41 mV in tt sample 2, 0.32 mV in ss_cold sample 5), which the residual offset averages out. Scratch copies of tt sample 2's deck show that this is numerical: the converter's stand-in switches once at each sampling edge, in opposite directions in alternate cycles, and at the default tolerance that edge leaves a different error in the sampled charge in the two kinds of cycle. Moving that edge 20 ns later, or running the unchanged deck at reltol 1e-4, brings the spread of that sample to 0.054 or 0.022 mV (`doc/failures.md`). The benches keep the default tolerance for the CI's time, so a mismatch sample's held figures carry up to about 0.4 mV of this error.
 
-Run times of that CI run on one thread, with up to eight runs at once: each macro run took 18 to 37 minutes (25 to 51 µs simulated, about 50 s a microsecond), the trim bench 5 to 12 minutes, settling 11 to 12, sampler 8, stability 6 to 7, startup 5 to 6, and the others under a minute. The macro's spec check took 95 minutes, its fault 12, and the core's sign-off about a minute.
+Run times of that CI run on one thread, with up to eight runs at once: each macro run took 11 to 28 minutes of wall time (681 to 1699 s of ngspice analysis). The macro's spec check took 3797 s, its fault 490 s, and the core's sign-off about two minutes. In the CI run of 640f199 the macro runs took 18 to 37 minutes, the trim bench 5 to 12, settling 11 to 12, sampler 8, stability 6 to 7 and startup 5 to 6 minutes; this run's logs give no time for the benches other than the macro's.
 
-The core's own sign-off in that run found 0 DRC errors and an LVS match and caught the planted layout fault, and its phase-margin row stayed open because the bias block had no layout then. With the bias block drawn, `signoff run signoff/core.toml` on commit 76057fc ends SIGNOFF PASS: 0 DRC errors in both tools and an LVS match for the core (644 devices, 75 ports) and the bias block (75 devices, 6 ports), a phase margin of 58.2 degrees at ff_hot, 66.0 at tt and 70.5 at ss_cold on the extracted core and bias, and the planted layout fault caught.
+The core's own sign-off in that run found 0 DRC errors in both tools and an LVS match for the core and the bias block, held a phase margin of 58.2 degrees at ff_hot (70.5 at the best corner) on the extracted core and bias, and caught the planted layout fault. On the earlier `signoff run signoff/core.toml` of commit 76057fc the LVS counted 644 devices and 75 ports for the core and 75 devices and 6 ports for the bias block.
 
 The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
 
@@ -200,7 +200,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- The macro's run time. One macro run on the extracted core takes 18 to 37 minutes on one thread with eight runs at once, against the plan's 6 minutes, and the whole CI took 107 minutes of its 120. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
+- The macro's run time. One macro run on the extracted core takes 11 to 28 minutes on one thread with eight runs at once (CI run of c1e3224; 18 to 37 in that of 640f199), against the plan's 6 minutes, and the whole CI took 73 minutes on this machine and 6175 s in the landing CI of 5e70279, of its 120 minutes. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - The drawn bias block in the macro. With it extracted in every bench, the CI rehearsal of commit 1535a47 read a largest trim step of 0.504 mV at ff_hot against 0.5 (0.493 mV with the schematic), so the macro's benches keep the bias schematic with its estimated wire loads. The drawing's 12.5 µm fingers move VBP by 3.7 mV and the VBN diode's shared diffusion moves VBN by about 16 mV (`doc/failures.md`), and neither is mended yet.
 - `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro, which the macro's benches no longer use (see above), and the six mismatch samples and `make corners` have not run.
