@@ -203,7 +203,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The macro's run time. One macro run on the extracted core takes 11 to 28 minutes on one thread with eight runs at once (CI run of c1e3224; 18 to 37 in that of 640f199), against the plan's 6 minutes, and the whole CI took 73 minutes on this machine and 6175 s in the landing CI of 5e70279, of its 120 minutes. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - The drawn bias block in the macro. With it extracted in every bench, the CI rehearsal of commit 1535a47 read a largest trim step of 0.504 mV at ff_hot against 0.5 (0.493 mV with the schematic), so the macro's benches keep the bias schematic with its estimated wire loads. The drawing's 12.5 µm fingers move VBP by 3.7 mV and the VBN diode's shared diffusion moves VBN by about 16 mV (`doc/failures.md`), and neither is mended yet.
-- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro, which the macro's benches no longer use (see above), and the six mismatch samples and `make corners` have not run.
+- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro, which the macro's benches no longer use (see above), and the six mismatch samples have not run.
 - `make mc` (`doc/runs/mc.txt`) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see Results), kept as a listed miss.
 - `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
 - `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are this commit's: no cell, netlist or bench has changed since, the macro's benches still simulate the bias schematic, and the core drawn by `layout/run.tcl draw` at 91faa07 and now has the same Magic cells, line for line less their timestamps (compared on 2026-12-26). The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
@@ -217,7 +217,7 @@ To run the whole macro at typical (calibration, then one held sample per convert
 
     make typ JOBS=8
 
-The calibration runs first, and the ramp then runs at the code found as eight forced-code runs of about 40 samples, all at once. With about 50 s of CPU a simulated microsecond when eight runs share the machine, this took 76 minutes on commit 5e70279 (12 minutes of calibration and 64 of ramp) with `make mc` running beside it. `make corners JOBS=8` does the same at ss_cold and ff_hot, estimated at about two hours, and `make mc JOBS=8` runs the calibration and the macro bench's own 7-sample sequence over 30 mismatch samples, which took 122 minutes with `make typ` beside it for its first hour.
+The calibration runs first, and the ramp then runs at the code found as eight forced-code runs of about 40 samples, all at once. With about 50 s of CPU a simulated microsecond when eight runs share the machine, this took 76 minutes on commit 5e70279 (12 minutes of calibration and 64 of ramp) with `make mc` running beside it. `make corners JOBS=8` does the same at ss_cold and ff_hot; its two corners, run by hand one after the other with the second's calibration beside the first's ramp, took 37 and 45 minutes, and `make mc JOBS=8` runs the calibration and the macro bench's own 7-sample sequence over 30 mismatch samples, which took 122 minutes with `make typ` beside it for its first hour.
 
 To run the ramp again at a known code without the calibration, give the code and READY's cycle from the calibration run (the converter's stand-in repeats every two cycles, so the parity of READY matters):
 
@@ -234,7 +234,7 @@ To build everything and pass the tests and the sign-off run:
 | `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
 | `make typ` | calibration at typical, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs at the code found, split into forced-code runs of about 40 samples, with the held error of every sample in `doc/runs/typ.txt` |
-| `make corners` | `make typ` at ss_cold and ff_hot, with the result in `doc/runs/corners.txt` |
+| `make corners` | `make typ` at ss_cold and ff_hot, with the result in `doc/runs/corners.txt` (its last run was made a corner at a time, see Last make corners) |
 | `make mc` | calibration and the macro bench's own 7-sample sequence (with its full-scale steps, not the 285-code ramp) at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
 | `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
 | `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
@@ -252,6 +252,10 @@ The targets from `make typ` on run outside CI and take an hour or more. They run
 | `TYP_CODES=N` | a ramp of N codes for a trial of the scripts, whose result stays in `build/` (for example `build/typ/typ.txt`) |
 
 Each forced-code run after the first begins with the last level of the run before it, so every judged sample follows the same step as in one long run, and its READY is moved so that every sample falls on a clock cycle of the same parity as in one long run. The first forced run also measures the residual offset and the held-offset spread, which must match the calibration run within 0.1 mV. The calibration runs in `build/signoff/typ` and the forced runs in `build/signoff/typ-chunks` (`corners` in place of `typ` for `make corners`), each with its deck and log. A forced run costs about 17 µs of reset and residual offset ahead of its samples, so `make mc` keeps the macro bench's short sequence: the ramp over 30 mismatch samples would take about 100 CPU hours.
+
+## Last make corners
+
+`make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V, so the buffer or the sampler loses accuracy at the top of the input range at that corner; the cause has not been looked for. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
 
 ## Last make mc
 
