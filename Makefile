@@ -51,22 +51,22 @@ export JOBS
 
 # calibration alone at typical, on transistors
 cal: build
-	tclsh scripts/macro_run.tcl cal cal tt 0
+	MAKE_COMMAND='make $@' tclsh scripts/macro_run.tcl cal cal tt 0
 
 # whole macro at typical: calibration, then one sample per converter code and full-scale steps,
 # split into forced-code runs (CODE=N skips the calibration, READY_CYCLES=N sets READY's cycle,
 # CHUNKS=N sets the number of runs, TYP_CODES=N shortens the ramp for a trial)
 export CODE READY_CYCLES CHUNKS TYP_CODES
 typ: build
-	tclsh scripts/macro_run.tcl typ typ tt 0
+	MAKE_COMMAND='make $@' tclsh scripts/macro_run.tcl typ typ tt 0
 
 # outside CI: the same at the slow and fast corners (result in doc/runs/corners.txt)
 corners: build
-	tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
+	MAKE_COMMAND='make $@' tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
 
 # outside CI: the macro bench over the fixed-seed mismatch run at typical (result in doc/runs/mc.txt)
 mc: build
-	tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
+	MAKE_COMMAND='make $@$(if $(SAMPLES), SAMPLES=$(SAMPLES))' tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
 
 # outside CI: calibrate at one end of the temperature and supply ranges, hold at the other
 # (SAMPLES=0 runs the nominal part alone; result in doc/runs/drift.txt)

@@ -155,18 +155,9 @@ foreach corner [expr {$calibrate ? $corner_list : {}}] {
 if {$mode eq "typ"} { source scripts/typ_chunks.tcl }
 
 # record the result, with the settings that shaped the run
-# The make target is named only when the run is the one that it makes.
-set targets {cal {cal tt 0} typ {typ tt 0} corners {typ ss_cold,ff_hot 0} mc {macro tt 30}}
-if {[dict exists $targets $name] && [dict get $targets $name] eq [list $mode $corners $samples]} {
-    set make_command "make $name"
-    set title "Macro bench runs of make $name"
-} elseif {$name eq "mc" && [list $mode $corners] eq {macro tt}} {
-    set make_command "make mc SAMPLES=$samples"
-    set title "Macro bench runs of make mc"
-} else {
-    set make_command "run by hand"
-    set title "Macro bench runs, $name"
-}
+# The Makefile names its target; a run started by hand says so.
+set make_command [setting MAKE_COMMAND "run by hand"]
+set title [expr {$make_command eq "run by hand" ? "Macro bench runs, $name" : "Macro bench runs of $make_command"}]
 foreach setting {CODE READY_CYCLES CHUNKS TYP_CODES} {
     if {[setting $setting ""] ne ""} { append make_command " $setting=[setting $setting {}]" }
 }
