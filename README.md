@@ -255,7 +255,7 @@ Each forced-code run after the first begins with the last level of the run befor
 
 ## Last make corners
 
-`make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V. Over the range it changes by about 0.35 mV, as at tt (about 0.3 mV), but gathered at the top. The settling bench, with the same 1 kOhm source, shows no such knee: at ff_hot its output at the end of hold is 0.23 mV lower at 0.8 V than at 0.3 V at code 32 (CI run of c1e3224; 0.20 mV at tt), and 0.07 to 0.10 mV lower at code 39 (a scratch copy of that deck). The sampler bench's pedestal changes by only 0.03 mV from 0.55 to 0.8 V there. In scratch copies of the CI's nominal ff_hot macro deck, the current through that resistor 1 ns after the sampling edge is 2.14 µA at 0.3 V and 1.95 µA at 0.8 V, and with the resistor made 1 mOhm the part calibrates to code 37 instead of 39 and the held error over the macro bench's sequence runs from +0.163 mV at 0.3 V to -0.027 mV at 0.8 V (a change of 0.19 mV), against -0.105 to -0.413 mV (0.31 mV) with it. So about half of the input dependence at ff_hot comes with charge drawn through the source resistance at the sampling edge, and since the settling bench's sampler sees the same resistance, what draws more of it in the macro lies in what the macro adds (the comparator on VIN and VOUT, the clock generator, the logic and the shared supply); which of these, and where on the ramp the knee sits, has not been resolved. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
+`make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V. Over the range it changes by about 0.35 mV, as at tt (about 0.3 mV), but gathered at the top. The settling bench, with the same 1 kOhm source, shows no such knee: at ff_hot its output at the end of hold is 0.23 mV lower at 0.8 V than at 0.3 V at code 32 (CI run of c1e3224; 0.20 mV at tt), and 0.07 to 0.10 mV lower at code 39 (a scratch copy of that deck, extracted core). The sampler bench's pedestal changes by only 0.03 mV from 0.55 to 0.8 V there. In scratch copies of the CI's nominal ff_hot macro deck (extracted core), the current through that resistor 1 ns after the sampling edge is 2.14 µA at 0.3 V and 1.95 µA at 0.8 V, and with the resistor made 1 mOhm the part calibrates to code 37 instead of 39 and the held error over the macro bench's sequence runs from +0.163 mV at 0.3 V to -0.027 mV at 0.8 V (a change of 0.19 mV), against -0.105 to -0.413 mV (0.31 mV) with it. So about half of the input dependence at ff_hot comes with charge drawn through the source resistance at the sampling edge, and since the settling bench's sampler sees the same resistance, what draws more of it in the macro lies in what the macro adds (the comparator on VIN and VOUT, the clock generator, the logic and the shared supply); which of these, and where on the ramp the knee sits, has not been resolved. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
 
 ## Last make mc
 

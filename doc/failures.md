@@ -126,4 +126,6 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, first run of this session) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
 
+**A one-corner run recorded as make corners.** The ramp at ss_cold alone, started by hand with `tclsh scripts/macro_run.tcl corners typ ss_cold 0`, wrote a record headed "make corners" (`doc/runs/corners_ss_cold.txt`), because the script named the make target after its first argument whatever the corners were. The Makefile's targets now pass their own command line to the script (MAKE_COMMAND), and a run started by hand is recorded as "run by hand" (as `doc/runs/corners_ff_hot.txt` is).
+
 **Forced-code runs counted as running before they started.** In the first split run of `make typ` (a shortened ramp in two forced-code runs, one at a time) the progress lines reported both runs as running while the first was still alone. signoff writes each command bench's folder ahead of its run, and the count took every folder as started. A folder now counts once its run has written a log.
