@@ -188,3 +188,68 @@ Review of the second revision
      - moderate
      - At most 30 samples after calibration on transistors, the long records on the model, and fewer devices where they carry no function.
      - The run times in the README, against 6 minutes at ss_cold. Open: on the extracted core a macro run takes 18 to 37 minutes with eight runs at once, and the sequence after calibration is 7 samples (CI run of 640f199, 107 minutes in all).
+
+Review of the folded design
+---------------------------
+
+The folded buffer with its drawn core and bias was read on its netlists, its benches and the walk lines of a CI run on a clean clone, and run where the project had not run it. A multiplexed sequence of 27 samples through the macro's ports (full-scale alternation, repeats, twelve pseudo-random levels and mid-scale steps, Gear integration, extracted core) held within 0.460, 0.707 and 0.665 mV at tt, ss_cold and ff_hot, so the first-cut findings M1 to M6 are closed. The findings below concern calibration over the operating range, the trim step's margin and the CI's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The part calibrates once at power-up and then runs anywhere in -20 to 85 C and 1.71 to 1.89 V. On the extracted core at tt the offset at a fixed code moves from (-20 C, 1.71 V) to (85 C, 1.89 V) by -2.15 mV at code 0, -0.89 mV at code 32 and +0.58 mV at code 63, and the trim slope grows from 0.309 to 0.352 mV a code. Calibrated cold and held hot, ``make drift`` read 1.335 mV at nominal. Over six mismatch draws two parts would miss 1.5 mV, and a part at 3 sigma (near code 5) drifts by about 2 mV. Every locked row calibrates and holds at one corner, so none sees it.
+     - serious
+     - Remove the drift at the balanced code and the slope's temperature and supply coefficient by design. A DC drift bench judges the worst change of the offset at one code between any two of the four ends of the ranges, over every fourth code that 3 sigma of the offset before trim reach, at most 0.5 mV.
+     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions.
+   * - D3
+     - The largest trim step is 0.493 mV at ff_hot with the bias schematic and 0.504 mV with the drawn bias extracted. Over six mismatch draws the step at the hot end grew by up to 4.5 %, so such a part steps by about 0.515 mV. The macro's benches simulated a bias schematic whose VBN was 15.6 mV away from the drawing's.
+     - serious
+     - The bias schematic follows its drawing, and every bench simulates the drawn bias extracted. The stacks are sized for at most 0.47 mV at ff_hot, with a trim range of 3 sigma of the offset before trim at ss_cold.
+     - ``trim_step`` at every corner, and the project's row of the largest step over six mismatch samples at ff_hot.
+   * - D4
+     - The landing CI runs took 79 to 103 minutes of their 120, which leaves no room for the drift bench, the model and the logic. Of a macro run's CPU time, 78 % of the time points follow the converter stand-in's edges, and the 8,117 extracted capacitors take about 43 %.
+     - moderate
+     - The extracted couplings among nets that only logic cells drive (TRIM_B lines and the trim units' select nodes) are merged to VSS, with every net keeping its total. Any change to the macro's time points is judged with a pair of runs at reltol 1e-4.
+     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist.
+
+Review of the third revision
+----------------------------
+
+The fixes of D1, D3 and D4 were worked against the measured figures before any of them was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The held-error budget did not add up to 1.5 mV, and the cold-end residual of ``make drift`` (-0.30 mV) had been read as dynamic drift. The DC curve accounts for -0.76 of the -0.80 mV that the held offset moved, so the dynamic part is about -0.04 mV.
+     - moderate
+     - The budget is residual offset 0.45, input dependence 0.40, DC drift 0.50, dynamic drift 0.05 and numerical noise 0.10 mV.
+     - ``drift_dc`` at 0.5 mV, and ``make drift`` read at a tolerance whose noise is under 0.05 mV.
+   * - V2
+     - The offset per code goes as (I_stack/I_pair)(I/gm)/N, so the ratio of the low-side trim range at ss_cold to the largest step at ff_hot does not depend on the stack's current or length. It was 15.2 on the schematic, so a 0.45 mV step gives only 2.6 sigma of range, and parts beyond it end in ERR.
+     - serious
+     - A largest step of at most 0.47 mV at ff_hot with 3 sigma of range at ss_cold needs a ratio of about 17, from a flatter step law and from removing the slope's temperature and supply coefficient.
+     - ``trim_step`` at ff_hot, and the trim bench's ``range_low_mv`` at ss_cold against 3 sigma of ``make mc``.
+   * - V3
+     - A drift row over codes 12 to 52 covers about 2.2 sigma, while a 3 sigma part calibrates near code 5, where the curve drifts by about 2 mV. Because the units whose gates are on VDD still carry a share of the current that depends on VDD, the supply alone moves the step by about 11 %, and a fix that cancels temperature against supply on one diagonal doubles the drift on the other.
+     - moderate
+     - The drift row judges every fourth code from 4 to 60 at all four ends of the ranges, the worst change between any two.
+     - ``drift_dc``.
+   * - V4
+     - A reltol 1e-4 spread bench over 18 mismatch samples and a step row over 18 samples would add 42 to 61 minutes, so the CI would take 113 to 152 minutes before the model.
+     - moderate
+     - The spread bench runs at the signed corners in CI and over the samples in ``make mc``, and the step row over samples runs at ff_hot only, over codes 40 to 63.
+     - The CI's wall time in the README.
