@@ -29,6 +29,11 @@ puts "== forced trim code"
 set status [catch {exec tclsh tests/forced_logic_test.tcl 2>@1} output]
 tally "forced trim code" $output $status
 
+# reduced core netlist
+puts "== reduced core netlist"
+set status [catch {exec tclsh tests/reduce_test.tcl 2>@1} output]
+tally "reduced core netlist" $output $status
+
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
