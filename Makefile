@@ -5,16 +5,28 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
+.PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
 
 all: build
 
-# netlists, the drawn core and bias block, and the compiled calibration logic
-build: netlist build/layout/spuhold_core.gds build/layout/bias/bias.gds build/spuhold_cal.vvp spice/cal_logic.spice
+# netlists, the drawn core and bias block, the core's reduced extraction, and the compiled calibration logic
+build: netlist build/layout/spuhold_core.gds build/layout/bias/bias.gds build/layout/spuhold_core.reduced.spice \
+  build/spuhold_cal.vvp spice/cal_logic.spice
 
 # draw the core and the bias block, and write the schematic that the core is compared with
 build/layout/spuhold_core.gds build/layout/bias/bias.gds &: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
 	tclsh layout/run.tcl draw
+
+# extract the drawn core and merge its logic couplings to VSS, for the macro's benches
+build/layout/spuhold_core.reduced.spice: build/layout/spuhold_core.gds layout/reduce.tcl
+	signoff extract signoff/core.toml spuhold_core
+	tclsh layout/reduce.tcl build/extracted/spuhold_core.spice $@
+
+# the same after a fresh drawing, whatever the file times say
+reduced: netlist
+	tclsh layout/run.tcl draw
+	signoff extract signoff/core.toml spuhold_core
+	tclsh layout/reduce.tcl build/extracted/spuhold_core.spice build/layout/spuhold_core.reduced.spice
 
 build/spuhold_cal.vvp: rtl/spuhold_cal.sv rtl/spuhold_cal_cosim.sv
 	@mkdir -p build
