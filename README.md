@@ -109,7 +109,9 @@ The sampling switch, the hold capacitor and the hold buffer are drawn as one cel
 
 H runs between grounded tracks in its channel and between two grounded spines, and it is kept away from VDD, from the boost capacitor and from the clock lines.
 
-`make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
+`make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone on Magic's netlist, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
+
+The macro's benches simulate a reduced copy of that netlist, which `make build` writes with `layout/reduce.tcl`. Of Magic's 8117 capacitors, 3621 couple two nets that only logic drives (pairs of TRIM_B lines, and TRIM_B lines or the units' select nodes against each other). Each of them is merged to VSS, and its value is added to the capacitance to VSS of both nets, so every net but VSS keeps its total. Every capacitor that touches a unit's gate, the stacks, the bias lines, H, VIN, VOUT or any other analog net is kept as extracted. The script prints the counts and the totals, and stops on a netlist that it cannot read. signoff still compares the reduced netlist with the schematic, and it must hold at least half of Magic's capacitance (it holds 13.65 pF against Magic's 10.18 pF, because each merged value is counted on both nets). `doc/runs/reduced_netlist.txt` compares the two netlists in the macro bench.
 
 Every device is drawn with fingers that stay in the model bin of its schematic width, because the kit's models are binned by finger width. The cascodes, the top mirror, the second stage and the VCN source are single fingers of their schematic width for that reason.
 
@@ -229,8 +231,9 @@ To build everything and pass the tests and the sign-off run:
 
 | Target | What it does |
 |---|---|
-| `make build` | netlists the cells with xschem, draws the core and compiles the logic for d_cosim |
-| `make test` | short tests of the held-error script and the calibration walk |
+| `make build` | netlists the cells with xschem, draws the core, extracts it and writes its reduced netlist, and compiles the logic for d_cosim |
+| `make reduced` | draws, extracts and reduces the core again whatever the file times say (the planted trim-line fault uses it) |
+| `make test` | short tests of the held-error script, the reduced netlist and the calibration walk |
 | `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
 | `make typ` | calibration at typical, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs at the code found, split into forced-code runs of about 40 samples, with the held error of every sample in `doc/runs/typ.txt` |

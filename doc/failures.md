@@ -88,6 +88,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Macro bench too slow.** The first macro bench took about 20 s of CPU a simulated microsecond at tt, so a run of 116 us would have taken 40 minutes (a 3 us copy of the macro bench with rusage). ngspice cuts its truncation tolerance to 1 for the whole circuit when XSPICE devices are present, which doubled the time points; `set xtrtol=7` keeps the analog default. KLU cut the matrix time by a quarter, and the bench now follows READY and stops after the last ramp sample instead of waiting for the slowest calibration.
 
+**Walk stepped twice in one logic clock cycle.** In a 6 µs copy of the CI's tt macro deck at reltol 1e-4 on Magic's extracted core, the co-simulated walk made its first step at the logic clock edge of 4.5 µs and went from code 33 to 35 at the edge of 5.5 µs. The RTL's reset synchronizer lets the first step come only at the third edge after the release (5.5 µs), and the walk moves the code by one an edge. LCLK, RST_N and DEC at every accepted time point were clean, and agreed within 0.1 ns with a run on the reduced core that stepped once at 5.5 µs, as did both runs at the default tolerance. The logic therefore saw clock edges that the accepted waveform does not hold. The likely cause is that d_cosim cannot abandon a time step (its source says so), so an edge inside a step that ngspice then rejects can reach Icarus twice. This was not confirmed and is not mended. A macro run can therefore take an extra step in its walk, which may shift READY's cycle and the codes passed on the way, and two runs of the macro bench can be compared value for value only up to the walk's first step (`doc/runs/reduced_netlist.txt`).
+
 ## Layout
 
 **Hold capacitor above its bottom-plate track.** Once the input pair's gates were wired in the channel above the pair, the top of the hold capacitor had to clear the highest hold-node track, and its lower plates no longer reached the B track in the channel below the sampler (make layout stopped in the drawing). A B track that passes below the capacitor now rises on third metal into the lower plates.
@@ -111,6 +113,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 1. Removing the 6899 capacitors below 1 fF that touch neither H nor VDD (7.9 % of the extracted capacitance) cut the first 12 µs at tt from 694 s to 595 s. Not taken, because it drops drawn coupling. Without KLU the same 12 µs ran over 1000 s, so KLU stays.
 2. Device bypass (`.option bypass=1`) cut the load time by about 30%, but over the whole tt run the held samples moved by up to 0.37 mV against the run without it (0.20 mV after a full-scale step down), and the held-offset spread rose from 0.010 to 0.072 mV. Not taken.
 3. Driving the 63 TRIM_B lines from the bridges through 3 kOhm instead of the logic's inv_1 cells saved 10% of the load time and nothing overall (312 against 305 s for the first 8 µs). Not taken.
+4. Merging to VSS the 3621 capacitors between two nets that only logic drives (TRIM_B lines and the units' select nodes), with each value added to both nets' capacitance to VSS, made the first 6 µs of the CI's tt deck 1.19 times faster at the default tolerance (145 against 173 s of analysis) and 1.16 times faster at reltol 1e-4 (408 against 475 s), two runs at once beside other runs on the machine. At reltol 1e-4, with the walk replaced by fixed steps from code 32 to 33 and 34, the held output moved by at most 0.0017 mV over six hold phases (`doc/runs/reduced_netlist.txt`, scratch copies of the deck, extracted core). Taken: `make build` writes the reduced netlist with `layout/reduce.tcl`, and the macro's benches simulate it.
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
