@@ -98,7 +98,7 @@ foreach capacitor $capacitors {
 if {![dict size $logic_nets]} { fail "no capacitor of $cell touches a trim line or select node" }
 
 # Build the netlist, adding the merged values to the nets' capacitors to VSS
-set written {}
+set written [list "* $cell, logic couplings merged to VSS by layout/reduce.tcl"]
 set kept {}
 set done [dict create]
 set index 0

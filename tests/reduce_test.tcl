@@ -58,6 +58,7 @@ check "known: select node to unit gate kept" {[value $text Cw5] eq "2e-16"}
 check "known: hold node to VSS unchanged" {[value $text Cw7] eq "5e-14"}
 check "known: devices and continued port list kept" {
     [regexp {\n\+ TRIM_B\[0\]\n} $text] && [regexp -line {^X1 } $text] && [regexp -line {^\.ends spuhold_core$} $text]}
+check "known: first line names the reduction" {[string match "* spuhold_core, logic couplings merged to VSS *" $text]}
 check "known: counts printed" {[string match "*8 capacitors, 2 logic couplings merged to VSS (2.50 fF), 7 capacitors written*" $printout]}
 check "known: logic nets keep their total" {[string match "*3 logic nets, capacitance on them 10.500 fF before, 10.500 fF after*" $printout]}
 
