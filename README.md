@@ -111,7 +111,7 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 `make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone on Magic's netlist, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
 
-The macro's benches simulate a reduced copy of that netlist, which `make build` writes with `layout/reduce.tcl`. Of Magic's 8117 capacitors, 3621 couple two nets that only logic drives (pairs of TRIM_B lines, and TRIM_B lines or the units' select nodes against each other). Each of them is merged to VSS, and its value is added to the capacitance to VSS of both nets, so every net but VSS keeps its total. Every capacitor that touches a unit's gate, the stacks, the bias lines, H, VIN, VOUT or any other analog net is kept as extracted. The script prints the counts and the totals, and stops on a netlist that it cannot read. signoff still compares the reduced netlist with the schematic, and it must hold at least half of Magic's capacitance (it holds 13.65 pF against Magic's 10.18 pF, because each merged value is counted on both nets). `doc/runs/reduced_netlist.txt` compares the two netlists in the macro bench.
+The macro's benches simulate a reduced copy of that netlist, which `make build` writes with `layout/reduce.tcl`. Of Magic's 8117 capacitors (`make build` on commit 44959d6), 3621 couple two nets that only logic drives (pairs of TRIM_B lines, and TRIM_B lines or the units' select nodes against each other). Each of them is merged to VSS, and its value is added to the capacitance to VSS of both nets, so every net but VSS keeps its total. Every capacitor that touches a unit's gate, the stacks, the bias lines, H, VIN, VOUT or any other analog net is kept as extracted. The script prints the counts and the totals, and stops on a netlist that it cannot read. signoff still compares the reduced netlist with the schematic, and it must hold at least half of Magic's capacitance (it holds 13.65 pF against Magic's 10.18 pF, because each merged value is counted on both nets). `doc/runs/reduced_netlist.txt` compares the two netlists in the macro bench.
 
 Every device is drawn with fingers that stay in the model bin of its schematic width, because the kit's models are binned by finger width. The cascodes, the top mirror, the second stage and the VCN source are single fingers of their schematic width for that reason.
 
