@@ -114,6 +114,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 2. Device bypass (`.option bypass=1`) cut the load time by about 30%, but over the whole tt run the held samples moved by up to 0.37 mV against the run without it (0.20 mV after a full-scale step down), and the held-offset spread rose from 0.010 to 0.072 mV. Not taken.
 3. Driving the 63 TRIM_B lines from the bridges through 3 kOhm instead of the logic's inv_1 cells saved 10% of the load time and nothing overall (312 against 305 s for the first 8 µs). Not taken.
 4. Merging to VSS the 3621 capacitors between two nets that only logic drives (TRIM_B lines and the units' select nodes), with each value added to both nets' capacitance to VSS, made the first 6 µs of the CI's tt deck 1.19 times faster at the default tolerance (145 against 173 s of analysis) and 1.16 times faster at reltol 1e-4 (408 against 475 s), two runs at once beside other runs on the machine. At reltol 1e-4, with the walk replaced by fixed steps from code 32 to 33 and 34, the held output moved by at most 0.0017 mV over six hold phases (`doc/runs/reduced_netlist.txt`, scratch copies of the deck, extracted core). Taken: `make build` writes the reduced netlist with `layout/reduce.tcl`, and the macro's benches simulate it.
+5. A converter stand-in with the same 0.2 ns edges from a B source, which sets no breakpoints, made the same 6 µs on the reduced core 1.37 times faster at the default tolerance, with every edge still there. At reltol 1e-4 it was no faster (431 against 432 s) and moved the held output by at most 0.0021 mV, but at the default tolerance the held output alternated from one hold phase to the next by up to 0.23 mV at one code, against 0.07 mV with the PWL source (scratch copies of the deck, `doc/runs/reduced_netlist.txt`). Not taken, because the CI's runs use the default tolerance and the held-offset spread row allows 0.1 mV.
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
