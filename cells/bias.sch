@@ -17,9 +17,9 @@ L=2
 W=5
 nf=1
 mult=1
-ad=1.45 as=1.45
-pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058
+ad=0.725 as=0.725
+pd=5.29 ps=5.29
+nrd=0.028 nrs=0.028
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -33,9 +33,9 @@ L=2
 W=5
 nf=1
 mult=1
-ad=1.45 as=1.45
-pd=10.58 ps=10.58
-nrd=0.058 nrs=0.058
+ad=0.725 as=0.725
+pd=5.29 ps=5.29
+nrd=0.028 nrs=0.028
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -44,14 +44,14 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
 T {matched to MN1: 10 uA into the PMOS diode} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1[3:0]
 L=1
-W=50
+W=12.5
 nf=1
 mult=1
-ad=14.5 as=14.5
-pd=100.58 ps=100.58
-nrd=0.0058 nrs=0.0058
+ad=1.8125 as=1.8125
+pd=12.79 ps=12.79
+nrd=0.0112 nrs=0.0112
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=VBP}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=VBP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-T {W 50 L 1: VBP at 5 um per uA, the density every VBP device copies} 60 390 0 0 0.2 0.2 {}
+T {4 x W 12.5 L 1: VBP at 5 um per uA, the density every VBP device copies. Drawn as fingers of 12.5 um, which the kit's models bin apart from one 50 um device (3.7 mV of VBP)} 60 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 600 0 0 {name=Cest_vbp
 m=1
 value=50f}
@@ -67,14 +67,14 @@ C {devices/lab_pin.sym} 0 570 0 0 {name=l13 lab=VBP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l14 lab=VSS}
 T {wire estimate: VBP to its consumers} 20 640 0 0 0.2 0.2 {}
 T {VBN: diode of 64 trim units} 900 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3[9:0]
 L=1
-W=125
+W=12.5
 nf=1
 mult=1
-ad=36.25 as=36.25
-pd=250.58 ps=250.58
-nrd=0.00232 nrs=0.00232
+ad=1.8125 as=1.8125
+pd=12.79 ps=12.79
+nrd=0.0112 nrs=0.0112
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -82,15 +82,15 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l16 lab=VBP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=VBN}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=VDD}
-T {W 125 L 1: 25 uA into the unit diode} 960 -10 0 0 0.2 0.2 {}
+T {10 x W 12.5 L 1: 25 uA into the unit diode, fingers as drawn beside MP1} 960 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[63:0]
 L=0.15
 W=10
 nf=1
 mult=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=1.65 as=1.65
+pd=10.33 ps=10.33
+nrd=0.014 nrs=0.014
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -98,15 +98,15 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[63:1]}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l20 lab=VBN}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[63:1],VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=VSS}
-T {64 units in series, saturated, against stacks in triode at the folding node (0.35 V): each stack carries about 9 uA. Fewer units would need more current} 960 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCB
+T {64 units in series, saturated, against stacks in triode at the folding node (0.35 V): each stack carries about 9 uA. Fewer units would need more current. Areas and nrd, nrs as drawn: shared diffusion along the chain, and no contact resistance beyond the kit's default of 0.14/W} 960 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCB[1:0]
 L=10
-W=30
+W=15
 nf=1
 mult=1
-ad=8.7 as=8.7
-pd=60.58 ps=60.58
-nrd=0.009667 nrs=0.009667
+ad=2.175 as=2.175
+pd=15.29 ps=15.29
+nrd=0.009333 nrs=0.009333
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l26 lab=VSS}
-T {W 30 L 10: 2.5 pF on VBN beside about 4.5 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
+T {2 x W 15 L 10: 2.5 pF on VBN beside about 4.5 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 600 0 0 {name=Cest_vbn
 m=1
 value=100f}
@@ -122,14 +122,14 @@ C {devices/lab_pin.sym} 900 570 0 0 {name=l27 lab=VBN}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l28 lab=VSS}
 T {wire estimate: VBN along both stacks} 920 640 0 0 0.2 0.2 {}
 T {VNW: follower on a VSS-referenced vref, decoupled} 1800 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP2[7:0]
 L=4
-W=120
+W=15
 nf=1
 mult=1
-ad=34.8 as=34.8
-pd=240.58 ps=240.58
-nrd=0.002417 nrs=0.002417
+ad=2.175 as=2.175
+pd=15.29 ps=15.29
+nrd=0.009333 nrs=0.009333
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -137,15 +137,15 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l31 lab=VNW}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l32 lab=VDD}
-T {W 120 L 4: 3.6 uA into the follower, long for supply rejection and headroom at 1.71 V} 1860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MF
+T {8 x W 15 L 4: 3.6 uA into the follower, long for supply rejection and headroom at 1.71 V} 1860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MF[1:0]
 L=1
-W=30
+W=15
 nf=1
 mult=1
-ad=8.7 as=8.7
-pd=60.58 ps=60.58
-nrd=0.009667 nrs=0.009667
+ad=2.175 as=4.35
+pd=15.29 ps=30.58
+nrd=0.009333 nrs=0.009333
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -153,15 +153,15 @@ C {devices/lab_pin.sym} 1820 170 0 0 {name=l33 lab=VNW}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l34 lab=vref}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l36 lab=VNW}
-T {W 30 L 1: weak inversion, VNW one pair-like Vsg above vref, tracking the tail at 0.85 V in} 1860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MC1
+T {2 x W 15 L 1: weak inversion, VNW one pair-like Vsg above vref, tracking the tail at 0.85 V in} 1860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MC1[2:0]
 L=16
-W=60
+W=20
 nf=1
 mult=1
-ad=17.4 as=17.4
-pd=120.58 ps=120.58
-nrd=0.004833 nrs=0.004833
+ad=2.9 as=2.9
+pd=20.29 ps=20.29
+nrd=0.007 nrs=0.007
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l42 lab=VNW}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l44 lab=VSS}
-T {W 60 L 16: 8 pF MOS decoupling of VNW} 1860 590 0 0 0.2 0.2 {}
+T {3 x W 20 L 16: 8 pF MOS decoupling of VNW} 1860 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 800 0 0 {name=Cest_vnw
 m=1
 value=30f}
@@ -183,7 +183,7 @@ nf=1
 mult=1
 ad=2.175 as=2.175
 pd=15.58 ps=15.58
-nrd=0.038667 nrs=0.038667
+nrd=0.018667 nrs=0.018667
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -199,7 +199,7 @@ nf=1
 mult=1
 ad=0.29 as=0.29
 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+nrd=0.14 nrs=0.14
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -215,7 +215,7 @@ nf=1
 mult=1
 ad=0.29 as=0.29
 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+nrd=0.14 nrs=0.14
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
