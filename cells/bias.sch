@@ -66,8 +66,8 @@ value=50f}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l13 lab=VBP}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l14 lab=VSS}
 T {wire estimate: VBP to its consumers} 20 640 0 0 0.2 0.2 {}
-T {VBN: diode of 64 trim units} 900 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3[9:0]
+T {VBN: diode of 88 trim units} 900 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3[13:0]
 L=1
 W=12.5
 nf=1
@@ -82,23 +82,23 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l16 lab=VBP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=VBN}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l18 lab=VDD}
-T {10 x W 12.5 L 1: 25 uA into the unit diode, fingers as drawn beside MP1} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[63:0]
+T {14 x W 12.5 L 1: 35 uA into the unit diode, fingers as drawn beside MP1} 960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MD[87:0]
 L=0.15
-W=10
+W=27
 nf=1
 mult=1
-ad=1.65 as=1.65
-pd=10.33 ps=10.33
-nrd=0.014 nrs=0.014
+ad=4.455 as=4.455
+pd=27.33 ps=27.33
+nrd=0.00518519 nrs=0.00518519
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[63:1]}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l19 lab=VBN,vbn_chain[87:1]}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l20 lab=VBN}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[63:1],VSS}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l21 lab=vbn_chain[87:1],VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l22 lab=VSS}
-T {64 units in series, saturated, against stacks in triode at the folding node (0.35 V): each stack carries about 9 uA. Fewer units would need more current. Areas and nrd, nrs as drawn: shared diffusion along the chain, and no contact resistance beyond the kit's default of 0.14/W} 960 190 0 0 0.2 0.2 {}
+T {88 units in series, saturated, against stacks in triode at the folding node (0.33 V). VBN near 1.0 V: a higher VBN shrank the unit step and raised the offset at code 32 at ss_cold. 88 units at 35 uA give the VBN of 44 at 70 uA for half the current. Areas and nrd, nrs as drawn: shared diffusion along the chain, and no contact resistance beyond the kit's default of 0.14/W} 960 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MCB[1:0]
 L=10
 W=15
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l26 lab=VSS}
-T {2 x W 15 L 10: 2.5 pF on VBN beside about 4.5 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
+T {2 x W 15 L 10: 2.5 pF on VBN beside about 18 pF of the stacks' gates} 960 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 600 0 0 {name=Cest_vbn
 m=1
 value=100f}

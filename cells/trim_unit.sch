@@ -13,12 +13,12 @@ C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MU
 L=0.15
-W=10
+W=27
 nf=1
 mult=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=4.455 as=4.455
+pd=27.33 ps=27.33
+nrd=0.00518519 nrs=0.00518519
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GATE}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {W 10 L 0.15: one segment; narrow units run in strong inversion, which flattens the step law (max/mean step 1.3 against 1.4 at 56 um)} 260 -10 0 0 0.2 0.2 {}
+T {W 27 L 0.15: one segment, the same unit as the VBN diode's. The width scales the step and the range together (0.46 mV at ff_hot, -8.1 mV at ss_cold), the number of units sets their ratio} 260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MPS
 L=0.15
 W=0.42

@@ -18,7 +18,7 @@ set sizes {
     MGP2   {pfet_01v8_lvt 1 20 1}
     MLOAD  {pfet_01v8 300 1 16}
     MSTAGE {nfet_01v8_lvt 10 1 1}
-    MU     {nfet_01v8_lvt 10 0.15 1}
+    MU     {nfet_01v8_lvt 27 0.15 1}
     MPS    {pfet_01v8 0.42 0.15 1}
     MPV    {pfet_01v8_lvt 0.42 2 1}
     MIP    {pfet_01v8 0.42 0.15 1}
@@ -30,7 +30,7 @@ set zero_length 2
 set miller_side 25
 
 # trim stack and its twin (cells/trim_stack.sch): units in each stack, switchable units, twin units on VDD
-set stack_units 178
+set stack_units 260
 set switch_units 63
 set twin_on_units 32
 set end_dummies 2
