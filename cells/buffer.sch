@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=fold_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
-T {W 1.4 L 15: main sink, about 3.7 uA, so each sink (about 12.6 uA) exceeds the 10 uA tail and no folding branch cuts off in a slew} 60 390 0 0 0.2 0.2 {}
+T {W 1.4 L 15: main sink, about 3.7 uA, so each sink (about 16 uA) exceeds the 10 uA tail and no folding branch cuts off in a slew} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MMAINN
 L=15
 W=1.4
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 200 690 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 400 650 0 1 {name=l24 lab=fold_p}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l25 lab=fold_n}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
-T {trim stack on the output side, twin on the mirror side: about 9 uA each at code 32, 1.8 times the pair current per side, for about +-8 mV of range} 150 800 0 0 0.2 0.2 {}
+T {trim stack on the output side, twin on the mirror side: about 12 uA each at code 32, 2.4 times the pair current per side, for -8.1 to +11 mV of range at ss_cold} 150 800 0 0 0.2 0.2 {}
 T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
 L=0.5

@@ -2,7 +2,7 @@
 
 spuhold is the self-calibrating sample-and-hold in front of the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It holds inputs of 0.3 to 0.8 V at 1 MS/s within 1.5 mV, offset included, after a calibration that runs once at power-up. During calibration a StrongARM comparator compares the held output with the input, and up/down-counter logic walks the code of an L-decomposed trim device in the hold buffer's first-stage load until the offset is nulled.
 
-This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, and the core is simulated from its extracted netlist. The bias block is drawn as a cell of its own (`layout/bias.tcl`) and signed off with the core, but the macro's benches still simulate its schematic, as they do the comparator and the clock generator, each with estimated wire loads.
+This is the second revision. Every analog block is transistors on the kit's models, and the calibration logic runs as SystemVerilog co-simulated in ngspice. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, and the core is simulated from its extracted netlist. The bias block is drawn as a cell of its own (`layout/bias.tcl`) and is simulated from its extracted netlist as well. The macro's benches simulate the comparator and the clock generator as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ RST_N ──► spuhold_cal (SystemVerilog) ──► TRIM_B[62:0], SWAP, CMP_EN
 | `buffer` | `cells/buffer.sch`, `cells/trim_stack.sch`, `cells/trim_unit.sch` | folded-cascode first stage with a pfet_01v8_lvt pair on VNW, two NMOS sinks each a long main device beside a stack of trim units on VBN, PMOS mirror at the top, NMOS common-source second stage with Miller compensation |
 | `spuhold_core` | `spice/spuhold_core.spice`, `layout/` | sampler, holdcap and buffer as the drawn core |
 | `comparator` | `cells/comparator.sch` | swap switches, static lvt preamplifier (gain about 9), PMOS-input StrongARM, NOR SR latch |
-| `bias` | `cells/bias.sch` | NMOS diode for the bench current, PMOS diode for VBP, VBN from a 64-unit diode of trim units, VNW from a decoupled follower |
+| `bias` | `cells/bias.sch` | NMOS diode for the bench current, PMOS diode for VBP, VBN from an 88-unit diode of trim units, VNW from a decoupled follower |
 | `clockgen` | `spice/clockgen.spice` | sky130_fd_sc_hd cells and two kit RC stages |
 | `spuhold_cal` | `rtl/spuhold_cal.sv` | reset to code 32, walk, swap, walk, mid-code, READY; ERR at a rail or at 77 cycles |
 | `spuhold` | `spice/spuhold.spice` | the macro: the core, the other blocks and the logic through d_cosim with an inv_1 on every output |
@@ -34,9 +34,35 @@ RST_N ──► spuhold_cal (SystemVerilog) ──► TRIM_B[62:0], SWAP, CMP_EN
 
 ## Trim device
 
-Each of the two current sinks at the folding nodes is a long main device (nfet_01v8_lvt W 1.4 µm, L 15 µm, about 3.7 µA) in parallel with a stack of 178 units in series (nfet_01v8_lvt, W 10 µm, L 0.15 µm, about 8.9 µA at code 32). Every gate of both stacks sits on VBN, which the bias block makes from a diode of 64 of the same units and decouples. One stack is the trim device. Its 63 units at the VSS end are switchable (`cells/trim_unit.sch`): code k moves the gates of units 0 to k-1 to VDD, which shortens the stack one unit at a time, so the offset steps monotonically with the code. Each switchable unit has a pfet to VDD driven by its TRIM_B line and an lvt pfet to VBN (L 2 µm) driven through a local inverter, because an nfet switch could not pass VBN (about 1.1 V) at ss_cold. The twin stack has the same 178 units with the gates of its lowest 32 on VDD, so the two sinks balance at the reset code 32. The stacks carry only DC, so the signal passes only through the short PMOS mirror at the top.
+Each of the two current sinks at the folding nodes is a long main device (nfet_01v8_lvt W 1.4 µm, L 15 µm, about 3.7 µA) in parallel with a stack of 260 units in series (nfet_01v8_lvt, W 27 µm, L 0.15 µm, about 12 µA at code 32 and tt in a scratch operating point). Every gate of both stacks sits on VBN, which the bias block makes from a diode of 88 of the same units at 35 µA and decouples. One stack is the trim device. Its 63 units at the VSS end are switchable (`cells/trim_unit.sch`): code k moves the gates of units 0 to k-1 to VDD, which shortens the stack one unit at a time, so the offset steps monotonically with the code. Each switchable unit has a pfet to VDD driven by its TRIM_B line and an lvt pfet to VBN (L 2 µm) driven through a local inverter, because an nfet switch could not pass VBN (about 1.0 V) at ss_cold. The twin stack has the same 260 units with the gates of its lowest 32 on VDD, so the two sinks balance at the reset code 32. The stacks carry only DC, so the signal passes only through the short PMOS mirror at the top.
 
-A higher code raises V(OUT) - V(INP). On the schematic trim bench the largest step is 0.377, 0.320 and 0.437 mV at tt, ss_cold and ff_hot with no reversal, and the range is -8.67 to +10.18 mV at tt and -6.63 to +9.40 mV at ss_cold.
+A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, with the largest step judged at ff_hot and the low-side range at ss_cold. Both go as the stack's current over the pair's transconductance and the number of units, so the unit width scales them together and only the step law sets their ratio. The step grows from code 0 to 63 as the stack shortens, and the 197 fixed units above the switchable ones keep that growth small enough for the range at ss_cold to reach 3 sigma of the offset before trim (7.9 mV, from the 2.63 mV that `make mc` found) with the largest step at 0.46 mV. VBN is kept near 1.0 V, because a higher VBN shrinks the switched unit's step and raises the offset at code 32 at ss_cold, which eats the low-side range. `doc/failures.md` has the scratch runs behind these sizes.
+
+You can run the bench at one corner with `signoff sim signoff/spuhold.toml trim --corner ff_hot`. The figures below come from those runs on the extracted core and bias at commit 56fadb0.
+
+| Trim bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest step (mV) | 0.412 | 0.361 | 0.463 |
+| Reversals | 0 | 0 | 0 |
+| Range (mV) | -10.11 to +11.74 | -8.14 to +11.07 | -12.09 to +12.46 |
+| Offset at code 32 (mV) | +0.07 | +0.82 | -0.65 |
+
+The buffer's other rows were run again on the extracted core and bias at commit 56fadb0, each bench at the corners shown with `signoff sim`. Settling and start-up were not run at the other corners, and no macro run has been made with the new stacks.
+
+| Bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Phase margin, worst of codes 0, 32, 63 (degrees) | 65.0 | 69.1 | 59.5 |
+| Crossover (MHz) | 7.85 | 7.58 | 8.02 |
+| Slew rate (V/µs) | 5.88 | 5.20 | 6.58 |
+| Open-loop gain, worst code (dB) | 86.5 | 86.8 | 84.5 |
+| Mirror pole over crossover | 2.29 | 2.20 | 1.90 |
+| Settling error at the sampling instant, up / down (mV) | | | 0.0057 / 0.0046 |
+| Settling error at the end of hold, up / down (mV) | | | 0.0287 / 0.0363 |
+| Supply rejection at 100 kHz (dB) | | 48.5 | 60.1 |
+| VNW rejection at 100 kHz (dB) | | 32.6 | 34.3 |
+| Start-up after the supply ramp (µs) | | 2.19 | |
+
+A mismatched part steps by more than the nominal one, so the project's own row `trim_step_mismatch` judges the largest step at ff_hot over six fixed-seed mismatch samples, at most 0.5 mV. Its bench (`benches/trim_high.sp`) sweeps codes 40 to 63 only, where the steps are largest. You can run it with `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 6 -j 2`. On the extracted core and bias at commit 56fadb0 the six samples gave 0.477, 0.469, 0.477, 0.467, 0.460 and 0.472 mV with no reversal, at most 3.0 % above the nominal part's 0.463 mV.
 
 ## Ports
 
@@ -80,8 +106,9 @@ The converter's DAC (1 pF) is connected to VOUT from falling CLK + 10 ns, once t
 
 | Change | Reason |
 |---|---|
-| VBN comes from a diode of 64 trim units at 25 µA, not a few units | the diode is saturated while the stacks run in triode at the 0.35 V folding nodes, so a short diode could not set the stack current |
+| VBN comes from a diode of 88 trim units at 35 µA, not a few units | the diode is saturated while the stacks run in triode at the 0.33 V folding nodes, so a short diode could not set the stack current |
 | The switch that returns a unit's gate to VBN is an lvt pfet (L 2 µm) driven by a local inverter | an nfet had no gate drive at VBN near 1.1 V and ss_cold, so downward trim steps stalled; at L 0.35 µm the pfet leaked enough to lift VBN by 0.1 V at ff_hot |
+| Trim stacks of 260 units of W 27 µm, not 178 of 24 µm | the planned step law grew too much toward code 63 for a step of at most 0.47 mV at ff_hot with 3 sigma of range at ss_cold |
 | Main sinks W 1.4 µm L 15 µm, so each sink carries more than the tail | a folding branch cut off in a full-scale slew, which held the slew rate near 3 V/µs |
 | VNW's follower takes its gate from a ground-referenced 0.8 V node, with no start-up device | a gate on VBN and the start-up device spoiled VNW's rejection and its headroom at ss, 85 C and 1.71 V |
 | The macro bench integrates with Gear's method | the trapezoidal rule rang on VIN and H in hold, and the held offset alternated by up to 1.1 mV from cycle to cycle |
@@ -113,13 +140,15 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 Every device is drawn with fingers that stay in the model bin of its schematic width, because the kit's models are binned by finger width. The cascodes, the top mirror, the second stage and the VCN source are single fingers of their schematic width for that reason.
 
+The size, DRC, LVS and hold-node figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box. The last two rows were made with the 178-unit stacks before that commit and have not been run again.
+
 | Figure of the drawn core | Value |
 |---|---|
-| Size | 458.9 x 407.6 um (187,010 um2) |
+| Size | 491.2 x 425.6 um (209,020 um2) |
 | Magic DRC, full rules | 0 errors |
 | KLayout DRC, kit deck | 0 errors |
-| LVS in netgen | match, sizes included |
-| Extracted capacitance from H to VDD | 0.12 fF |
+| LVS in netgen | 805 devices and 737 nets match, sizes included |
+| Extracted capacitance from H to VDD | 0.117 fF |
 | Phase margin on the extracted core (`signoff run signoff/core.toml`) | 58.2 deg at ff_hot, 66.0 at tt, 70.6 at ss_cold |
 | `make cal` at tt on the extracted core | READY at cycle 10, code 34, offset before trim -0.88 mV, residual offset 0.20 mV, 594 s on one thread |
 
@@ -127,21 +156,29 @@ Every device is drawn with fingers that stay in the model bin of its schematic w
 
 ### Bias block
 
-The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 64-unit VBN diode sits in the bottom row as two halves of 32 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. The core's stability bench in `signoff/core.toml` simulates its extracted netlist. The macro's benches in `signoff/spuhold.toml` keep its schematic with estimated wire loads, because with the drawn bias extracted the largest trim step read 0.504 mV at ff_hot against the 0.5 mV limit (CI rehearsal of commit 1535a47). `doc/failures.md` traces the shift to the drawing's finger widths and the VBN diode's shared diffusion, and `signoff/pending` lists it.
+The bias block is drawn as a cell of its own, `bias`, by the same drawing script with the rows listed in `layout/bias.tcl`, and `make layout` checks, compares and extracts it beside the core. The 88-unit VBN diode sits in the bottom row as two halves of 44 units with tied dummies at their ends, beside its MOS decoupling capacitor. The middle row holds the 10 µA reference mirror, the VSS-referenced reference of VNW, VNW's decoupling capacitor and its follower in an n-well of its own on VNW. The PMOS sources on VBP share the top row, where the VBP diode and the VBN source are interleaved about a common centroid. Both `signoff/core.toml` and `signoff/spuhold.toml` list its layout, so every bench simulates its extracted netlist.
 
-The figures below are from the drawn layout, in `signoff run signoff/core.toml` on commit 76057fc.
+The schematic (`cells/bias.sch`) has the drawing's fingers: the VBP diode and the VBN source as fingers of 12.5 µm, and the other wide devices as the fingers that the drawing places. Each device carries the drawn areas and perimeters and the kit's default nrd and nrs of 0.14/W, which is what the extraction leaves, and the VBN diode's units have the areas of the diffusion that they share. The kit's models are binned by finger width, so one wide device is not the same transistor as its fingers, and the larger nrd and nrs that the former schematic gave the diode's units raised its VBN. Before this change the schematic's VBN, VBP and VNW were 12.7, 3.7 and 9.4 mV away from the drawing's at ff_hot, and the largest trim step was 0.493 mV with the schematic bias against 0.504 mV with the drawn one (CI rehearsal of commit 1535a47). Standalone operating points of both netlists, side by side in a scratch deck, now agree as follows.
+
+| Bias voltage, schematic less extracted (commit 56fadb0) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBN (1.007, 1.034 and 0.981 V) | 0.04 µV | 0.04 µV | 0.80 µV |
+| VBP | 0.3 nV | -2 nV | -8 nV |
+| VNW | -4 nV | 4 nV | 24 nV |
+
+The figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box.
 
 | Figure of the drawn bias block | Value |
 |---|---|
-| Size | 91.0 x 75.7 um (6,888 um2) |
+| Size | 91.0 x 88.0 um (8,008 um2) |
 | Magic DRC, full rules, and KLayout DRC | 0 errors |
-| LVS in netgen | 75 devices and 6 ports match, sizes included |
+| LVS in netgen | 99 devices and 95 nets match, sizes included |
 
 ![Drawn bias block](doc/bias_layout.png)
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit c1e3224 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-26. It took 4361 s (73 minutes), with the last runs of `make mc` beside it for its first half hour. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with only the six rows of the model, the logic bench, the reset test and the flow open (`signoff/pending`). Every row's figure equals that of the earlier CI run of 640f199, whose circuits and benches are the same, and the landing CI of commit 5e70279 passed in 6175 s. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics (signoff's table calls every simulated figure 'on the schematic'). `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
+The figures below come from `.ci/run` before the trim stacks were resized and the macro's benches took the drawn bias (see Trim device and Bias block for the runs since). They were made on a fresh clone of commit c1e3224 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-26. It took 4361 s (73 minutes), with the last runs of `make mc` beside it for its first half hour. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with only the six rows of the model, the logic bench, the reset test and the flow open (`signoff/pending`). Every row's figure equals that of the earlier CI run of 640f199, whose circuits and benches are the same, and the landing CI of commit 5e70279 passed in 6175 s. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics (signoff's table calls every simulated figure 'on the schematic'). `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -202,12 +239,11 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 
 - The macro's run time. One macro run on the extracted core takes 11 to 28 minutes on one thread with eight runs at once (CI run of c1e3224; 18 to 37 in that of 640f199), against the plan's 6 minutes, and the whole CI took 73 minutes on this machine and 6175 s in the landing CI of 5e70279, of its 120 minutes. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
-- The drawn bias block in the macro. With it extracted in every bench, the CI rehearsal of commit 1535a47 read a largest trim step of 0.504 mV at ff_hot against 0.5 (0.493 mV with the schematic), so the macro's benches keep the bias schematic with its estimated wire loads. The drawing's 12.5 µm fingers move VBP by 3.7 mV and the VBN diode's shared diffusion moves VBN by about 16 mV (`doc/failures.md`), and neither is mended yet.
-- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro, which the macro's benches no longer use (see above), and the six mismatch samples have not run.
+- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro but with the trim stacks of 178 units, which have since been resized (commit 56fadb0), and the six mismatch samples have not run.
 - `make mc` (`doc/runs/mc.txt`) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see Results), kept as a listed miss.
 - `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
-- `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are this commit's: no cell, netlist or bench has changed since, the macro's benches still simulate the bias schematic, and the core drawn by `layout/run.tcl draw` at 91faa07 and now has the same Magic cells, line for line less their timestamps (compared on 2026-12-26). The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
-- The mirror pole is 2.62 times the crossover at ff_hot (schematic), against the plan's 3, and the trim range at ss_cold reaches only -6.63 mV on the low side (schematic).
+- `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are those before the trim stacks and the VBN diode were resized and the macro's benches took the drawn bias (commits b0b9af1 and 56fadb0), and it has not run since. The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
+- The mirror pole is 1.90 times the crossover at ff_hot, 2.29 at tt and 2.20 at ss_cold (stability bench, extracted core and bias, commit 56fadb0), against the plan's 3. With the 178-unit stacks it was 2.93 at tt on the extracted core. The phase margin is not hurt (see Trim device), and the cause of the drop has not been traced.
 
 ## Using it
 

@@ -50,6 +50,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Stability bench took over 20 minutes.** Its DC sweep of the input over 0.3 to 0.8 V in 10 mV steps needed gmin stepping at every point. The common-mode error now comes from three operating points (0.3, 0.55 and 0.8 V).
 
+**No margin on the trim step, and too little range at ss_cold.** With 178 units of 10 um the largest step was 0.504 mV at ff_hot with the drawn bias extracted, and the low-side range at ss_cold was -6.63 mV on the schematic, below 3 sigma (7.9 mV) of the 2.63 mV offset before trim that the mismatch run found. Both go with the unit step, so only their ratio can be designed, and it was about 15 where 17 is needed for a step of at most 0.47 mV. Scratch operating points of the schematic buffer with the drawn unit figures (codes 0, 32, 62 and 63 at ff_hot, 0, 32 and 63 at ss_cold) separated the levers. More fixed units flatten the step law: with 10 um units and VBN between 1.01 and 1.06 V at ff_hot the ratio rose from 16.9 with 210 units to 18.6 with 240, while the step fell from 0.35 to 0.23 mV. A higher VBN, from more diode units or more diode current, made each unit's switched step smaller and raised the offset at code 32 at ss_cold (+2.2 mV at VBN 1.28 V), which ate the low-side range, so the ratio fell to 15.5 or below. The unit width scales the step and the range together. The stacks now have 260 units of W 27 um (197 fixed above the 63 switchable ones, the twin 228 on VBN above 32 on VDD), and the VBN diode 88 such units at 35 uA. A diode of 44 units at 70 uA, tried first, gives VBN within 2.4 mV of it, but the trim bench's circuit then drew 184 uA at tt against 150 uA with 88 units and 135 uA before (scratch operating points), which would have brought the macro's 143.5 uA (CI run of c1e3224) near 193 uA against its 200 uA. On the extracted core and bias (trim bench, commit 56fadb0) the largest step is 0.463 mV at ff_hot, 0.412 at tt and 0.361 at ss_cold with no reversal, and the range is -8.14 to +11.07 mV at ss_cold, a ratio of 17.6. Over six mismatch samples at ff_hot (codes 40 to 63, the new `trim_step_mismatch` row) the largest step is 0.460 to 0.477 mV.
+
 ## Comparator
 
 **Wrong decisions at ff_hot.** At 0.1 mV every decision came out on the wrong side (comparator bench at ff_hot). The NOR SR latch sat directly on the StrongARM's outputs, so their loads depended on its state, and ngspice ran at its default tolerance. Each output is now buffered by two inverters, and the comparator bench runs at reltol 1e-4. Which of the two carried the fix was not isolated.
@@ -102,7 +104,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Bias cell named after a kit device.** The first drawing of the bias block saved its cell under the name of the last kit transistor placed, because the drawing loop of `layout/core.tcl` keeps each placed device's cell name in `cell`, which the script also used for the cell being drawn. The drawn cell's name is now kept in `top_cell`, and the core's drawing is unchanged (its GDS compared layer by layer with the one drawn before the change).
 
-**Trim step over its limit with the drawn bias block.** With the bias block drawn and the macro's benches simulating it as extracted, the trim bench gave a largest step of 0.504 mV at ff_hot against the 0.5 mV limit, where the schematic bias had given 0.493 mV (CI rehearsal of commit 1535a47, against the CI run of 640f199). The whole trim range grew by the same 2.4 percent (-12.29 to +12.58 mV against -12.00 to +12.36 mV), so the unit current of the trim stacks rose, which points at VBN's level rather than at a single unit. The trim bench is a DC sweep, so the extracted capacitance cannot move it, and the likely cause is a device property that the drawing changes, such as the diffusion shared along the 64-unit VBN diode or the fingers of the VBP mirror. An operating point of the trim bench's circuit at ff_hot, code 32, with each bias netlist (scratch decks from the CI rehearsal's and a `signoff sim` run's trim folders) puts VBN at 1.0598 V with the drawn bias against 1.0726 V with the schematic, VBP at 0.9507 V against 0.9470 V and VNW at 1.0375 V against 1.0469 V. VBP moves by 3.7 mV although the VBP diode's size is unchanged, and the drawing splits that diode (W 50 um) and the VBN source (W 125 um) into fingers of 12.5 um, which the kit's binned models may treat differently from one wide device. The same deck with the schematic's VBP diode and VBN source split into 12.5 um devices (m=4 and m=10) gives VBP 0.9507 V, exactly as drawn, so the finger width accounts for VBP. VBN still sits 15.6 mV above the drawn bias's, which leaves the 64-unit diode itself: the schematic gives each unit its own drain and source with xschem's nrd and nrs, while the drawing shares diffusion along the chain and its extraction gives no such resistance. Neither has been mended yet. A schematic that matches the drawing (the fingers, and no nrd or nrs on the chain) would bring the macro's schematic bias to the drawn one, and the trim step's margin at ff_hot (0.493 of 0.5 mV) would still need a smaller unit step. The macro's benches keep the bias schematic with its estimated wire loads until it is, `signoff/core.toml` signs off the drawn bias with the core, and LVS compares the drawing with that schematic less its wire loads.
+**Trim step over its limit with the drawn bias block.** With the bias block drawn and the macro's benches simulating it as extracted, the trim bench gave a largest step of 0.504 mV at ff_hot against the 0.5 mV limit, where the schematic bias had given 0.493 mV (CI rehearsal of commit 1535a47, against the CI run of 640f199). The whole trim range grew by the same 2.4 percent (-12.29 to +12.58 mV against -12.00 to +12.36 mV), so the unit current of the trim stacks rose, which points at VBN's level rather than at a single unit. The trim bench is a DC sweep, so the extracted capacitance cannot move it, and the likely cause is a device property that the drawing changes, such as the diffusion shared along the 64-unit VBN diode or the fingers of the VBP mirror. An operating point of the trim bench's circuit at ff_hot, code 32, with each bias netlist (scratch decks from the CI rehearsal's and a `signoff sim` run's trim folders) puts VBN at 1.0598 V with the drawn bias against 1.0726 V with the schematic, VBP at 0.9507 V against 0.9470 V and VNW at 1.0375 V against 1.0469 V. VBP moves by 3.7 mV although the VBP diode's size is unchanged, and the drawing splits that diode (W 50 um) and the VBN source (W 125 um) into fingers of 12.5 um, which the kit's binned models may treat differently from one wide device. The same deck with the schematic's VBP diode and VBN source split into 12.5 um devices (m=4 and m=10) gives VBP 0.9507 V, exactly as drawn, so the finger width accounts for VBP. VBN still sits 15.6 mV above the drawn bias's, which leaves the 64-unit diode itself: the schematic gives each unit its own drain and source with xschem's nrd and nrs, while the drawing shares diffusion along the chain and its extraction gives no such resistance. The bias schematic now draws every device as the drawing's fingers (MP1 and MP3 of 12.5 um, MP2, MF, MC1 and MCB likewise) with the extracted areas and perimeters, and gives every device the kit's default nrd and nrs of 0.14/W, which is what the extracted netlist leaves them. Standalone operating points of the schematic and the extracted bias (scratch decks, both netlists side by side) then agree within 0.6 uV on VBN, 8 nV on VBP and 24 nV on VNW at ff_hot, and within 0.1 uV at tt and ss_cold, and within 0.8 uV on VBN with the final 88-unit diode (commit 56fadb0), where the former schematic was 12.7 mV off on VBN, 3.7 mV on VBP and 9.4 mV on VNW at ff_hot. LVS still matches, and every bench of `signoff/spuhold.toml` now simulates the drawn bias as extracted. The step's margin was then restored by the stacks (see "No margin on the trim step" under the folded-cascode buffer).
 
 ## Sign-off
 
@@ -114,7 +116,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
-**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core).
+**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`).
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
 
