@@ -62,6 +62,8 @@ The buffer's other rows were run again on the extracted core and bias at commit 
 | VNW rejection at 100 kHz (dB) | | 32.6 | 34.3 |
 | Start-up after the supply ramp (µs) | | 2.19 | |
 
+The bias bench on the drawn bias at commit 0aff935 gives a VNW rejection of 33.9, 32.7 and 34.4 dB at tt, ss_cold and ff_hot (the project's row asks for 28 dB), and the bias block draws 50.0 µA at tt, 10 µA more than with the 64-unit diode at 25 µA.
+
 A mismatched part steps by more than the nominal one, so the project's own row `trim_step_mismatch` judges the largest step at ff_hot over six fixed-seed mismatch samples, at most 0.5 mV. Its bench (`benches/trim_high.sp`) sweeps codes 40 to 63 only, where the steps are largest. You can run it with `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 6 -j 2`. On the extracted core and bias at commit 56fadb0 the six samples gave 0.477, 0.469, 0.477, 0.467, 0.460 and 0.472 mV with no reversal, at most 3.0 % above the nominal part's 0.463 mV.
 
 ## Ports
@@ -140,7 +142,7 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 Every device is drawn with fingers that stay in the model bin of its schematic width, because the kit's models are binned by finger width. The cascodes, the top mirror, the second stage and the VCN source are single fingers of their schematic width for that reason.
 
-The size, DRC, LVS and hold-node figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box. The last two rows were made with the 178-unit stacks before that commit and have not been run again.
+The size, DRC, LVS and hold-node figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box. The phase margin is from the core's own bench at each corner, and the last row was made with the 178-unit stacks before that commit and has not been run again.
 
 | Figure of the drawn core | Value |
 |---|---|
@@ -149,7 +151,7 @@ The size, DRC, LVS and hold-node figures below are from `tclsh layout/run.tcl dr
 | KLayout DRC, kit deck | 0 errors |
 | LVS in netgen | 805 devices and 737 nets match, sizes included |
 | Extracted capacitance from H to VDD | 0.117 fF |
-| Phase margin on the extracted core (`signoff run signoff/core.toml`) | 58.2 deg at ff_hot, 66.0 at tt, 70.6 at ss_cold |
+| Phase margin on the extracted core and bias (`signoff sim signoff/core.toml core_stability`, commit 0aff935) | 60.0 deg at ff_hot, 65.4 at tt, 69.3 at ss_cold |
 | `make cal` at tt on the extracted core | READY at cycle 10, code 34, offset before trim -0.88 mV, residual offset 0.20 mV, 594 s on one thread |
 
 ![Drawn core](doc/core_layout.png)
