@@ -62,7 +62,7 @@ The buffer's other rows were run again on the extracted core and bias at commit 
 | VNW rejection at 100 kHz (dB) | | 32.6 | 34.3 |
 | Start-up after the supply ramp (µs) | | 2.19 | |
 
-The bias bench on the drawn bias at commit 0aff935 gives a VNW rejection of 33.9, 32.7 and 34.4 dB at tt, ss_cold and ff_hot (the project's row asks for 28 dB), and the bias block draws 50.0 µA at tt, 10 µA more than with the 64-unit diode at 25 µA.
+The bias bench on the drawn bias at commit 0aff935 gives a VNW rejection of 33.9, 32.7 and 34.4 dB at tt, ss_cold and ff_hot (the project's row asks for 28 dB), and the bias block draws 50.0 µA at tt, with 35 µA of it in the VBN diode (25 µA before the resize).
 
 A mismatched part steps by more than the nominal one, so the project's own row `trim_step_mismatch` judges the largest step at ff_hot over six fixed-seed mismatch samples, at most 0.5 mV. Its bench (`benches/trim_high.sp`) sweeps codes 40 to 63 only, where the steps are largest. You can run it with `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 6 -j 2`. On the extracted core and bias at commit 56fadb0 the six samples gave 0.477, 0.469, 0.477, 0.467, 0.460 and 0.472 mV with no reversal, at most 3.0 % above the nominal part's 0.463 mV.
 
