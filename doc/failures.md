@@ -129,3 +129,13 @@ The time lies in the devices and the time points, which the converter's 23 edges
 **A one-corner run recorded as make corners.** The ramp at ss_cold alone, started by hand with `tclsh scripts/macro_run.tcl corners typ ss_cold 0`, wrote a record headed "make corners" (`doc/runs/corners_ss_cold.txt`), because the script named the make target after its first argument whatever the corners were. The Makefile's targets now pass their own command line to the script (MAKE_COMMAND), and a run started by hand is recorded as "run by hand" (as `doc/runs/corners_ff_hot.txt` is).
 
 **Forced-code runs counted as running before they started.** In the first split run of `make typ` (a shortened ramp in two forced-code runs, one at a time) the progress lines reported both runs as running while the first was still alone. signoff writes each command bench's folder ahead of its run, and the count took every folder as started. A folder now counts once its run has written a log.
+
+## Drift over temperature and supply
+
+**The trimmed offset moves between the ends of the ranges.** The part calibrates once at power-up, but at a fixed code the offset moves by up to 2.00 mV at tt, 1.78 mV at ss_cold and 2.42 mV at ff_hot between two of the four ends (-20 or 85 C, 1.71 or 1.89 V), against the project's 0.5 mV (`benches/drift_dc.sp` on the extracted core, `doc/runs/drift_dc.txt`). The worst code is the lowest one judged (code 4), the change falls to about 0.9 mV at code 32 and to about 0.2 mV near code 50, and it rises again toward code 60. Over six mismatch samples at tt it is 1.75 to 2.07 mV. The causes below were separated on the schematic core at tt (1.840 to 2.501 mV over the corners, 2.073 mV at tt) with scratch copies of the drift bench at codes 4, 32 and 60, each with one device resized or one line held at its value at -20 C and 1.71 V.
+
+1. The first stage's output and the mirror node sit at different voltages, and the difference changes. The first stage's output is held at the second stage's Vgs (0.673 to 0.694 V at the four ends), while the mirror node sits a mirror Vsg below VDD and moves from 0.615 V (-20 C, 1.71 V) to 0.790 V (-20 C, 1.89 V), 0.700 V (85 C, 1.71 V) and 0.873 V (85 C, 1.89 V). Through the finite output resistance of the folded stage this gives 3.0 to 3.4 mV of offset per volt, so the offset at code 32 moves by -0.52 mV with the supply and by -0.35 mV with temperature (0.909 mV between the ends). The folding nodes follow the same step, and the offset equals 0.21 times their difference at all four ends. Single changes at code 32: the NMOS cascodes at L 1 um (W 20) give 0.625 mV, the PMOS cascodes at L 1 um (W 16) 0.819 mV, the top mirror at L 5 um (W 4) 0.807 mV, VCP held at a fixed depth below VDD 0.871 mV, and VBN held 0.866 mV. At 85 C and 1.89 V the mirror-side PMOS cascode keeps only 0.107 V of source-drain voltage. This part is the same at every code.
+2. Units whose gate is on VDD carry a share of the stack current that grows with VDD. With the gates of the switched units and of the twin's 32 units held at 1.71 V, the change at code 4 falls from 2.073 to 1.267 mV, and the supply's part at code 4 falls from -0.94 to -0.43 mV at -20 C and from -1.30 to -0.49 mV at 85 C. That part grows with the distance from code 32: the units on VDD move the offset by -0.51 mV (-20 C) and -0.81 mV (85 C) at code 4 and by +0.69 and +1.08 mV at code 60 for 0.18 V of supply. The trim step over codes 4 to 60 grows by 6.6 % (-20 C) and 10.6 % (85 C) from 1.71 to 1.89 V.
+3. VBN rises with temperature, from 1.062 V at -20 C to 1.126 V at 85 C (1.71 V), since its 64-unit diode is saturated well above its zero-temperature-coefficient current. With VBN held at its cold value the step is the same at both temperatures (0.272 and 0.274 mV a code over codes 4 to 60, 1.71 V), and the change at code 4 falls from 2.073 to 1.397 mV. VBN's rise also offsets part of the first cause's temperature part at code 32 (-0.35 mV against -0.53 mV with VBN held). The folding node rises with temperature as well (0.308 to 0.402 V), and VCN held gives 1.985 mV at code 4 and 0.315 mV at code 60 against 0.493 mV.
+
+VNW held changes the figures by at most 0.06 mV. H's leakage is not a cause in this bench, because the bench ties H to the input through the front end's 1 kOhm, so a leakage of nanoamperes gives microvolts.
