@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
 T {trim stack on the output side, twin on the mirror side: about 9 uA each at code 32, 1.8 times the pair current per side, for about +-8 mV of range} 150 800 0 0 0.2 0.2 {}
 T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
-L=0.5
-W=10
+L=1
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=5.8 as=5.8
+pd=40.58 ps=40.58
+nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -120,15 +120,15 @@ C {devices/lab_pin.sym} 1320 370 0 0 {name=l27 lab=first}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l28 lab=VCN}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l29 lab=fold_p}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l30 lab=VSS}
-T {W 10 L 0.5: cascode, short so that its Vgs leaves the folding node near 0.35 V; folding pole near 100 MHz} 1360 390 0 0 0.2 0.2 {}
+T {W 20 L 1: same W/L as at L 0.5, long so that the drain (first or mirror, which follows VDD) moves the folding node less; drift at code 32 0.91 to 0.62 mV, 0.7 deg of phase margin} 1360 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 400 0 0 {name=MCASN
-L=0.5
-W=10
+L=1
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9
-pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+ad=5.8 as=5.8
+pd=40.58 ps=40.58
+nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}

@@ -139,3 +139,13 @@ The time lies in the devices and the time points, which the converter's 23 edges
 3. VBN rises with temperature, from 1.062 V at -20 C to 1.126 V at 85 C (1.71 V), since its 64-unit diode is saturated well above its zero-temperature-coefficient current. With VBN held at its cold value the step is the same at both temperatures (0.272 and 0.274 mV a code over codes 4 to 60, 1.71 V), and the change at code 4 falls from 2.073 to 1.397 mV. VBN's rise also offsets part of the first cause's temperature part at code 32 (-0.35 mV against -0.53 mV with VBN held). The folding node rises with temperature as well (0.308 to 0.402 V), and VCN held gives 1.985 mV at code 4 and 0.315 mV at code 60 against 0.493 mV.
 
 VNW held changes the figures by at most 0.06 mV. H's leakage is not a cause in this bench, because the bench ties H to the input through the front end's 1 kOhm, so a leakage of nanoamperes gives microvolts.
+
+The attempts below change the first cause, the only one that a resize in the buffer reaches. Each was judged on the drift bench at tt, ss_cold and ff_hot, the stability bench at ff_hot and a scratch copy of the trim bench at ff_hot and ss_cold that solves with KLU (on the present design it gives the trim bench's 0.437 mV and -6.63 mV), all with `signoff sim --schematic` on the changed core schematic and the bias schematic. On the same benches the present design gives 2.073, 1.840 and 2.501 mV of drift, a largest step of 0.437 mV at ff_hot, a low-side range of -6.63 mV at ss_cold, and 66.0 degrees of phase margin with a mirror pole at 2.95 times the crossover at ff_hot.
+
+| Attempt | Change in `cells/buffer.sch` | Drift tt / ss_cold / ff_hot (mV) | Step, ff_hot (mV) | Range low, ss_cold (mV) | Phase margin, ff_hot (deg) | Mirror pole / crossover | Kept |
+|---|---|---|---|---|---|---|---|
+| 1 | MCASP, MCASN: L 0.5 to 1 um, W 10 to 20 um | 1.790 / 1.529 / 2.236 | 0.445 | -6.95 | 65.3 | 2.99 | yes |
+| 2 | attempt 1, and MPCP, MPCN: L 0.5 to 1 um, W 8 to 16 um | 1.699 / 1.478 / 2.086 | 0.445 | -6.98 | 63.9 | 2.64 | no |
+| 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
+
+Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept. Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, which are being resized for the trim step, and it is listed in `signoff/pending`.
