@@ -132,13 +132,13 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 ## Drift over temperature and supply
 
-**The trimmed offset moves between the ends of the ranges.** The part calibrates once at power-up, but at a fixed code the offset moves by up to 2.00 mV at tt, 1.78 mV at ss_cold and 2.42 mV at ff_hot between two of the four ends (-20 or 85 C, 1.71 or 1.89 V), against the project's 0.5 mV (`benches/drift_dc.sp` on the extracted core, `doc/runs/drift_dc.txt`). The worst code is the lowest one judged (code 4), the change falls to about 0.9 mV at code 32 and to about 0.2 mV near code 50, and it rises again toward code 60. Over six mismatch samples at tt it is 1.75 to 2.07 mV. The causes below were separated on the schematic core at tt (1.840 to 2.501 mV over the corners, 2.073 mV at tt) with scratch copies of the drift bench at codes 4, 32 and 60, each with one device resized or one line held at its value at -20 C and 1.71 V.
+**The trimmed offset moves between the ends of the ranges.** The part calibrates once at power-up, but at a fixed code the offset moves by up to 2.00 mV at tt, 1.78 mV at ss_cold and 2.42 mV at ff_hot between two of the four ends (-20 or 85 C, 1.71 or 1.89 V), against the project's 0.5 mV (`benches/drift_dc.sp` on the extracted core, `doc/runs/drift_dc.txt`). The worst code is the lowest one judged (code 4), the change falls to about 0.9 mV at code 32 and to about 0.2 mV near code 50, and it rises again toward code 60. Over six mismatch samples at tt it is 1.75 to 2.07 mV. On the schematic core the bench gives 2.073, 1.840 and 2.501 mV at tt, ss_cold and ff_hot. The causes below were separated on the schematic core at tt with scratch copies of the drift bench at codes 4, 32 and 60, each with one device resized or one line held at its value at -20 C and 1.71 V.
 
 1. The first stage's output and the mirror node sit at different voltages, and the difference changes. The first stage's output is held at the second stage's Vgs (0.673 to 0.694 V at the four ends), while the mirror node sits a mirror Vsg below VDD and moves from 0.615 V (-20 C, 1.71 V) to 0.790 V (-20 C, 1.89 V), 0.700 V (85 C, 1.71 V) and 0.873 V (85 C, 1.89 V). Through the finite output resistance of the folded stage this gives 3.0 to 3.4 mV of offset per volt, so the offset at code 32 moves by -0.52 mV with the supply and by -0.35 mV with temperature (0.909 mV between the ends). The folding nodes follow the same step, and the offset equals 0.21 times their difference at all four ends. Single changes at code 32: the NMOS cascodes at L 1 um (W 20) give 0.625 mV, the PMOS cascodes at L 1 um (W 16) 0.819 mV, the top mirror at L 5 um (W 4) 0.807 mV, VCP held at a fixed depth below VDD 0.871 mV, and VBN held 0.866 mV. At 85 C and 1.89 V the mirror-side PMOS cascode keeps only 0.107 V of source-drain voltage. This part is the same at every code.
 2. Units whose gate is on VDD carry a share of the stack current that grows with VDD. With the gates of the switched units and of the twin's 32 units held at 1.71 V, the change at code 4 falls from 2.073 to 1.267 mV, and the supply's part at code 4 falls from -0.94 to -0.43 mV at -20 C and from -1.30 to -0.49 mV at 85 C. That part grows with the distance from code 32: the units on VDD move the offset by -0.51 mV (-20 C) and -0.81 mV (85 C) at code 4 and by +0.69 and +1.08 mV at code 60 for 0.18 V of supply. The trim step over codes 4 to 60 grows by 6.6 % (-20 C) and 10.6 % (85 C) from 1.71 to 1.89 V.
 3. VBN rises with temperature, from 1.062 V at -20 C to 1.126 V at 85 C (1.71 V), since its 64-unit diode is saturated well above its zero-temperature-coefficient current. With VBN held at its cold value the step is the same at both temperatures (0.272 and 0.274 mV a code over codes 4 to 60, 1.71 V), and the change at code 4 falls from 2.073 to 1.397 mV. VBN's rise also offsets part of the first cause's temperature part at code 32 (-0.35 mV against -0.53 mV with VBN held). The folding node rises with temperature as well (0.308 to 0.402 V), and VCN held gives 1.985 mV at code 4 and 0.315 mV at code 60 against 0.493 mV.
 
-VNW held changes the figures by at most 0.06 mV. H's leakage is not a cause in this bench, because the bench ties H to the input through the front end's 1 kOhm, so a leakage of nanoamperes gives microvolts.
+VNW held changes the figures by at most 0.06 mV. VBP could not be judged this way: held at its cold depth below VDD, it left the tail far from its current at 85 C and the offset at several hundred millivolts. H's leakage is not a cause in this bench, because the bench ties H to the input through the front end's 1 kOhm, so a leakage of nanoamperes gives microvolts.
 
 The attempts below change the first cause, the only one that a resize in the buffer reaches. Each was judged on the drift bench at tt, ss_cold and ff_hot, the stability bench at ff_hot and a scratch copy of the trim bench at ff_hot and ss_cold that solves with KLU (on the present design it gives the trim bench's 0.437 mV and -6.63 mV), all with `signoff sim --schematic` on the changed core schematic and the bias schematic. On the same benches the present design gives 2.073, 1.840 and 2.501 mV of drift, a largest step of 0.437 mV at ff_hot, a low-side range of -6.63 mV at ss_cold, and 66.0 degrees of phase margin with a mirror pole at 2.95 times the crossover at ff_hot.
 
@@ -148,4 +148,4 @@ The attempts below change the first cause, the only one that a resize in the buf
 | 2 | attempt 1, and MPCP, MPCN: L 0.5 to 1 um, W 8 to 16 um | 1.699 / 1.478 / 2.086 | 0.445 | -6.98 | 63.9 | 2.64 | no |
 | 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
 
-Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept. Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, which are being resized for the trim step, and it is listed in `signoff/pending`.
+Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept. Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
