@@ -148,4 +148,4 @@ The attempts below change the first cause, the only one that a resize in the buf
 | 2 | attempt 1, and MPCP, MPCN: L 0.5 to 1 um, W 8 to 16 um | 1.699 / 1.478 / 2.086 | 0.445 | -6.98 | 63.9 | 2.64 | no |
 | 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
 
-Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept. Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
+Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept, and the trim bench itself gives its 0.445 mV at ff_hot and -6.95 mV at ss_cold, as the copy did (`signoff sim signoff/spuhold.toml trim --schematic`). Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
