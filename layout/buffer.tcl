@@ -7,7 +7,7 @@ set sizes {
     MINP   {pfet_01v8_lvt 74 1 8}
     MTAIL  {pfet_01v8 50 1 4}
     MMAINP {nfet_01v8_lvt 1.4 15 1}
-    MCASP  {nfet_01v8_lvt 10 0.5 1}
+    MCASP  {nfet_01v8_lvt 20 1 1}
     MPCP   {pfet_01v8_lvt 8 0.5 1}
     MMIRP  {pfet_01v8_lvt 2 2.5 1}
     MGNS   {pfet_01v8 7.5 1 1}
