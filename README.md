@@ -47,6 +47,8 @@ You can run the bench at one corner with `signoff sim signoff/spuhold.toml trim 
 | Range (mV) | -10.11 to +11.74 | -8.14 to +11.07 | -12.09 to +12.46 |
 | Offset at code 32 (mV) | +0.07 | +0.82 | -0.65 |
 
+With the NMOS cascodes lengthened to L 1 um for the drift at code 32 (commit c736e77, drawn and extracted), the trim bench on the extracted core and bias gives a largest step of 0.468 mV at ff_hot and 0.365 mV at ss_cold with no reversal, and a range of -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot, so the ratio of the low-side range at ss_cold to the largest step at ff_hot is 18.1. On the same commit the stability bench gives 58.9 degrees of phase margin at ff_hot with the mirror pole at 2.02 times the crossover, and `trim_high` gives 0.460 to 0.479 mV over the six mismatch samples at ff_hot. Each was one `signoff sim` run at that corner.
+
 The buffer's other rows were run again on the extracted core and bias at commit 56fadb0, each bench at the corners shown with `signoff sim`. Settling and start-up were not run at the other corners, and no macro run has been made with the new stacks.
 
 | Bench figure | tt | ss_cold | ff_hot |
