@@ -207,17 +207,17 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - The part calibrates once at power-up and then runs anywhere in -20 to 85 C and 1.71 to 1.89 V. On the extracted core at tt the offset at a fixed code moves from (-20 C, 1.71 V) to (85 C, 1.89 V) by -2.15 mV at code 0, -0.89 mV at code 32 and +0.58 mV at code 63, and the trim slope grows from 0.309 to 0.352 mV a code. Calibrated cold and held hot, ``make drift`` read 1.335 mV at nominal. Over six mismatch draws two parts would miss 1.5 mV, and a part at 3 sigma (near code 5) drifts by about 2 mV. Every locked row calibrates and holds at one corner, so none sees it.
      - serious
      - Remove the drift at the balanced code and the slope's temperature and supply coefficient by design. A DC drift bench judges the worst change of the offset at one code between any two of the four ends of the ranges, over every fourth code that 3 sigma of the offset before trim reach, at most 0.5 mV.
-     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions.
+     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions. Open: the longer NMOS cascodes and the resized stacks bring ``drift_dc`` to 1.68, 1.52 and 1.97 mV at tt, ss_cold and ff_hot (0.49 mV at code 32 at tt), and what remains comes from the switched units' gates on VDD and from VBN's rise with temperature. ``make drift`` over six samples has not run.
    * - D3
      - The largest trim step is 0.493 mV at ff_hot with the bias schematic and 0.504 mV with the drawn bias extracted. Over six mismatch draws the step at the hot end grew by up to 4.5 %, so such a part steps by about 0.515 mV. The macro's benches simulated a bias schematic whose VBN was 15.6 mV away from the drawing's.
      - serious
      - The bias schematic follows its drawing, and every bench simulates the drawn bias extracted. The stacks are sized for at most 0.47 mV at ff_hot, with a trim range of 3 sigma of the offset before trim at ss_cold.
-     - ``trim_step`` at every corner, and the project's row of the largest step over six mismatch samples at ff_hot.
+     - ``trim_step`` at every corner, and the project's ``trim_step_mismatch`` row (largest step over six mismatch samples at ff_hot, codes 40 to 63). With 260 units of W 27 um a stack, the step is 0.468 mV at ff_hot, the six samples reach 0.479 mV, and the low-side range at ss_cold is -8.48 mV.
    * - D4
      - The landing CI runs took 79 to 103 minutes of their 120, which leaves no room for the drift bench, the model and the logic. Of a macro run's CPU time, 78 % of the time points follow the converter stand-in's edges, and the 8,117 extracted capacitors take about 43 %.
      - moderate
      - The extracted couplings among nets that only logic cells drive (TRIM_B lines and the trim units' select nodes) are merged to VSS, with every net keeping its total. Any change to the macro's time points is judged with a pair of runs at reltol 1e-4.
-     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist.
+     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output).
 
 Review of the third revision
 ----------------------------
