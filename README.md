@@ -184,56 +184,32 @@ The figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on com
 
 ## Results
 
-The figures below come from `.ci/run` before the trim stacks were resized and the macro's benches took the drawn bias (see Trim device and Bias block for the runs since). They were made on a fresh clone of commit c1e3224 with an empty HOME and the shared documents beside it, run on this machine (8 cores) on 2026-12-26. It took 4361 s (73 minutes), with the last runs of `make mc` beside it for its first half hour. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with only the six rows of the model, the logic bench, the reset test and the flow open (`signoff/pending`). Every row's figure equals that of the earlier CI run of 640f199, whose circuits and benches are the same, and the landing CI of commit 5e70279 passed in 6175 s. Every transistor figure is on the extracted core, with the comparator, the bias and the clock generator as schematics (signoff's table calls every simulated figure 'on the schematic'). `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
+The figures below come from `.ci/run` on a fresh clone of commit fbb08ca with an empty HOME and the shared documents beside it, run alone on this machine (8 cores) on 2026-12-26. It took 5959 s (99 minutes). The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the six rows of the model, the logic bench, the reset test and the flow open, and the project's `drift_dc` row missed (`signoff/pending`). Every transistor figure is on the extracted core and the extracted bias block, with the comparator and the clock generator as schematics (signoff's table calls every simulated figure 'on the schematic'). `held_error_mv` is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
-| Held error over the 7-sample sequence (mV) | at most 1.5 | 0.313 | 0.239 | 0.413 | 0.837 (ss_cold sample 4) |
-| Residual offset after calibration (mV) | at most 0.8 | 0.065 | 0.076 | 0.109 | 0.711 (ss_cold sample 4) |
-| Offset before trim, at code 32 (mV) | reported | -1.62 | -0.40 | -2.76 | -8.25 to +6.07 |
-| Ready flag after the release of reset (cycles) | at most 80 | 13 | 10 | 15 | 36 (ss_cold sample 6) |
-| Final code | | 37 | 34 | 39 | 11 to 52 |
-| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own, nominal corners) | 0.010 | 0.063 | 0.036 | 0.413 (tt sample 2) |
-| Supply current after calibration (µA) | at most 200 (tt) | 143.5 | 141.9 | 146.6 | 131.5 to 148.5 |
-| Largest trim step (mV) | at most 0.5 | 0.430 | 0.368 | 0.493 | |
-| Supply rejection (dB) | at least 40 | 56.7 | 50.5 | 56.6 | |
-| Phase margin, worst of codes 0, 32, 63 (degrees) | at least 55 | 65.6 | 70.4 | 57.6 | |
-| Crossover (MHz) | | 8.36 | 8.14 | 8.43 | |
-| Start-up after the supply ramp (µs) | at most 10 | 2.10 | 2.50 | 1.61 | |
+| Held error over the 7-sample sequence (mV) | at most 1.5 | 0.515 | 0.483 | 0.242 | 0.504 (tt sample 5) |
+| Residual offset after calibration (mV) | at most 0.8 | 0.318 | 0.295 | 0.162 | 0.273 (tt sample 1) |
+| Offset before trim, at code 32 (mV) | reported | -1.51 | -0.42 | -2.19 | -2.64 to +3.39 |
+| Ready flag after the release of reset (cycles) | at most 80 | 15 | 8 | 14 | 33 (ss_cold sample 6) |
+| Final code | | 37 | 33 | 38 | 21 to 39 |
+| Held offset spread over four hold phases (mV) | at most 0.1 (the project's own, nominal corners) | 0.040 | 0.023 | 0.011 | 0.414 (ss_cold sample 1) |
+| Supply current after calibration (µA) | at most 200 (tt) | 154.3 | 152.3 | 157.7 | 152.3 to 162.7 |
+| Largest trim step (mV) | at most 0.5 | 0.416 | 0.365 | 0.468 | 0.479 (ff_hot, codes 40 to 63, project row) |
+| Trim range (mV) | 3 sigma of the offset before trim (about 7.9) | -10.21 to +11.83 | -8.48 to +10.90 | -11.98 to +12.79 | |
+| Supply rejection (dB) | at least 40 | 64.3 | 51.5 | 67.5 | |
+| Phase margin, worst of codes 0, 32, 63 (degrees) | at least 55 | 64.9 | 69.2 | 58.9 | |
+| Crossover (MHz) | | 8.14 | 7.86 | 8.27 | |
+| Mirror pole over crossover | 3 in the plan | 2.44 | 1.89 | 2.02 | |
+| Start-up after the supply ramp (µs) | at most 10 | 1.79 | 2.19 | 1.30 | |
 | Comparator noise (µV) | at most 300 | 84.6 | 68.9 | 107.6 | |
+| DC drift over the four ends of the ranges (mV) | at most 0.5 (the project's own) | 1.683 | 1.523 | 1.969 | |
 
-The project's own rows were all met: settling at most 0.054 mV, hold node to VDD at most 3.46 fF, VNW rejection at least 32.6 dB, and the clock separations at least 0.73 ns. The planted trim-line fault was caught by `trim_step` (0.704 mV at ff_hot on the patched core).
+The project's other rows were met: settling at most 0.044 mV, hold node to VDD at most 3.43 fF, VNW rejection at least 32.7 dB, and the clock separations at least 0.73 ns. The planted trim-line fault was caught by `trim_step` (0.737 mV at ff_hot on the patched core). The core's own sign-off found 0 DRC errors in both tools and an LVS match for the core and the bias block, held a phase margin of 59.5 degrees at ff_hot on the extracted core and bias (`core_phase_margin`), and caught the planted layout fault.
 
-The worst held error of each nominal run falls on a full-scale step. The held-offset spread row judges the nominal corners, where it is met. In several mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.41 mV in tt sample 2, 0.32 mV in ss_cold sample 5), which the residual offset averages out. Scratch copies of tt sample 2's deck show that this is numerical: the converter's stand-in switches once at each sampling edge, in opposite directions in alternate cycles, and at the default tolerance that edge leaves a different error in the sampled charge in the two kinds of cycle. Moving that edge 20 ns later, or running the unchanged deck at reltol 1e-4, brings the spread of that sample to 0.054 or 0.022 mV (`doc/failures.md`). The benches keep the default tolerance for the CI's time, so a mismatch sample's held figures carry up to about 0.4 mV of this error.
+The held-offset spread row judges the nominal corners, where it is met. In some mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.414 mV in ss_cold sample 1), the numerical alternation at the default tolerance that `doc/failures.md` traces to the converter stand-in's edge at the sampling instant (0.022 mV for tt sample 2 of an earlier run at reltol 1e-4).
 
-Run times of that CI run on one thread, with up to eight runs at once: each macro run took 11 to 28 minutes of wall time (681 to 1699 s of ngspice analysis). The macro's spec check took 3797 s, its fault 490 s, and the core's sign-off about two minutes. In the CI run of 640f199 the macro runs took 18 to 37 minutes, the trim bench 5 to 12, settling 11 to 12, sampler 8, stability 6 to 7 and startup 5 to 6 minutes; this run's logs give no time for the benches other than the macro's.
-
-The core's own sign-off in that run found 0 DRC errors in both tools and an LVS match for the core and the bias block, held a phase margin of 58.2 degrees at ff_hot (70.5 at the best corner) on the extracted core and bias, and caught the planted layout fault. On the earlier `signoff run signoff/core.toml` of commit 76057fc the LVS counted 644 devices and 75 ports for the core and 75 devices and 6 ports for the bias block.
-
-The blocks' benches on the extracted core, each run at one corner with `signoff sim signoff/spuhold.toml BENCH --corner C` on the drawn core at its final sizes before it was merged, gave the following.
-
-| Bench figure | Value | Run |
-|---|---|---|
-| Largest trim step (ff_hot) | 0.493 mV, no reversal, range -12.0 to +12.4 mV | trim bench, ff_hot |
-| Phase margin, crossover, slew (tt) | 66.2 degrees, 8.39 MHz, 6.16 V/µs, gain 85.5 dB | stability bench, tt |
-| Capacitance from H to VDD | 3.01 fF at ff_hot, 3.57 fF at ss_cold | sampler bench |
-
-The buffer's benches on the schematic, each run with `signoff sim` at tt, ss_cold and ff_hot before the core was drawn, gave the following.
-
-| Bench figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Largest trim step (mV) | 0.377 | 0.320 | 0.437 |
-| Trim range (mV) | -8.67 to +10.18 | -6.63 to +9.40 | -10.99 to +10.82 |
-| Phase margin (degrees) | 70.2 | 74.2 | 64.5 |
-| Crossover (MHz) | 8.45 | 8.14 | 8.73 |
-| Slew rate (V/µs) | 6.43 | 5.65 | 7.24 |
-| Open-loop gain (dB) | 85.5 | 86.0 | 83.5 |
-| Settling error at the sampling instant, up and down (mV) | at most 0.0007 | at most 0.0007 | at most 0.0007 |
-| Settling error at the end of hold, up / down (mV) | 0.032 / 0.032 | 0.022 / 0.002 | 0.039 / 0.035 |
-| Supply rejection at 100 kHz (dB) | 56.3 | 50.7 | 56.3 |
-| Rejection of the path through H alone (dB) | 57.9 | 58.0 | 57.3 |
-| VNW rejection at 100 kHz (dB) | 33.8 | 32.6 (32.9 at ss, 85 C, 1.71 V) | 34.3 |
-| Start-up after the supply ramp (µs) | 2.05 | 2.54 | 1.58 |
+Run times on one thread, with up to eight runs at once: each macro run took 889 to 2111 s of ngspice analysis, the macro's spec check 5222 s and its fault 597 s. The macro runs cost more than in the CI run of c1e3224 (681 to 1699 s) in spite of the reduced core netlist, because the resized stacks and VBN diode add 188 transistors and the bias block is now simulated from its drawing of 99 transistors. The whole CI is over the 70 minutes that the plan now aims at (`signoff/pending`, macro_cpu_time).
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and it is not counted until the logic's power comes from its own flow.
 
