@@ -49,7 +49,7 @@ You can run the bench at one corner with `signoff sim signoff/spuhold.toml trim 
 
 With the NMOS cascodes lengthened to L 1 um for the drift at code 32 (commit c736e77, drawn and extracted), the trim bench on the extracted core and bias gives a largest step of 0.468 mV at ff_hot and 0.365 mV at ss_cold with no reversal, and a range of -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot, so the ratio of the low-side range at ss_cold to the largest step at ff_hot is 18.1. On the same commit the stability bench gives 58.9 degrees of phase margin at ff_hot with the mirror pole at 2.02 times the crossover, and `trim_high` gives 0.460 to 0.479 mV over the six mismatch samples at ff_hot. Each was one `signoff sim` run at that corner.
 
-The buffer's other rows were run again on the extracted core and bias at commit 56fadb0, each bench at the corners shown with `signoff sim`. Settling and start-up were not run at the other corners, and no macro run has been made with the new stacks.
+The buffer's other rows were run again on the extracted core and bias at commit 56fadb0, each bench at the corners shown with `signoff sim`. Settling and start-up were not run at the other corners in those runs. The CI run of fbb08ca (see Results) ran every bench at every corner, and the macro on the new stacks, after the NMOS cascodes were lengthened.
 
 | Bench figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -219,7 +219,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
 
-- The macro's run time. One macro run on the extracted core takes 11 to 28 minutes on one thread with eight runs at once (CI run of c1e3224; 18 to 37 in that of 640f199), against the plan's 6 minutes, and the whole CI took 73 minutes on this machine and 6175 s in the landing CI of 5e70279, of its 120 minutes. The attempts to cut it are in `doc/failures.md`; the time lies in the devices of the extracted core and in the time points that the converter's edges set.
+- The macro's run time. One macro run on the extracted core and bias takes 889 to 2111 s of ngspice analysis on one thread with eight runs at once, and the whole CI took 5959 s on this machine (CI run of fbb08ca), against the plan's 6 minutes a run and 70 minutes for the CI before the model and the logic. The reduced core netlist saves 1.16 to 1.19 times, and the resized stacks cost more than that. The attempts to cut it are in `doc/failures.md`.
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro but with the trim stacks of 178 units, which have since been resized (commit 56fadb0), and the six mismatch samples have not run.
 - The DC drift row `drift_dc` (`benches/drift_dc.sp`, at most 0.5 mV between any two of the four ends of the temperature and supply ranges at one code, every fourth code from 4 to 60) is missed. On the extracted core and bias of commit c736e77 (the resized stacks and the NMOS cascodes at L 1 um) the offset moves by up to 1.683, 1.523 and 1.969 mV at tt, ss_cold and ff_hot, worst at code 4, and by 0.49 mV at code 32 at tt (`doc/runs/drift_dc.txt`). Before those changes it moved by 2.00, 1.78 and 2.42 mV. What remains grows with the distance from code 32: the switched trim units' gates follow VDD, and VBN rises with temperature (`doc/failures.md`). Until it is met, a part calibrated at one end of the ranges and held at the other can keep up to about 1.7 mV more offset at tt than the residual, so the specification's 1.5 mV is not shown over the whole range for parts that calibrate far from code 32.
