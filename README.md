@@ -223,7 +223,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
 - `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro but with the trim stacks of 178 units, which have since been resized (commit 56fadb0), and the six mismatch samples have not run.
 - The DC drift row `drift_dc` (`benches/drift_dc.sp`, at most 0.5 mV between any two of the four ends of the temperature and supply ranges at one code, every fourth code from 4 to 60) is missed. On the extracted core and bias of commit c736e77 (the resized stacks and the NMOS cascodes at L 1 um) the offset moves by up to 1.683, 1.523 and 1.969 mV at tt, ss_cold and ff_hot, worst at code 4, and by 0.49 mV at code 32 at tt (`doc/runs/drift_dc.txt`). Before those changes it moved by 2.00, 1.78 and 2.42 mV. What remains grows with the distance from code 32: the switched trim units' gates follow VDD, and VBN rises with temperature (`doc/failures.md`). Until it is met, a part calibrated at one end of the ranges and held at the other can keep up to about 1.7 mV more offset at tt than the residual, so the specification's 1.5 mV is not shown over the whole range for parts that calibrate far from code 32.
-- `make mc` (`doc/runs/mc.txt`) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see Results), kept as a listed miss.
+- `make mc` (`doc/runs/mc.txt`, on the 178-unit stacks before the resize, not run since) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see Results), kept as a listed miss.
 - `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
 - `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are those before the trim stacks and the VBN diode were resized and the macro's benches took the drawn bias (commits b0b9af1 and 56fadb0), and it has not run since. The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
 - The mirror pole is 1.90 times the crossover at ff_hot, 2.29 at tt and 2.20 at ss_cold (stability bench, extracted core and bias, commit 56fadb0), against the plan's 3. With the 178-unit stacks it was 2.93 at tt on the extracted core. The phase margin is not hurt (see Trim device), and the cause of the drop has not been traced.
@@ -275,15 +275,15 @@ Each forced-code run after the first begins with the last level of the run befor
 
 ## Last make corners
 
-`make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V. Over the range it changes by about 0.35 mV, as at tt (about 0.3 mV), but gathered at the top. The settling bench, with the same 1 kOhm source, shows no such knee: at ff_hot its output at the end of hold is 0.23 mV lower at 0.8 V than at 0.3 V at code 32 (CI run of c1e3224; 0.20 mV at tt), and 0.07 to 0.10 mV lower at code 39 (a scratch copy of that deck, extracted core). The sampler bench's pedestal changes by only 0.03 mV from 0.55 to 0.8 V there. In scratch copies of the CI's nominal ff_hot macro deck (extracted core), the current through that resistor 1 ns after the sampling edge is 2.14 µA at 0.3 V and 1.95 µA at 0.8 V, and with the resistor made 1 mOhm the part calibrates to code 37 instead of 39 and the held error over the macro bench's sequence runs from +0.163 mV at 0.3 V to -0.027 mV at 0.8 V (a change of 0.19 mV), against -0.105 to -0.413 mV (0.31 mV) with it. So about half of the input dependence at ff_hot comes with charge drawn through the source resistance at the sampling edge, and since the settling bench's sampler sees the same resistance, what draws more of it in the macro lies in what the macro adds (the comparator on VIN and VOUT, the clock generator, the logic and the shared supply); which of these, and where on the ramp the knee sits, has not been resolved. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V. Over the range it changes by about 0.35 mV, as at tt (about 0.3 mV), but gathered at the top. The settling bench, with the same 1 kOhm source, shows no such knee: at ff_hot its output at the end of hold is 0.23 mV lower at 0.8 V than at 0.3 V at code 32 (CI run of c1e3224; 0.20 mV at tt), and 0.07 to 0.10 mV lower at code 39 (a scratch copy of that deck, extracted core). The sampler bench's pedestal changes by only 0.03 mV from 0.55 to 0.8 V there. In scratch copies of the CI's nominal ff_hot macro deck (extracted core), the current through that resistor 1 ns after the sampling edge is 2.14 µA at 0.3 V and 1.95 µA at 0.8 V, and with the resistor made 1 mOhm the part calibrates to code 37 instead of 39 and the held error over the macro bench's sequence runs from +0.163 mV at 0.3 V to -0.027 mV at 0.8 V (a change of 0.19 mV), against -0.105 to -0.413 mV (0.31 mV) with it. So about half of the input dependence at ff_hot comes with charge drawn through the source resistance at the sampling edge, and since the settling bench's sampler sees the same resistance, what draws more of it in the macro lies in what the macro adds (the comparator on VIN and VOUT, the clock generator, the logic and the shared supply); which of these, and where on the ramp the knee sits, has not been resolved. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
 
 ## Last make mc
 
-`make mc JOBS=8` (`doc/runs/mc.txt`, extracted core, tt, 30 fixed-seed mismatch samples) ran on the circuits of commit 5e70279; its record names c1e3224, which the run reached before it ended and which changed documents only. It took 122 minutes of wall time with `make typ` and scratch runs beside it. Every sample calibrated with ERR low: READY within 11 to 32 cycles (limit 80), codes 19 to 52 from offsets before trim of -7.05 to +4.24 mV, residual offsets of at most 0.303 mV (limit 0.8, sample 9), a worst held error over the macro bench's sequence of at most 0.481 mV (limit 1.5, sample 13) and a supply current of 133.9 to 150.0 µA (limit 200). The held-offset spread over four hold phases exceeds the project's 0.1 mV in 16 of the 30 samples (up to 0.480 mV in sample 30). That is the numerical alternation described under Results (checked in sample 2 at reltol 1e-4, 0.022 mV), and it stays a listed miss of `make mc`. Analysis times were 902 to 3371 s a run, with 8 to 19 simulations sharing the 8 cores.
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make mc JOBS=8` (`doc/runs/mc.txt`, extracted core, tt, 30 fixed-seed mismatch samples) ran on the circuits of commit 5e70279; its record names c1e3224, which the run reached before it ended and which changed documents only. It took 122 minutes of wall time with `make typ` and scratch runs beside it. Every sample calibrated with ERR low: READY within 11 to 32 cycles (limit 80), codes 19 to 52 from offsets before trim of -7.05 to +4.24 mV, residual offsets of at most 0.303 mV (limit 0.8, sample 9), a worst held error over the macro bench's sequence of at most 0.481 mV (limit 1.5, sample 13) and a supply current of 133.9 to 150.0 µA (limit 200). The held-offset spread over four hold phases exceeds the project's 0.1 mV in 16 of the 30 samples (up to 0.480 mV in sample 30). That is the numerical alternation described under Results (checked in sample 2 at reltol 1e-4, 0.022 mV), and it stays a listed miss of `make mc`. Analysis times were 902 to 3371 s a run, with 8 to 19 simulations sharing the 8 cores.
 
 ## Last make typ
 
-`make typ JOBS=8` on commit 5e70279 (`doc/runs/typ.txt`, extracted core, tt) took 76 minutes of wall time on this machine with the 30 runs of `make mc` and scratch runs sharing its 8 cores, so its CPU figures (725 s for the calibration, 3729 to 3823 s for each forced run of 36 or 37 samples) overstate a run alone. The calibration raised READY at cycle 13 with ERR low and code 37. The offset before trim was -1.62 mV, the residual offset 0.065 mV and the held-offset spread 0.010 mV, and the forced runs matched them within 0.001 mV. Over the 285 codes of the ramp and the five full-scale pairs (295 samples) the worst held error was +0.339 mV, at 342.3 mV. The held error falls with the input, from about +0.27 to +0.34 mV at 0.3 V to about 0 at 0.8 V (the lowest, -0.120 mV, at 793.0 mV), which is the pedestal's and the buffer's dependence on the input. After a full-scale step down to 0.3 V it is +0.312 to +0.328 mV, and after a step up to 0.8 V -0.024 to +0.026 mV, so the steps add nothing that the level itself does not. Near 0.3 V consecutive samples alternate by about 0.08 mV (for example 0.240 and 0.319 mV), with the converter stand-in's two-cycle pattern (see the held-offset spread under Results).
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make typ JOBS=8` on commit 5e70279 (`doc/runs/typ.txt`, extracted core, tt) took 76 minutes of wall time on this machine with the 30 runs of `make mc` and scratch runs sharing its 8 cores, so its CPU figures (725 s for the calibration, 3729 to 3823 s for each forced run of 36 or 37 samples) overstate a run alone. The calibration raised READY at cycle 13 with ERR low and code 37. The offset before trim was -1.62 mV, the residual offset 0.065 mV and the held-offset spread 0.010 mV, and the forced runs matched them within 0.001 mV. Over the 285 codes of the ramp and the five full-scale pairs (295 samples) the worst held error was +0.339 mV, at 342.3 mV. The held error falls with the input, from about +0.27 to +0.34 mV at 0.3 V to about 0 at 0.8 V (the lowest, -0.120 mV, at 793.0 mV), which is the pedestal's and the buffer's dependence on the input. After a full-scale step down to 0.3 V it is +0.312 to +0.328 mV, and after a step up to 0.8 V -0.024 to +0.026 mV, so the steps add nothing that the level itself does not. Near 0.3 V consecutive samples alternate by about 0.08 mV (for example 0.240 and 0.319 mV), with the converter stand-in's two-cycle pattern (see the held-offset spread under Results).
 
 The two plots below are still those of the first cut, with its mirror-load buffer, on the schematics: `make plots` does not yet read the split runs (`signoff/pending`, plots).
 
