@@ -5,7 +5,7 @@ XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
+.PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout clean
 
 all: build
 
@@ -107,8 +107,3 @@ model:
 layout: build
 	tclsh layout/run.tcl
 
-# datasheet plots: the trim bench at tt, and the last make typ (needs gnuplot)
-plots: build
-	signoff sim signoff/spuhold.toml trim --corner tt --out build/signoff/plots-trim
-	tclsh scripts/plots.tcl build/signoff/plots-trim/spec/trim/tt/run.log \
-	  build/signoff/typ/spec/macro_typ/tt/run.log

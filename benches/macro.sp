@@ -1,16 +1,5 @@
 spuhold macro: reset, calibration at 0.55 V, then a sequence of held samples
 
-* sequence timing, in microseconds after READY
-.param sequence_samples = 7
-.param sequence_start = 6
-.param t_release = 3.3u
-.param t_limit = {t_release + 82u + (sequence_start + sequence_samples + 1) * 1u}
-.csparam vdd = {vdd}
-.csparam sequence_samples = {sequence_samples}
-.csparam sequence_start = {sequence_start}
-.csparam t_release = {t_release}
-.csparam t_limit = {t_limit}
-
 .option klu
 
 * Gear integration, because the trapezoidal rule rings from one time point to the next on VIN
@@ -29,38 +18,14 @@ Lsupply supply_r vdd_shared 1n
 Cdecouple vdd_shared 0 200p
 Vmacro vdd_shared vdd_macro 0
 
-* clock and reset through kit buffers
-Vclock clock_in 0 PULSE(0 {vdd} 0 0.2n 0.2n 0.4998u 1u)
-Xclock clock_in 0 0 vdd_shared vdd_shared clk sky130_fd_sc_hd__buf_2
-Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
-Xreset reset_in 0 0 vdd_shared vdd_shared rst_n sky130_fd_sc_hd__buf_2
-
-* time since READY rose, in microseconds
-Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0
-Csince since 0 1u
-Rsince since 0 1T
-
-* input through the front end's 1 kOhm
-* READY rises about 8 ns after a falling edge, so sample k of the sequence changes 20 ns into
-* the track phase, at since = sequence_start + k - 0.488, and is taken 480 ns later.
-* Levels: a full-scale step up and one down, the first two levels drawn by Tcl's rand() after
-* srand(7), and a 20 mV ramp down from the second. The sequence is this short because each
-* microsecond of the extracted macro costs about 50 s of CPU with eight runs at once, and the
-* 21 runs of the locked rows must fit the CI's two hours.
-Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1},
-+ -1000, 0.550,
-+ 0.512, 0.550, 0.517, 0.300,
-+ 1.512, 0.300, 1.517, 0.800,
-+ 2.512, 0.800, 2.517, 0.300,
-+ 3.512, 0.300, 3.517, 0.760,
-+ 4.512, 0.760, 4.517, 0.445,
-+ 5.512, 0.445, 5.517, 0.425,
-+ 6.512, 0.425, 6.517, 0.405,
-+ 1000, 0.405)
-Rinput vin_src vin 1k
-
-* bench current for the bias
-Ibias vdd_macro ibias 10u
+* clock, reset, input sequence and bench current, with their timing
+.include $ROOT/benches/macro_stimulus.spice
+.param t_limit = {t_release + 82u + (sequence_start + sequence_samples + 1) * 1u}
+.csparam vdd = {vdd}
+.csparam sequence_samples = {sequence_samples}
+.csparam sequence_start = {sequence_start}
+.csparam t_release = {t_release}
+.csparam t_limit = {t_limit}
 
 Xdut vdd_macro 0 vin vout clk rst_n ibias ready err code5 code4 code3 code2 code1 code0 spuhold
 

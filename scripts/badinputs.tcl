@@ -185,29 +185,22 @@ foreach {case spec} $cases {
     if {$reset eq "pulse"} { set count_from [expr {$t_return + 1.3}] }
     if {$case eq "reset_low"} { set count_from $t_return }
     if {$case in {clock_high clock_low}} { set paused 20 }
-    set text $netlist
-    set count 0
-    incr count [regsub -line {^Vclock .*$} $text [clock_pwl $case $t_limit] text]
     switch -- $reset {
         pulse { set reset_pwl "0 0 {t_release} 0 {t_release + 0.2n} {vdd} {t_return + 0.3u} {vdd} {t_return + 0.3002u} 0 {t_return + 1.3u} 0 {t_return + 1.3002u} {vdd}" }
         none  { set reset_pwl "0 0 {t_release} 0 {t_release + 0.2n} {vdd}" }
     }
     if {$case eq "reset_low"} { set reset_pwl "0 0 {t_return} 0 {t_return + 0.2n} {vdd}" }
-    incr count [regsub -line {^Vreset .*$} $text "Vreset reset_in 0 PWL($reset_pwl)" text]
-    incr count [regsub -line {^Bsince .*$} $text \
-        "Bsince 0 since I = v(ready) > {vdd / 2} \\&\\& v(rst_n) > {vdd / 2} \\&\\& time > {t_return + 1.4u} ? 1 : 0" text]
     set level 0.55
     if {$case eq "input_0v"} { set level 0 }
     if {$case eq "input_vdd"} { set level "{vdd}" }
-    incr count [regsub {\nBinput [^\n]*\n(\+[^\n]*\n)+} $text \
-        "\nVinput vin_src 0 PWL(0 $level {t_return} $level {t_return + 5n} 0.55)\n" text]
+    set stimulus [list -clock [clock_pwl $case $t_limit] -reset "Vreset reset_in 0 PWL($reset_pwl)" \
+        -since "Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} && time > {t_return + 1.4u} ? 1 : 0" \
+        -input "Vinput vin_src 0 PWL(0 $level {t_return} $level {t_return + 5n} 0.55)"]
     if {$case eq "no_bias"} {
-        incr count [regsub -line {^Ibias .*$} $text "Ibias vdd_macro ibias PWL(0 0 {t_return} 0 {t_return + 10n} 10u)" text]
-    } else {
-        incr count
+        lappend stimulus -bias "Ibias vdd_macro ibias PWL(0 0 {t_return} 0 {t_return + 10n} 10u)"
     }
-    if {$count != 5} {
-        puts stderr "badinputs: benches/macro.sp no longer has the lines that $case replaces"
+    if {[catch {stimulus_deck $netlist build/badinputs/${case}_stimulus.spice {*}$stimulus} text]} {
+        puts stderr "badinputs: $text"
         exit 1
     }
     set fh [open build/badinputs/$case.sp w]
@@ -278,10 +271,10 @@ foreach {case spec} $cases {
             }
             if {$seen != $wanted} { lappend problems "during the fault $key $seen, not $wanted" }
         }
-        if {$ready && [dict get $values fault_ready_us] > 3.3 + 80} {
-            lappend problems "READY at [dict get $values fault_ready_us] us, over 80 cycles after the release"
+        if {$ready && [dict get $values fault_ready_us] > 3.3 + [row_limit ready_cycles]} {
+            lappend problems "READY at [dict get $values fault_ready_us] us, over [row_limit ready_cycles] cycles after the release"
         }
-        if {[dict get $values fault_supply_ua] > 200} {
+        if {[dict get $values fault_supply_ua] > [row_limit supply_current]} {
             lappend problems "supply current [dict get $values fault_supply_ua] uA during the fault"
         }
     }
@@ -294,10 +287,10 @@ foreach {case spec} $cases {
     if {[llength $missing] > 0} {
         lappend problems "after the fault no [join $missing {, }] (READY did not rise)"
     } else {
-        if {[dict get $values ready_cycles] > 80} { lappend problems "READY [dict get $values ready_cycles] cycles after the fault ended" }
+        if {[dict get $values ready_cycles] > [row_limit ready_cycles]} { lappend problems "READY [dict get $values ready_cycles] cycles after the fault ended" }
         if {[dict get $values err] != 0} { lappend problems "ERR set after the fault ended" }
-        if {[dict get $values residual_offset_mv] > 0.8} { lappend problems "residual offset [dict get $values residual_offset_mv] mV after the fault ended" }
-        if {[dict get $values supply_current_ua] > 200} { lappend problems "supply current [dict get $values supply_current_ua] uA after the fault ended" }
+        if {[dict get $values residual_offset_mv] > [row_limit residual_offset]} { lappend problems "residual offset [dict get $values residual_offset_mv] mV after the fault ended" }
+        if {[dict get $values supply_current_ua] > [row_limit supply_current]} { lappend problems "supply current [dict get $values supply_current_ua] uA after the fault ended" }
     }
     if {[llength $problems] > 0} {
         lappend failures "$case: [join $problems {, }]"
@@ -314,10 +307,10 @@ lappend lines "Corner tt (1.8 V, 27 C), extracted core with the other blocks as 
 lappend lines "Reset is released at 3.3 us. A fault that lasts through a calibration ends at 85 us, and RST_N is"
 lappend lines "then pulsed low for 1 us so that the part calibrates again. The other faults end at about 30 us."
 lappend lines ""
-lappend lines "Each case must show its state just before the fault ends, with a supply current of at most 200 uA,"
-lappend lines "and then normal operation: READY within 80 cycles of the release (a stopped clock's cycles are not"
-lappend lines "counted), ERR low, a residual offset of at most 0.8 mV over four hold phases and a supply current of"
-lappend lines "at most 200 uA. The kit's models contain no parasitic thyristor, so latch-up in the silicon sense is"
+lappend lines "Each case must show its state just before the fault ends, with a supply current of at most [row_limit supply_current] uA,"
+lappend lines "and then normal operation: READY within [row_limit ready_cycles] cycles of the release (a stopped clock's cycles are not"
+lappend lines "counted), ERR low, a residual offset of at most [row_limit residual_offset] mV over four hold phases and a supply current of"
+lappend lines "at most [row_limit supply_current] uA. The kit's models contain no parasitic thyristor, so latch-up in the silicon sense is"
 lappend lines "not simulated, only stuck states and supply current."
 lappend lines ""
 lappend lines [format "%-10s  %-44s  %s" case fault "state before it ends"]

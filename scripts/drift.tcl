@@ -168,7 +168,7 @@ foreach key [lsort -dictionary [dict keys $results]] {
         [lookup $results $key drift_check residual_signed_mv ?] [lookup $results $key cal_cold residual_signed_mv ?]]
 }
 lappend lines ""
-lappend lines "Worst held error with the code from the other end: $worst mV ($worst_case), against the specification's 1.5 mV."
+lappend lines "Worst held error with the code from the other end: $worst mV ($worst_case), against the specification's [row_limit held_error] mV."
 if {[llength $failures] == 0} {
     lappend lines "Every run completed."
 } else {
@@ -177,4 +177,4 @@ if {[llength $failures] == 0} {
 }
 lappend lines "Wall time [expr {([clock seconds] - $started) / 60}] minutes."
 write_record drift $lines
-exit [expr {[llength $failures] > 0 || $worst > 1.5}]
+exit [expr {[llength $failures] > 0 || $worst > [row_limit held_error]}]

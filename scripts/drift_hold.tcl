@@ -103,11 +103,10 @@ set bench [read $fh]
 close $fh
 set bench [join [lrange [split $bench "\n"] 1 end] "\n"]
 set count [regsub -line {^\.include \$ROOT/spice/cal_logic\.spice$} $bench ".include [file join $run_dir forced_logic.spice]" bench]
-incr count [regsub -line {^\.param t_release = .*$} $bench ".param t_release = $release" bench]
-if {$count != 2} { fail "benches/macro.sp has no cal_logic include or t_release" }
-set bench [string map [list {$ROOT} $root] $bench]
+if {$count != 1} { fail "benches/macro.sp has no cal_logic include" }
 
-# replace the bench's sequence with the levels given, if any
+# keep the bench's own sequence unless levels are given
+set stimulus [list -release $release]
 if {$levels_file ne ""} {
     if {![file readable $levels_file]} { fail "cannot read the levels file '$levels_file'" }
     set levels [regexp -all -inline {\S+} [read_file $levels_file]]
@@ -117,9 +116,11 @@ if {$levels_file ne ""} {
         }
     }
     if {[llength $levels] == 0} { fail "no input levels in $levels_file" }
-    if {[catch {sequence_deck $bench $levels} bench]} { fail $bench }
+    lappend stimulus -levels $levels
     puts "drift_hold: [llength $levels] input levels from $levels_file"
 }
+if {[catch {stimulus_deck $bench [file join $run_dir stimulus.spice] {*}$stimulus} bench]} { fail $bench }
+set bench [string map [list {$ROOT} $root] $bench]
 set deck [file join $run_dir hold.sp]
 set fh [open $deck w]
 puts $fh "spuhold macro sequence at the fixed code $code"

@@ -62,17 +62,21 @@ set calibrate [expr {$mode ne "typ" || [llength $forced_codes] == 0}]
 
 # write the macro bench, with no sequence for a calibration alone
 # The macro mode keeps the bench's own sequence.
+file mkdir build/$name
 set deck [read_file benches/macro.sp]
 set bench_mode [expr {$mode eq "macro" ? "macro" : "cal"}]
-if {$bench_mode eq "cal" && [catch {sequence_deck $deck {}} deck]} {
-    puts stderr "macro_run: $deck"
+set stimulus benches/macro_stimulus.spice
+if {$bench_mode eq "cal"} {
+    set stimulus build/$name/stimulus.spice
+    if {[catch {stimulus_deck $deck $stimulus -levels {}} deck]} {
+        puts stderr "macro_run: $deck"
+        exit 1
+    }
+}
+if {![regexp -line {^\.param sequence_samples = (\d+)} [read_file $stimulus] - sequence_samples]} {
+    puts stderr "macro_run: sequence_samples not found in $stimulus"
     exit 1
 }
-if {![regexp -line {^\.param sequence_samples = (\d+)} $deck - sequence_samples]} {
-    puts stderr "macro_run: sequence_samples not found in benches/macro.sp"
-    exit 1
-}
-file mkdir build/$name
 set fh [open build/$name/macro_$bench_mode.sp w]
 puts -nonewline $fh $deck
 close $fh
@@ -138,15 +142,17 @@ foreach corner [expr {$calibrate ? $corner_list : {}}] {
 
         # limits of the specification and the project's spread row
         lassign $row - ready err code - - residual spread - supply
-        foreach {figure value limit} [list ready_cycles $ready 80 residual_offset_mv $residual 0.8 \
-                                          held_offset_spread_mv $spread 0.1 held_error_mv $held 1.5] {
+        foreach {figure value limit} [list ready_cycles $ready [row_limit ready_cycles] \
+                                          residual_offset_mv $residual [row_limit residual_offset] \
+                                          held_offset_spread_mv $spread [row_limit held_offset_spread] \
+                                          held_error_mv $held [row_limit held_error]] {
             if {[string is double -strict $value] && $value > $limit} {
                 lappend failures "$run: $figure $value over $limit"
             }
         }
         if {$err eq "1"} { lappend failures "$run: ERR set" }
-        if {[string match tt* $run] && [string is double -strict $supply] && $supply > 200} {
-            lappend failures "$run: supply_current_ua $supply over 200"
+        if {[string match tt* $run] && [string is double -strict $supply] && $supply > [row_limit supply_current]} {
+            lappend failures "$run: supply_current_ua $supply over [row_limit supply_current]"
         }
     }
 }
@@ -188,7 +194,8 @@ if {$calibrate} {
 if {$mode eq "typ"} { lappend lines {*}$chunk_lines }
 lappend lines ""
 if {[llength $failures] == 0} {
-    lappend lines "Every run met the limits (ready_cycles 80, residual offset 0.8 mV, spread 0.1 mV, held error 1.5 mV)."
+    lappend lines "Every run met the limits (ready_cycles [row_limit ready_cycles], residual offset [row_limit residual_offset] mV,\
+                   spread [row_limit held_offset_spread] mV, held error [row_limit held_error] mV)."
 } else {
     lappend lines "Misses and failures:"
     foreach failure $failures { lappend lines "  $failure" }

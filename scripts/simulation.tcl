@@ -120,21 +120,74 @@ proc cpu_seconds {text} {
     return ?
 }
 
-# macro bench with LEVELS in place of its input sequence, one a cycle
-proc sequence_deck {deck levels} {
-    set previous 0.550
-    set table [list "Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1}," "+ -1000, $previous,"]
-    set index 0
-    foreach level $levels {
-        lappend table "+ $index.512, $previous, $index.517, $level,"
-        set previous $level
-        incr index
+# Limit of a row, from the locked limits or the project's own rows.
+proc row_limit {name} {
+    foreach path {signoff/spuhold.limits.toml signoff/spuhold.toml} {
+        foreach block [lrange [split [string map [list {[[spec]]} \x01] [read_file $path]] \x01] 1 end] {
+            # stop at the next table
+            set block [lindex [split [string map [list "\n\[" \x02] $block] \x02] 0]
+            if {![regexp -line {^name = "([^"]+)"} $block - found] || $found ne $name} { continue }
+            if {[regexp -line {^(?:max|min) = (\S+)} $block - value]} { return $value }
+        }
     }
-    lappend table "+ 1000, $previous)"
-    set count [regsub -line {^\.param sequence_samples = .*$} $deck ".param sequence_samples = [llength $levels]" deck]
-    incr count [regsub {\nBinput vin_src[^\n]*\n(\+[^\n]*\n)+} $deck "\n[join $table \n]\n" deck]
-    if {$count != 2} { error "no input sequence in the macro bench" }
-    return $deck
+    error "no row $name with a limit in signoff/spuhold.limits.toml or signoff/spuhold.toml"
+}
+
+# Stimulus of the macro bench (benches/macro_stimulus.spice) with some of its parts replaced.
+# Options: -levels (the input sequence, one level a cycle), -release (t_release), -clock,
+# -reset, -since, -input and -bias (whole element lines). With none it writes the bench's own.
+proc macro_stimulus {args} {
+    set options [dict merge [dict create \
+        -levels {0.300 0.800 0.300 0.760 0.445 0.425 0.405} \
+        -release 3.3u \
+        -clock "Vclock clock_in 0 PULSE(0 {vdd} 0 0.2n 0.2n 0.4998u 1u)" \
+        -reset "Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})" \
+        -since "Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0" \
+        -input "" \
+        -bias "Ibias vdd_macro ibias 10u"] $args]
+    set levels [dict get $options -levels]
+
+    # input sequence from the levels, unless a whole input line is given
+    set input [dict get $options -input]
+    if {$input eq ""} {
+        set previous 0.550
+        set input [list "Binput vin_src 0 V = pwl(v(since) - {sequence_start - 1}," "+ -1000, $previous,"]
+        set index 0
+        foreach level $levels {
+            lappend input "+ $index.512, $previous, $index.517, $level,"
+            set previous $level
+            incr index
+        }
+        lappend input "+ 1000, $previous)"
+        set input [join $input "\n"]
+    }
+
+    set lines [list "* macro stimulus" "" \
+        "* sequence timing, in microseconds after READY" \
+        ".param sequence_samples = [llength $levels]" \
+        ".param sequence_start = 6" \
+        ".param t_release = [dict get $options -release]" "" \
+        "* clock and reset through kit buffers" [dict get $options -clock] \
+        "Xclock clock_in 0 0 vdd_shared vdd_shared clk sky130_fd_sc_hd__buf_2" [dict get $options -reset] \
+        "Xreset reset_in 0 0 vdd_shared vdd_shared rst_n sky130_fd_sc_hd__buf_2" "" \
+        "* count microseconds once READY is high" [dict get $options -since] \
+        "Csince since 0 1u" "Rsince since 0 1T" "" \
+        "* input sequence through the front end's 1 kOhm" $input "Rinput vin_src vin 1k" "" \
+        "* bench current" [dict get $options -bias]]
+    return "[join $lines \n]\n"
+}
+
+# Write a stimulus with OPTIONS to PATH and point the macro bench DECK at it.
+proc stimulus_deck {deck path args} {
+    set fh [open $path w]
+    puts -nonewline $fh [macro_stimulus {*}$args]
+    close $fh
+    set include {.include $ROOT/benches/macro_stimulus.spice}
+    set at [string first $include $deck]
+    if {$at < 0 || [string first $include $deck [expr {$at + 1}]] >= 0} {
+        error "the macro bench does not include benches/macro_stimulus.spice exactly once"
+    }
+    return [string replace $deck $at [expr {$at + [string length $include] - 1}] ".include [file normalize $path]"]
 }
 
 # configuration of forced-code benches, each a name, a command and minutes
@@ -163,7 +216,7 @@ proc write_forced_config {path writer benches} {
         puts $fh "\n\[\[bench\]\]\nname = \"$name\""
         puts $fh "command = \"$command\""
         puts $fh "cell = \[[join $cells {, }]\]\nminutes = $minutes"
-        puts $fh "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$name.held_error_mv\"\nmax = 1.5\nunit = \"mV\""
+        puts $fh "\n\[\[spec\]\]\nname = \"$name\"\nfigure = \"$name.held_error_mv\"\nmax = [row_limit held_error]\nunit = \"mV\""
     }
     close $fh
 }

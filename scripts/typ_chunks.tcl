@@ -146,7 +146,9 @@ foreach corner $chunk_corners {
     if {$worst_sample eq "?"} { continue }
     set input [lindex [dict get $errors $worst_sample $corner] 1]
     lappend worst_lines [format "  %s: %+.4f mV at sample %d (%s mV in)" $corner $worst $worst_sample $input]
-    if {abs($worst) > 1.5} { lappend failures "$corner: held error [format %.4f [expr {abs($worst)}]] mV over 1.5" }
+    if {abs($worst) > [row_limit held_error]} {
+        lappend failures "$corner: held error [format %.4f [expr {abs($worst)}]] mV over [row_limit held_error]"
+    }
 }
 
 # the record's lines for the chunks
@@ -167,7 +169,7 @@ lappend chunk_lines ""
 lappend chunk_lines "Check of the forced deck against the walk (first chunk, within 0.1 mV):"
 lappend chunk_lines {*}$check_lines
 lappend chunk_lines ""
-lappend chunk_lines "Worst held error, against the specification's 1.5 mV:"
+lappend chunk_lines "Worst held error, against the specification's [row_limit held_error] mV:"
 lappend chunk_lines {*}$worst_lines
 lappend chunk_lines ""
 lappend chunk_lines "Held error of every sample (input and step in mV, code at each corner's supply, error in mV):"

@@ -29,6 +29,11 @@ puts "== forced trim code"
 set status [catch {exec tclsh tests/forced_logic_test.tcl 2>@1} output]
 tally "forced trim code" $output $status
 
+# macro stimulus of the scripts outside CI
+puts "== macro stimulus"
+set status [catch {exec tclsh tests/stimulus_test.tcl 2>@1} output]
+tally "macro stimulus" $output $status
+
 # reduced core netlist
 puts "== reduced core netlist"
 set status [catch {exec tclsh tests/reduce_test.tcl 2>@1} output]

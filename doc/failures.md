@@ -155,3 +155,101 @@ The attempts below change the first cause, the only one that a resize in the buf
 | 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
 
 Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept, and the trim bench itself gives its 0.445 mV at ff_hot and -6.95 mV at ss_cold, as the copy did (`signoff sim signoff/spuhold.toml trim --schematic`). Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
+
+## Runs outside CI
+
+The records of these runs are in `doc/runs/`, each with the command and commit that made it. What follows is what they showed when they were made, with the circuits of their commit, so a figure here can be older than the design.
+
+### Trim bench and buffer rows after the resize
+
+You can run the bench at one corner with `signoff sim signoff/spuhold.toml trim --corner ff_hot`. The figures below come from those runs on the extracted core and bias at commit 56fadb0.
+
+| Trim bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest step (mV) | 0.412 | 0.361 | 0.463 |
+| Reversals | 0 | 0 | 0 |
+| Range (mV) | -10.11 to +11.74 | -8.14 to +11.07 | -12.09 to +12.46 |
+| Offset at code 32 (mV) | +0.07 | +0.82 | -0.65 |
+
+With the NMOS cascodes lengthened to L 1 um for the drift at code 32 (commit c736e77, drawn and extracted), the trim bench on the extracted core and bias gives a largest step of 0.468 mV at ff_hot and 0.365 mV at ss_cold with no reversal, and a range of -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot, so the ratio of the low-side range at ss_cold to the largest step at ff_hot is 18.1. On the same commit the stability bench gives 58.9 degrees of phase margin at ff_hot with the mirror pole at 2.02 times the crossover, and `trim_high` gives 0.460 to 0.479 mV over the six mismatch samples at ff_hot. Each was one `signoff sim` run at that corner.
+
+The buffer's other rows were run again on the extracted core and bias at commit 56fadb0, each bench at the corners shown with `signoff sim`. Settling and start-up were not run at the other corners in those runs. The CI run of fbb08ca (see the held-offset spread above) ran every bench at every corner, and the macro on the new stacks, after the NMOS cascodes were lengthened.
+
+| Bench figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Phase margin, worst of codes 0, 32, 63 (degrees) | 65.0 | 69.1 | 59.5 |
+| Crossover (MHz) | 7.85 | 7.58 | 8.02 |
+| Slew rate (V/µs) | 5.88 | 5.20 | 6.58 |
+| Open-loop gain, worst code (dB) | 86.5 | 86.8 | 84.5 |
+| Mirror pole over crossover | 2.29 | 2.20 | 1.90 |
+| Settling error at the sampling instant, up / down (mV) | | | 0.0057 / 0.0046 |
+| Settling error at the end of hold, up / down (mV) | | | 0.0287 / 0.0363 |
+| Supply rejection at 100 kHz (dB) | | 48.5 | 60.1 |
+| VNW rejection at 100 kHz (dB) | | 32.6 | 34.3 |
+| Start-up after the supply ramp (µs) | | 2.19 | |
+
+The bias bench on the drawn bias at commit 0aff935 gives a VNW rejection of 33.9, 32.7 and 34.4 dB at tt, ss_cold and ff_hot (the project's row asks for 28 dB), and the bias block draws 50.0 µA at tt, with 35 µA of it in the VBN diode (25 µA before the resize).
+
+A mismatched part steps by more than the nominal one, so the project's own row `trim_step_mismatch` judges the largest step at ff_hot over six fixed-seed mismatch samples, at most 0.5 mV. Its bench (`benches/trim_high.sp`) sweeps codes 40 to 63 only, where the steps are largest. You can run it with `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 6 -j 2`. On the extracted core and bias at commit 56fadb0 the six samples gave 0.477, 0.469, 0.477, 0.467, 0.460 and 0.472 mV with no reversal, at most 3.0 % above the nominal part's 0.463 mV.
+
+### Drawn core and bias block
+
+The size, DRC, LVS and hold-node figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box. The phase margin is from the core's own bench at each corner, and the last row was made with the 178-unit stacks before that commit and has not been run again.
+
+| Figure of the drawn core | Value |
+|---|---|
+| Size | 491.2 x 425.6 um (209,020 um2) |
+| Magic DRC, full rules | 0 errors |
+| KLayout DRC, kit deck | 0 errors |
+| LVS in netgen | 805 devices and 737 nets match, sizes included |
+| Extracted capacitance from H to VDD | 0.117 fF |
+| Phase margin on the extracted core and bias (`signoff sim signoff/core.toml core_stability`, commit 0aff935) | 60.0 deg at ff_hot, 65.4 at tt, 69.3 at ss_cold |
+
+| Bias voltage, schematic less extracted (commit 56fadb0) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBN (1.007, 1.034 and 0.981 V) | 0.04 µV | 0.04 µV | 0.80 µV |
+| VBP | 0.3 nV | -2 nV | -8 nV |
+| VNW | -4 nV | 4 nV | 24 nV |
+
+The figures below are from `tclsh layout/run.tcl draw drc lvs extraction` on commit 56fadb0, with the size from the GDS bounding box.
+
+| Figure of the drawn bias block | Value |
+|---|---|
+| Size | 91.0 x 88.0 um (8,008 um2) |
+| Magic DRC, full rules, and KLayout DRC | 0 errors |
+| LVS in netgen | 99 devices and 95 nets match, sizes included |
+
+### State at the CI run of fbb08ca
+
+The project's other rows were met: settling at most 0.044 mV, hold node to VDD at most 3.43 fF, VNW rejection at least 32.7 dB, and the clock separations at least 0.73 ns. The planted trim-line fault was caught by `trim_step` (0.737 mV at ff_hot on the patched core). The core's own sign-off found 0 DRC errors in both tools and an LVS match for the core and the bias block, held a phase margin of 59.5 degrees at ff_hot on the extracted core and bias (`core_phase_margin`), and caught the planted layout fault.
+
+The held-offset spread row judges the nominal corners, where it is met. In some mismatch samples the held offset alternates from one hold phase to the next at a fixed code (0.414 mV in ss_cold sample 1), the numerical alternation at the default tolerance that `doc/failures.md` traces to the converter stand-in's edge at the sampling instant (0.022 mV for tt sample 2 of an earlier run at reltol 1e-4).
+
+Run times on one thread, with up to eight runs at once: each macro run took 889 to 2111 s of ngspice analysis, the macro's spec check 5222 s and its fault 597 s. The macro runs cost more than in the CI run of c1e3224 (681 to 1699 s) in spite of the reduced core netlist, because the resized stacks and VBN diode add 188 transistors and the bias block is now simulated from its drawing of 99 transistors. The whole CI is over the 70 minutes that the plan now aims at (`signoff/pending`, macro_cpu_time).
+
+The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and it is not counted until the logic's power comes from its own flow.
+
+The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases of the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp. It follows READY, so a short calibration makes a short run. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The sequence was 30 samples long until the CI run of ee4d4e4 showed that the extracted core costs about 40 s of CPU a simulated microsecond.
+
+Every figure not yet met and every part not yet built stands in `signoff/pending`, which CI prints. In short:
+
+- The macro's run time. One macro run on the extracted core and bias takes 889 to 2111 s of ngspice analysis on one thread with eight runs at once, and the whole CI took 5959 s on this machine (CI run of fbb08ca), against the plan's 6 minutes a run and 70 minutes for the CI before the model and the logic. The reduced core netlist saves 1.16 to 1.19 times, and the resized stacks cost more than that. The attempts to cut it are in `doc/failures.md`.
+- The real-number model, the model rows (agreement, SFDR), the logic bench around the model, the Icarus reset test and the OpenROAD flow, and the planted faults of the model and the logic.
+- `make drift` has run its nominal part only (`make drift SAMPLES=0`, `doc/runs/drift.txt`, commit 21c90c2, tt, with the drawn bias extracted in the macro as well). Calibrated at -20 C and 1.71 V (code 35) and held at 85 C and 1.89 V, the worst held error of the sequence is 1.335 mV. Calibrated at 85 C and 1.89 V (code 38) and held at -20 C and 1.71 V, it is 0.969 mV. Both are within the specification's 1.5 mV, so on the nominal part the calibration at power-up still covers the whole temperature and supply range, with 0.165 mV to spare. The forced-code check at the cold end matches the walked run within 0.006 mV. The held-offset spread at the two ends is 0.294 and 0.163 mV, above the project's 0.1 mV, which is judged at the signed corners only. That record was made with the drawn bias extracted in the macro but with the trim stacks of 178 units, which have since been resized (commit 56fadb0), and the six mismatch samples have not run.
+- The DC drift row `drift_dc` (`benches/drift_dc.sp`, at most 0.5 mV between any two of the four ends of the temperature and supply ranges at one code, every fourth code from 4 to 60) is missed. On the extracted core and bias of commit c736e77 (the resized stacks and the NMOS cascodes at L 1 um) the offset moves by up to 1.683, 1.523 and 1.969 mV at tt, ss_cold and ff_hot, worst at code 4, and by 0.49 mV at code 32 at tt (`doc/runs/drift_dc.txt`). Before those changes it moved by 2.00, 1.78 and 2.42 mV. What remains grows with the distance from code 32: the switched trim units' gates follow VDD, and VBN rises with temperature (`doc/failures.md`). Until it is met, a part calibrated at one end of the ranges and held at the other can keep up to about 1.7 mV more offset at tt than the residual, so the specification's 1.5 mV is not shown over the whole range for parts that calibrate far from code 32.
+- `make mc` (`doc/runs/mc.txt`, on the 178-unit stacks before the resize, not run since) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see the held-offset spread above), kept as a listed miss.
+- `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
+- `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are those before the trim stacks and the VBN diode were resized and the macro's benches took the drawn bias (commits b0b9af1 and 56fadb0), and it has not run since. The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
+- The mirror pole is 1.90 times the crossover at ff_hot, 2.29 at tt and 2.20 at ss_cold (stability bench, extracted core and bias, commit 56fadb0), against the plan's 3. With the 178-unit stacks it was 2.93 at tt on the extracted core. The phase margin is not hurt , and the cause of the drop has not been traced.
+
+### make corners
+
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make corners` has run as its two corners, each by hand with `tclsh scripts/macro_run.tcl` (`doc/runs/corners_ss_cold.txt` and `doc/runs/corners_ff_hot.txt`, extracted core, circuits of commit 5e70279; the records name 0ff3c92, which changed documents and record headers only). The ss_cold record's header still says make corners, since it was written before the script named a target only for that target's own run. Both calibrations match the CI run's: READY at cycle 10 with code 34 at ss_cold and at cycle 15 with code 39 at ff_hot, ERR low, and the forced runs matched the walked runs' residual offset and spread within 0.001 mV. Over the 285 codes and five full-scale pairs the held error lies between -0.103 and +0.229 mV at ss_cold (the worst at 0.3 V after the step down from the run's lead-in level) and between -0.507 and +0.063 mV at ff_hot, whose worst, -0.507 mV, is at 0.8 V after a full-scale step up. At ff_hot the held error stays between about -0.06 and -0.16 mV up to 0.68 V and then falls to about -0.45 mV at 0.8 V. Over the range it changes by about 0.35 mV, as at tt (about 0.3 mV), but gathered at the top. The settling bench, with the same 1 kOhm source, shows no such knee: at ff_hot its output at the end of hold is 0.23 mV lower at 0.8 V than at 0.3 V at code 32 (CI run of c1e3224; 0.20 mV at tt), and 0.07 to 0.10 mV lower at code 39 (a scratch copy of that deck, extracted core). The sampler bench's pedestal changes by only 0.03 mV from 0.55 to 0.8 V there. In scratch copies of the CI's nominal ff_hot macro deck (extracted core), the current through that resistor 1 ns after the sampling edge is 2.14 µA at 0.3 V and 1.95 µA at 0.8 V, and with the resistor made 1 mOhm the part calibrates to code 37 instead of 39 and the held error over the macro bench's sequence runs from +0.163 mV at 0.3 V to -0.027 mV at 0.8 V (a change of 0.19 mV), against -0.105 to -0.413 mV (0.31 mV) with it. So about half of the input dependence at ff_hot comes with charge drawn through the source resistance at the sampling edge, and since the settling bench's sampler sees the same resistance, what draws more of it in the macro lies in what the macro adds (the comparator on VIN and VOUT, the clock generator, the logic and the shared supply); which of these, and where on the ramp the knee sits, has not been resolved. The full-scale steps add about 0.05 mV to the level's own error there (-0.498 to -0.507 mV after a step up against -0.453 mV on the ramp). At ss_cold the samples alternate from one to the next by about 0.06 mV near 0.8 V, the stand-in's two-cycle pattern again. Every sample of both corners is within the specification's 1.5 mV.
+
+### make mc
+
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make mc JOBS=8` (`doc/runs/mc.txt`, extracted core, tt, 30 fixed-seed mismatch samples) ran on the circuits of commit 5e70279; its record names c1e3224, which the run reached before it ended and which changed documents only. It took 122 minutes of wall time with `make typ` and scratch runs beside it. Every sample calibrated with ERR low: READY within 11 to 32 cycles (limit 80), codes 19 to 52 from offsets before trim of -7.05 to +4.24 mV, residual offsets of at most 0.303 mV (limit 0.8, sample 9), a worst held error over the macro bench's sequence of at most 0.481 mV (limit 1.5, sample 13) and a supply current of 133.9 to 150.0 µA (limit 200). The held-offset spread over four hold phases exceeds the project's 0.1 mV in 16 of the 30 samples (up to 0.480 mV in sample 30). That is the numerical alternation described under "Held-offset spread over mismatch samples at the default tolerance" (checked in sample 2 at reltol 1e-4, 0.022 mV), and it stays a listed miss of `make mc`. Analysis times were 902 to 3371 s a run, with 8 to 19 simulations sharing the 8 cores.
+
+### make typ
+
+This run was made on the 178-unit trim stacks with the bias schematic, before the stacks and the VBN diode were resized and the NMOS cascodes lengthened, and it has not been made again since. `make typ JOBS=8` on commit 5e70279 (`doc/runs/typ.txt`, extracted core, tt) took 76 minutes of wall time on this machine with the 30 runs of `make mc` and scratch runs sharing its 8 cores, so its CPU figures (725 s for the calibration, 3729 to 3823 s for each forced run of 36 or 37 samples) overstate a run alone. The calibration raised READY at cycle 13 with ERR low and code 37. The offset before trim was -1.62 mV, the residual offset 0.065 mV and the held-offset spread 0.010 mV, and the forced runs matched them within 0.001 mV. Over the 285 codes of the ramp and the five full-scale pairs (295 samples) the worst held error was +0.339 mV, at 342.3 mV. The held error falls with the input, from about +0.27 to +0.34 mV at 0.3 V to about 0 at 0.8 V (the lowest, -0.120 mV, at 793.0 mV), which is the pedestal's and the buffer's dependence on the input. After a full-scale step down to 0.3 V it is +0.312 to +0.328 mV, and after a step up to 0.8 V -0.024 to +0.026 mV, so the steps add nothing that the level itself does not. Near 0.3 V consecutive samples alternate by about 0.08 mV (for example 0.240 and 0.319 mV), with the converter stand-in's two-cycle pattern.
