@@ -94,9 +94,11 @@ badinputs: build
 crossings: build
 	tclsh scripts/crossings.tcl
 
-# calibration logic: the walk bench in Icarus (the model bench and the flow are not built yet)
+# calibration logic: the walk bench and the reset test in Icarus (the bench around the model and the
+# flow are not built yet)
 rtl: build/spuhold_cal.vvp
-	tclsh tests/run.tcl
+	tclsh tests/walk_bench.tcl
+	tclsh tests/reset_test.tcl
 	@echo "make rtl: the logic bench around the model and the OpenROAD flow are not built yet (signoff/pending)"; exit 1
 
 model:
