@@ -94,12 +94,13 @@ badinputs: build
 crossings: build
 	tclsh scripts/crossings.tcl
 
-# calibration logic: the walk bench and the reset test in Icarus (the bench around the model and the
-# flow are not built yet)
+# calibration logic: the walk bench and the reset test in Icarus, and the OpenROAD flow (the bench
+# around the model is not built yet)
 rtl: build/spuhold_cal.vvp
 	tclsh tests/walk_bench.tcl
 	tclsh tests/reset_test.tcl
-	@echo "make rtl: the logic bench around the model and the OpenROAD flow are not built yet (signoff/pending)"; exit 1
+	tclsh flow/run.tcl
+	@echo "make rtl: the logic bench around the model is not built yet (signoff/pending)"; exit 1
 
 model:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1

@@ -137,7 +137,7 @@ The figures below come from `.ci/run` on a fresh clone of commit fbb08ca with an
 
 RESULTS_TABLE
 
-The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice, and its power is not counted until the logic's own flow is built.
+The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is LOGIC_POWER µW, which is to be added.
 
 The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases for the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, with the converter's DAC and switching logic on VOUT and the shared supply. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The held error is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 
@@ -146,7 +146,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part only, and that part stayed within 1.5 mV in both directions (`doc/runs/drift.txt`, before the trim stacks were resized).
-- The real-number model, its bench, the logic bench around the model, the Icarus reset test, the logic's OpenROAD flow and the faults that they catch.
+- The real-number model with its bench, the logic bench around the model, and the planted fault that must move a figure of the model.
 - The CI takes longer than the 70 minutes that the plan aims at, because each macro run on the extracted core takes 15 to 35 minutes of one thread.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
@@ -178,7 +178,7 @@ The make targets are these.
 | `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make layout` | draws the core and the bias block, runs DRC, LVS and extraction on both, writes their pictures, then `make cal` on the extracted core |
-| `make rtl` | the calibration walk's own test against a behavioural offset; the model bench, the reset test and the logic's flow are not built yet |
+| `make rtl` | the calibration walk's test against a behavioural offset, the reset test in Icarus, and the logic through the kit's stock OpenROAD flow (`flow/run.tcl`), with its slack at the slow and fast corners; the logic bench around the model is not built yet |
 | `make model` | not built yet; it says so and fails |
 
 The targets from `make typ` on run outside CI and take an hour or more. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.

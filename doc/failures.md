@@ -118,7 +118,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 4. Merging to VSS the 3621 capacitors between two nets that only logic drives (TRIM_B lines and the units' select nodes), with each value added to both nets' capacitance to VSS, made the first 6 µs of the CI's tt deck 1.19 times faster at the default tolerance (145 against 173 s of analysis) and 1.16 times faster at reltol 1e-4 (408 against 475 s), two runs at once beside other runs on the machine. At reltol 1e-4, with the walk replaced by fixed steps from code 32 to 33 and 34, the held output moved by at most 0.0017 mV over six hold phases (`doc/runs/reduced_netlist.txt`, scratch copies of the deck, extracted core). Taken: `make build` writes the reduced netlist with `layout/reduce.tcl`, and the macro's benches simulate it.
 5. A converter stand-in with the same 0.2 ns edges from a B source, which sets no breakpoints, made the same 6 µs on the reduced core 1.37 times faster at the default tolerance, with every edge still there. At reltol 1e-4 it was no faster (431 against 432 s) and moved the held output by at most 0.0021 mV, but at the default tolerance the held output alternated from one hold phase to the next by up to 0.23 mV at one code, against 0.07 mV with the PWL source (scratch copies of the deck, `doc/runs/reduced_netlist.txt`). Not taken, because the CI's runs use the default tolerance and the held-offset spread row allows 0.1 mV.
 
-The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
+The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. Tried again with B sources on the 260-unit stacks at ff_hot, it took 358 s against the trim bench's 333 s in the CI run of fbb08ca, with the same offsets to the last printed digit, because every code still fell back to gmin stepping (with itl2 raised to 300 as well). This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
 **Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`).
 
