@@ -103,6 +103,7 @@ C {devices/lab_pin.sym} 200 690 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 400 650 0 1 {name=l24 lab=fold_p}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l25 lab=fold_n}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
+C {devices/lab_pin.sym} 200 710 0 0 {name=l27 lab=von}
 T {trim stack on the output side, twin on the mirror side: about 12 uA each at code 32, 2.4 times the pair current per side, for -8.1 to +11 mV of range at ss_cold} 150 800 0 0 0.2 0.2 {}
 T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
@@ -344,6 +345,57 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 250 0 0 {name=CC model=cap_mim_m3_1 W=25 
 C {devices/lab_pin.sym} 4600 220 0 0 {name=l86 lab=zero}
 C {devices/lab_pin.sym} 4600 280 0 0 {name=l87 lab=OUT}
 T {25 x 25: about 1.3 pF, crossover near 8.5 MHz, slew near 6 V/us} 4620 240 0 0 0.2 0.2 {}
+T {VON: the on level of the trim gates} 5200 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -100 0 0 {name=MONP
+L=1
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9
+pd=20.58 ps=20.58
+nrd=0.029 nrs=0.029
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -130 0 0 {name=lMONP1 lab=VDD}
+C {devices/lab_pin.sym} 5180 -100 0 0 {name=lMONP2 lab=VBP}
+C {devices/lab_pin.sym} 5220 -70 0 0 {name=lMONP3 lab=von}
+C {devices/lab_pin.sym} 5220 -100 0 0 {name=lMONP4 lab=VDD}
+T {W 10 L 1: 2 uA from VBP} 5260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 150 0 0 {name=MONU
+L=8
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 120 0 0 {name=lMONU1 lab=von}
+C {devices/lab_pin.sym} 5180 150 0 0 {name=lMONU2 lab=von}
+C {devices/lab_pin.sym} 5220 180 0 0 {name=lMONU3 lab=von_low}
+C {devices/lab_pin.sym} 5220 150 0 0 {name=lMONU4 lab=VSS}
+T {W 1 L 8: upper diode, near its zero-temperature-coefficient point} 5260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 400 0 0 {name=MONL
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5220 370 0 0 {name=lMONL1 lab=von_low}
+C {devices/lab_pin.sym} 5180 400 0 0 {name=lMONL2 lab=von_low}
+C {devices/lab_pin.sym} 5220 430 0 0 {name=lMONL3 lab=VSS}
+C {devices/lab_pin.sym} 5220 400 0 0 {name=lMONL4 lab=VSS}
+T {W 2 L 2: lower diode in moderate inversion, falls with temperature} 5260 390 0 0 0.2 0.2 {}
+T {VON is 1.58 to 1.63 V at tt and falls by about 0.3 mV/K. A shorted unit on VDD carried a share of the stack current that grew with the supply.} 5200 600 0 0 0.2 0.2 {}
+T {VON's fall with temperature offsets VBN's rise, so the trim step moves less with temperature. At ss_cold and 1.71 V VON is 66 mV below VDD and MONP leaves saturation.} 5200 625 0 0 0.2 0.2 {}
 T {Wire estimates} 0 1000 0 0 0.25 0.25 {}
 C {devices/capa.sym} 0 1100 0 0 {name=Cest_fold_p
 m=1

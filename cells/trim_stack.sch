@@ -6,7 +6,7 @@ S {}
 E {}
 T {Trim stack and its twin} -200 -260 0 0 0.3 0.3 {}
 T {Both stacks are drawn interleaved, unit by unit, with the same 260 segments. Code k moves the gates
-of trim units 0 to k-1 (unit 0 at VSS) to VDD. The twin has its lowest 32 gates on VDD, so the two
+of trim units 0 to k-1 (unit 0 at VSS) to VON. The twin has its lowest 32 gates on VON, so the two
 sinks balance at code 32.} -200 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -60 0 0 {name=p2 lab=VSS}
@@ -14,6 +14,7 @@ C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -200 20 0 0 {name=p4 lab=TRIM}
 C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=TWIN}
 C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=TRIM_B[62:0]}
+C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=VON}
 T {Trim stack: 197 fixed units above 63 switchable units} 200 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MF[259:63]
 L=0.15
@@ -38,8 +39,9 @@ C {devices/lab_pin.sym} 320 140 0 0 {name=l7 lab=VBN}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l8 lab=TRIM_B[62:0]}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l19 lab=VON}
 T {unit k between trim[k+1] and trim[k], trim[0] is VSS} 360 240 0 0 0.2 0.2 {}
-T {Twin: 228 units on VBN above 32 units on VDD} 900 -100 0 0 0.25 0.25 {}
+T {Twin: 228 units on VBN above 32 units on VON} 900 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MT[259:32]
 L=0.15
 W=27
@@ -68,7 +70,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l15 lab=twin[32:1]}
-C {devices/lab_pin.sym} 980 160 0 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l16 lab=VON}
 C {devices/lab_pin.sym} 1020 190 0 0 {name=l17 lab=twin[31:1],VSS}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l18 lab=VSS}
-T {gates on VDD: the twin's copy of code 32} 1060 150 0 0 0.2 0.2 {}
+T {gates on VON: the twin's copy of code 32} 1060 150 0 0 0.2 0.2 {}

@@ -29,5 +29,8 @@ T {TWIN} 75 14 0 1 0.2 0.2 {}
 L 4 -80 100 -100 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=TRIM_B[62:0] dir=in}
 T {TRIM_B[62:0]} -75 94 0 0 0.2 0.2 {}
+L 4 -80 60 -100 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VON dir=in}
+T {VON} -75 54 0 0 0.2 0.2 {}
 T {@symname} -70 -45 0 0 0.3 0.3 {}
 T {@name} 30 -45 0 0 0.2 0.2 {}

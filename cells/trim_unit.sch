@@ -11,6 +11,7 @@ C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=VBN}
 C {devices/ipin.sym} -200 20 0 0 {name=p4 lab=SEL_B}
 C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=VON}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MU
 L=0.15
 W=27
@@ -38,11 +39,11 @@ nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -90 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 620 -90 0 0 {name=l5 lab=VON}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l6 lab=SEL_B}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l7 lab=GATE}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l8 lab=VDD}
-T {minimum: shorts the segment while SEL_B is low, no DC current} 660 -70 0 0 0.2 0.2 {}
+T {minimum: shorts the segment while SEL_B is low, no DC current. Pulls the gate to VON, not VDD, so the shorted unit keeps a share of the stack current that does not follow the supply} 660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=MPV
 L=2
 W=0.42

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -40 60 -40 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -40 -60 60 {}
-L 4 60 -40 60 60 {}
+L 4 -60 80 60 80 {}
+L 4 -60 -40 -60 80 {}
+L 4 60 -40 60 80 {}
 L 4 60 -20 80 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=DRAIN dir=inout}
 T {DRAIN} 55 -26 0 1 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {VDD} -55 14 0 0 0.2 0.2 {}
 L 4 -60 40 -80 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
 T {VSS} -55 34 0 0 0.2 0.2 {}
+L 4 -60 60 -80 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VON dir=in}
+T {VON} -55 54 0 0 0.2 0.2 {}
 T {@symname} -55 -65 0 0 0.25 0.25 {}
 T {@name} 20 -65 0 0 0.2 0.2 {}

@@ -23,13 +23,16 @@ set sizes {
     MPV    {pfet_01v8_lvt 0.42 2 1}
     MIP    {pfet_01v8 0.42 0.15 1}
     MIN    {nfet_01v8 0.42 0.15 1}
+    MONP   {pfet_01v8 10 1 1}
+    MONU   {nfet_01v8_lvt 1 8 1}
+    MONL   {nfet_01v8 2 2 1}
 }
 
 # zero resistor length, Miller capacitor side
 set zero_length 2
 set miller_side 25
 
-# trim stack and its twin (cells/trim_stack.sch): units in each stack, switchable units, twin units on VDD
+# trim stack and its twin (cells/trim_stack.sch): units in each stack, switchable units, twin units on von
 set stack_units 260
 set switch_units 63
 set twin_on_units 32
@@ -59,7 +62,7 @@ proc unit_gate {stack k} {
     if {$stack eq "trim"} {
         return [expr {$k < $switch_units ? "gate$k" : "VBN"}]
     }
-    return [expr {$k < $twin_on_units ? "VDD" : "VBN"}]
+    return [expr {$k < $twin_on_units ? "von" : "VBN"}]
 }
 
 # Chain node below unit k: node 0 is VSS and the last node is the stack's drain
@@ -101,7 +104,7 @@ proc switch_groups {prefix units flip} {
     set pull_down {}
     foreach k $units {
         lappend pull_up \
-            [switch_device ${prefix}P$k MPS "TRIM_B\[$k\]" [list VDD gate$k] $flip] \
+            [switch_device ${prefix}P$k MPS "TRIM_B\[$k\]" [list von gate$k] $flip] \
             [switch_device ${prefix}V$k MPV sel$k [list VBN gate$k] $flip] \
             [switch_device ${prefix}I$k MIP "TRIM_B\[$k\]" [list VDD sel$k] [expr {!$flip}]]
         lappend pull_down [switch_device ${prefix}N$k MIN "TRIM_B\[$k\]" [list VSS sel$k] [expr {!$flip}]]
@@ -242,6 +245,8 @@ proc buffer_rows {} {
         [fingered XGN1 MGN1 VCN VCN vcn_low] \
         [fingered XGN2 MGN2 VCN vcn_low VSS] \
         [fingered XGPS MGPS VBN VCP VSS] \
+        [fingered XONU MONU von von von_low] \
+        [fingered XONL MONL von_low von_low VSS] \
         [fingered XSTAGE MSTAGE first VOUT VSS]]]]
 
     # Mirror and its cascodes, cascode bias, the second stage's load and the zero resistor
@@ -251,6 +256,7 @@ proc buffer_rows {} {
         [fingered XGNS MGNS VBP VCN VDD] \
         [fingered XGP1 MGP1 VCP VCP vcp_high] \
         [fingered XGP2 MGP2 VCP vcp_high VDD] \
+        [fingered XONP MONP VBP von VDD] \
         [fingered XLOAD MLOAD VBP VOUT VDD]]] \
         [list VSS own [list \
             [dict create name XZERO model sky130_fd_pr__res_high_po_0p35 w 0.35 l $zero_length top zero bottom first]]]]

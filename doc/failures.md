@@ -155,3 +155,18 @@ The attempts below change the first cause, the only one that a resize in the buf
 | 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
 
 Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept, and the trim bench itself gives its 0.445 mV at ff_hot and -6.95 mV at ss_cold, as the copy did (`signoff sim signoff/spuhold.toml trim --schematic`). Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
+
+The attempts below change the trim device itself, for the second and third causes. The gates of the shorted units and of the twin's 32 units move from VDD to a new line, VON, made in the buffer from VBP, so the shorted units' share no longer follows the supply. Each was first judged on scratch copies of the drift bench at codes 4, 32 and 60 and of the trim bench at codes 0, 31 to 33 and 61 to 63, with `signoff sim --schematic` on the core schematic and the bias schematic. On these copies the design of attempt 1 gives 1.631, 1.487 and 1.915 mV of drift at tt, ss_cold and ff_hot, a largest step of 0.490 mV at ff_hot and a low-side range of -8.91 mV at ss_cold.
+
+An ideal VON source set the target first. A fixed 1.6 V gave 0.803, 1.012 and 1.025 mV of drift, a step of 0.423 mV and a range of -8.41 mV, and the offset at code 4 still moved with temperature, because the step still grew toward 85 C. A 1.6 V source that falls by 0.5 mV/K gave 0.783, 1.145 and 0.759 mV, and one that falls by 1 mV/K overcorrected (1.148, 1.533 and 0.915 mV). A source at 1.45 V with the same slope overcorrected as well and cut the range to -7.60 mV. VON must therefore sit near 1.6 V and fall slightly with temperature, which also takes the place of a change to VBN's own temperature law. These ideal sources were scratch runs only.
+
+| Attempt | VON made from (2 uA from VBP unless noted) | Drift tt / ss_cold / ff_hot (mV) | Step, ff_hot (mV) | Range low, ss_cold (mV) | Phase margin, ff_hot (deg) | Mirror pole / crossover | Kept |
+|---|---|---|---|---|---|---|---|
+| 4 | VNW itself | 4.415 / 3.656 / 5.564 | 0.079 | -7.36 | not run | not run | no |
+| 5 | 8 trim units in series as a diode, 8 uA | VON 0.54 to 0.69 V, the shorted units cut the stack off | | | not run | not run | no |
+| 6 | nfet_01v8_lvt diode W 0.42 L 20 | 1.946 / 2.143 / 2.085 | 0.364 | -7.05 | not run | not run | no |
+| 7 | two nfet_01v8 diodes W 2 L 2 in series | 1.569 / 1.753 / 1.518 | 0.351 | -8.36 | not run | not run | no |
+| 8 | two nfet_01v8 diodes W 1.5 L 2 in series | 1.277 / 1.422 / 1.248 | 0.372 | -8.56 | not run | not run | no |
+| 9 | nfet_01v8_lvt diode W 1 L 8 above an nfet_01v8 diode W 2 L 2 | 0.662 / 0.818 / 0.802 | 0.406 | -8.62 | 66.5 | 3.12 | yes |
+
+On VNW (attempt 4) the shorted units keep too little gate drive, and the step at ff_hot collapses to 0.079 mV. The long lvt diode (attempt 6) rises by about 1.7 mV/K, and the two regular diodes (attempts 7 and 8) fall by about 1 mV/K, so each moves the step with temperature more than VDD did. In attempt 9 the lvt diode sits near its zero-temperature-coefficient point and the lower diode in moderate inversion, so VON is 1.58 to 1.63 V at tt over the four ends and falls by about 0.3 mV/K. Attempt 9's drift, step and phase margin come from the full benches (`signoff sim` of drift_dc, trim and stability with `--schematic`), and its range from the scratch trim copy. What remains is the first cause's supply part, which is nearly the same at every code: from 1.71 to 1.89 V the offset at code 32 moves by -0.36 mV at tt and by up to -0.77 mV at ss_cold and 85 C, so the row is still missed at every corner. VON is 66 mV below VDD at ss_cold, -20 C and 1.71 V, where the PMOS from VBP leaves saturation, and there VON moves by 40 mV between the supply ends, against 180 mV for VDD. The ratio of the low-side range at ss_cold to the largest step at ff_hot rises from 18.2 to 21.2 on the schematic, because VON falls at the hot end.
