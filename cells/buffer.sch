@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 400 650 0 1 {name=l24 lab=fold_p}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l25 lab=fold_n}
 C {devices/lab_pin.sym} 200 750 0 0 {name=l26 lab=TRIM_B[62:0]}
 C {devices/lab_pin.sym} 200 710 0 0 {name=l27 lab=von}
-T {trim stack on the output side, twin on the mirror side: about 12 uA each at code 32, 2.4 times the pair current per side, for -8.1 to +11 mV of range at ss_cold} 150 800 0 0 0.2 0.2 {}
+T {trim stack on the output side, twin on the mirror side: about 12 uA each at code 32, 2.4 times the pair current per side, for -8.2 to +10.6 mV of range at ss_cold} 150 800 0 0 0.2 0.2 {}
 T {Cascodes and PMOS mirror} 1300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 400 0 0 {name=MCASP
 L=1

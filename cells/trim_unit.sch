@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GATE}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {W 27 L 0.15: one segment, the same unit as the VBN diode's. The width scales the step and the range together (0.46 mV at ff_hot, -8.1 mV at ss_cold), the number of units sets their ratio} 260 -10 0 0 0.2 0.2 {}
+T {W 27 L 0.15: one segment, the same unit as the VBN diode's. The width scales the step and the range together (0.39 mV at ff_hot, -8.2 mV at ss_cold with the gates on VON), the number of units and the level of VON set their ratio} 260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MPS
 L=0.15
 W=0.42

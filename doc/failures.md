@@ -120,7 +120,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
-**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`).
+**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`). With the trim gates on VON the shared-line patch was moved onto the new pull-up lines of `cells/trim_stack.sch` and `layout/buffer.tcl`. It applies, and the patched design has not been simulated since.
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
 
@@ -169,4 +169,18 @@ An ideal VON source set the target first. A fixed 1.6 V gave 0.803, 1.012 and 1.
 | 8 | two nfet_01v8 diodes W 1.5 L 2 in series | 1.277 / 1.422 / 1.248 | 0.372 | -8.56 | not run | not run | no |
 | 9 | nfet_01v8_lvt diode W 1 L 8 above an nfet_01v8 diode W 2 L 2 | 0.662 / 0.818 / 0.802 | 0.406 | -8.62 | 66.5 | 3.12 | yes |
 
-On VNW (attempt 4) the shorted units keep too little gate drive, and the step at ff_hot collapses to 0.079 mV. The long lvt diode (attempt 6) rises by about 1.7 mV/K, and the two regular diodes (attempts 7 and 8) fall by about 1 mV/K, so each moves the step with temperature more than VDD did. In attempt 9 the lvt diode sits near its zero-temperature-coefficient point and the lower diode in moderate inversion, so VON is 1.58 to 1.63 V at tt over the four ends and falls by about 0.3 mV/K. Attempt 9's drift, step and phase margin come from the full benches (`signoff sim` of drift_dc, trim and stability with `--schematic`), and its range from the scratch trim copy. What remains is the first cause's supply part, which is nearly the same at every code: from 1.71 to 1.89 V the offset at code 32 moves by -0.36 mV at tt and by up to -0.77 mV at ss_cold and 85 C, so the row is still missed at every corner. VON is 66 mV below VDD at ss_cold, -20 C and 1.71 V, where the PMOS from VBP leaves saturation, and there VON moves by 40 mV between the supply ends, against 180 mV for VDD. The ratio of the low-side range at ss_cold to the largest step at ff_hot rises from 18.2 to 21.2 on the schematic, because VON falls at the hot end.
+On VNW (attempt 4) the shorted units keep too little gate drive, and the step at ff_hot collapses to 0.079 mV. The long lvt diode (attempt 6) rises by about 1.7 mV/K, and the two regular diodes (attempts 7 and 8) fall by about 1 mV/K, so each moves the step with temperature more than VDD did. In attempt 9 the lvt diode sits near its zero-temperature-coefficient point and the lower diode in moderate inversion, so VON is 1.58 to 1.63 V at tt over the four ends and falls by about 0.3 mV/K. Attempt 9's figures come from the full benches (`signoff sim` of drift_dc, trim and stability with `--schematic`), and the trim bench gives -8.62 to +11.16 mV at ss_cold with no reversal. What remains is the first cause's supply part, which is nearly the same at every code: from 1.71 to 1.89 V the offset at code 32 moves by -0.36 mV at tt and by up to -0.77 mV at ss_cold and 85 C, so the row is still missed at every corner. VON is 66 mV below VDD at ss_cold, -20 C and 1.71 V, where the PMOS from VBP leaves saturation, and there VON moves by 40 mV between the supply ends, against 180 mV for VDD. The ratio of the low-side range at ss_cold to the largest step at ff_hot rises from 18.2 to 21.2 on the schematic, because VON falls at the hot end.
+
+Attempt 9 is drawn (commit 0b7990f). The pull-ups and the twin's 32 gates take VON from a track of its own, and the three devices that make it sit in the buffer's rows (`tclsh layout/run.tcl draw drc lvs extraction`: 0 DRC errors in Magic and KLayout, both cells match). Each figure below with VON is one `signoff sim` run at that corner on the extracted core and bias, and the drift before the change is the CI run of fbb08ca.
+
+| Extracted figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drift_dc (mV), before | 1.683 | 1.523 | 1.969 |
+| drift_dc (mV), with VON | 0.748 | 0.776 | 0.898 |
+| Largest trim step (mV) | 0.377 | 0.352 | 0.388 |
+| Trim range (mV) | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 |
+| Phase margin (degrees) | 64.4 | 68.8 | 58.2 |
+| Mirror pole over crossover | 2.32 | 1.85 | 1.90 |
+| Core phase margin, `signoff/core.toml` (degrees) | 64.8 | 69.1 | 58.8 |
+
+No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_high`, `--samples 6`) the largest step is 0.404, 0.384, 0.387, 0.388, 0.387 and 0.388 mV. The drift at ss_cold falls to 0.51 of its value, and the worst code there is still code 4, at 0.776 mV. The row stays missed at every corner, and the first cause's supply part now sets it. VON adds 2 uA to the supply current, which was not measured on the macro bench.
