@@ -183,4 +183,4 @@ Attempt 9 is drawn (commit 0b7990f). The pull-ups and the twin's 32 gates take V
 | Mirror pole over crossover | 2.32 | 1.85 | 1.90 |
 | Core phase margin, `signoff/core.toml` (degrees) | 64.8 | 69.1 | 58.8 |
 
-No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_high`, `--samples 6`) the largest step is 0.404, 0.384, 0.387, 0.388, 0.387 and 0.388 mV. The drift at ss_cold falls to 0.51 of its value, and the worst code there is still code 4, at 0.776 mV. The row stays missed at every corner, and the first cause's supply part now sets it. VON adds 2 uA to the supply current, which was not measured on the macro bench.
+No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_high`, `--samples 6`) the largest step is 0.404, 0.384, 0.387, 0.388, 0.387 and 0.388 mV. The drift at ss_cold falls to 0.51 of its value, and the worst code there is still code 4, at 0.776 mV. The row stays missed at every corner, and the first cause's supply part now sets it. VON adds 2 uA to the supply current, which was not measured on the macro bench. A scratch transient bench that steps the code from 32 to 33 in the hold phase leaves the offset within 0.002 mV of its final value 500 ns after the step at tt, ss_cold and ff_hot on the extracted core and bias, so VON's recovery after a code change does not reach the comparison. On the schematic at ss_cold, 0.0051 mV was left 200 ns after the step with the gates on VDD and 0.0067 mV with them on VON.
