@@ -11,6 +11,7 @@ C {devices/ipin.sym} -200 -20 0 0 {name=p3 lab=VBN}
 C {devices/ipin.sym} -200 20 0 0 {name=p4 lab=SEL_B}
 C {devices/iopin.sym} -200 60 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 100 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=VON}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MU
 L=0.15
 W=27
@@ -26,7 +27,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GATE}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {W 27 L 0.15: one segment, the same unit as the VBN diode's. The width scales the step and the range together (0.46 mV at ff_hot, -8.1 mV at ss_cold), the number of units sets their ratio} 260 -10 0 0 0.2 0.2 {}
+T {W 27 L 0.15: one segment, the same unit as the VBN diode's. The width scales the step and the range together (0.39 mV at ff_hot, -8.2 mV at ss_cold with the gates on VON), the number of units and the level of VON set their ratio} 260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=MPS
 L=0.15
 W=0.42
@@ -38,11 +39,11 @@ nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -90 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 620 -90 0 0 {name=l5 lab=VON}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l6 lab=SEL_B}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l7 lab=GATE}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l8 lab=VDD}
-T {minimum: shorts the segment while SEL_B is low, no DC current} 660 -70 0 0 0.2 0.2 {}
+T {minimum: shorts the segment while SEL_B is low, no DC current. Pulls the gate to VON, not VDD, so the shorted unit keeps a share of the stack current that does not follow the supply} 660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=MPV
 L=2
 W=0.42
