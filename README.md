@@ -79,7 +79,9 @@ The calibration runs once. You must hold VIN within 0.3 to 0.8 V, keep CLK runni
 
 ## Trim device
 
-Each of the two current sinks at the folding nodes is a long main device (nfet_01v8_lvt W 1.4 µm, L 15 µm, about 3.7 µA) in parallel with a stack of 260 units in series (nfet_01v8_lvt, W 27 µm, L 0.15 µm, about 12 µA at code 32 and tt in a scratch operating point). Every gate of both stacks sits on VBN, which the bias block makes from a diode of 88 of the same units at 35 µA and decouples. One stack is the trim device. Its 63 units at the VSS end are switchable (`cells/trim_unit.sch`): code k moves the gates of units 0 to k-1 to VDD, which shortens the stack one unit at a time, so the offset steps monotonically with the code. Each switchable unit has a pfet to VDD driven by its TRIM_B line and an lvt pfet to VBN (L 2 µm) driven through a local inverter, because an nfet switch could not pass VBN (about 1.0 V) at ss_cold. The twin stack has the same 260 units with the gates of its lowest 32 on VDD, so the two sinks balance at the reset code 32. The stacks carry only DC, so the signal passes only through the short PMOS mirror at the top.
+Each of the two current sinks at the folding nodes is a long main device (nfet_01v8_lvt W 1.4 µm, L 15 µm, about 3.7 µA) in parallel with a stack of 260 units in series (nfet_01v8_lvt, W 27 µm, L 0.15 µm, about 12 µA at code 32 and tt in a scratch operating point). Every gate of both stacks sits on VBN, which the bias block makes from a diode of 88 of the same units at 35 µA and decouples. One stack is the trim device. Its 63 units at the VSS end are switchable (`cells/trim_unit.sch`): code k moves the gates of units 0 to k-1 to VON, which shortens the stack one unit at a time, so the offset steps monotonically with the code. Each switchable unit has a pfet to VON driven by its TRIM_B line and an lvt pfet to VBN (L 2 µm) driven through a local inverter, because an nfet switch could not pass VBN (about 1.0 V) at ss_cold. The twin stack has the same 260 units with the gates of its lowest 32 on VON, so the two sinks balance at the reset code 32.
+
+A shorted unit still carries a share of the stack current that depends on its gate level, so that level must not follow the supply. VON is made in the buffer by about 2 µA from a pfet on VBP into an lvt diode (W 1 µm, L 8 µm) above an nfet_01v8 diode (W 2 µm, L 2 µm). It sits near 1.6 V, moves by at most 40 mV over the supply range, and falls by about 0.3 mV/K, which offsets VBN's rise with temperature. At -20 C and 1.71 V it sits only 66 mV below VDD, where its pfet leaves saturation. The stacks carry only DC, so the signal passes only through the short PMOS mirror at the top.
 
 A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, with the largest step judged at ff_hot and the low-side range at ss_cold. Both go as the stack's current over the pair's transconductance and the number of units, so the unit width scales them together and only the step law sets their ratio. The step grows from code 0 to 63 as the stack shortens, and the 197 fixed units above the switchable ones keep that growth small enough for the range at ss_cold to reach 3 sigma of the offset before trim (7.9 mV, from the 2.63 mV that `make mc` found) with the largest step at 0.46 mV. VBN is kept near 1.0 V, because a higher VBN shrinks the switched unit's step and raises the offset at code 32 at ss_cold, which eats the low-side range. `doc/failures.md` has the scratch runs behind these sizes.
 
@@ -119,7 +121,7 @@ H runs between grounded tracks in its channel and between two grounded spines, a
 
 `make layout` draws the core, checks it with Magic's full rules and the kit's KLayout deck on one thread, compares it with its schematic in netgen (sizes included), extracts its capacitance through `signoff extract`, draws `doc/core_layout.png`, and ends with `make cal`. Every bench and the macro instantiate `spuhold_core`, and `signoff/spuhold.toml` lists it as a leaf, so signoff simulates the extracted core in every row. `signoff/core.toml` signs off the core alone on Magic's netlist, with its phase margin on `benches/core_stability.sp` and a planted layout fault that LVS must catch.
 
-The macro's benches simulate a reduced copy of that netlist, which `make build` writes with `layout/reduce.tcl`. Of Magic's 8117 capacitors (`make build` on commit 44959d6), 3621 couple two nets that only logic drives (pairs of TRIM_B lines, and TRIM_B lines or the units' select nodes against each other). Each of them is merged to VSS, and its value is added to the capacitance to VSS of both nets, so every net but VSS keeps its total. Every capacitor that touches a unit's gate, the stacks, the bias lines, H, VIN, VOUT or any other analog net is kept as extracted. The script prints the counts and the totals, and stops on a netlist that it cannot read. signoff still compares the reduced netlist with the schematic, and it must hold at least half of Magic's capacitance (it holds 13.65 pF against Magic's 10.18 pF, because each merged value is counted on both nets). `doc/runs/reduced_netlist.txt` compares the two netlists in the macro bench.
+The macro's benches simulate a reduced copy of that netlist, which `make build` writes with `layout/reduce.tcl`. Of Magic's 9165 capacitors (`make build` on commit d2acae9), 3967 couple two nets that only logic drives (pairs of TRIM_B lines, and TRIM_B lines or the units' select nodes against each other). Each of them is merged to VSS, and its value is added to the capacitance to VSS of both nets, so every net but VSS keeps its total. Every capacitor that touches a unit's gate, the stacks, the bias lines, H, VIN, VOUT or any other analog net is kept as extracted. The script prints the counts and the totals, and stops on a netlist that it cannot read. signoff still compares the reduced netlist with the schematic, and it must hold at least half of Magic's capacitance (it holds 17.85 pF against Magic's 13.69 pF, because each merged value is counted on both nets). `doc/runs/reduced_netlist.txt` compares the two netlists in the macro bench.
 
 ![Drawn core](doc/core_layout.png)
 
