@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SWAP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {W 1: drives four TG gates} 40 45 0 0 0.15 0.15 {}
+T {W 1: drives the two NAND inputs of the direct switches} 40 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M_swn L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=swap_b}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=SWAP}
@@ -51,49 +51,49 @@ C {devices/lab_pin.sym} 1820 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {W 2: drives the latch tail and resets} 1840 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M_san L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=INA}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {W 2: static gate load, settles in ns} 40 245 0 0 0.15 0.15 {}
+T {W 2: static gate load, settles in ns; open while CMP_EN is low} 40 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=M_sap L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l29 sig_type=std_logic lab=INA}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l30 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l30 sig_type=std_logic lab=d_b}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l31 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {W 4: lvt so it conducts at 0.55 V} 400 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M_sbn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 170 0 0 {name=l33 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l34 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l34 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 740 230 0 0 {name=l35 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {W 2: as M_san} 760 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=M_sbp L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 230 0 0 {name=l37 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l38 sig_type=std_logic lab=d_b}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l39 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {W 4: as M_sap} 1120 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=M_xan L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 170 0 0 {name=l41 sig_type=std_logic lab=INA}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l42 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1460 230 0 0 {name=l43 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {W 2: as M_san} 1480 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=M_xap L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l45 sig_type=std_logic lab=INA}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l46 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l46 sig_type=std_logic lab=x_b}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l47 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {W 4: as M_sap} 1840 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M_xbn L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {W 2: as M_san} 40 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 400 0 0 {name=M_xbp L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 430 0 0 {name=l53 sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l54 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l54 sig_type=std_logic lab=x_b}
 C {devices/lab_pin.sym} 380 370 0 0 {name=l55 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {W 4: as M_sap} 400 445 0 0 0.15 0.15 {}
@@ -321,3 +321,123 @@ C {devices/capa.sym} 1080 1800 0 0 {name=Cest_ob m=1 value=2f footprint=1206 dev
 C {devices/lab_pin.sym} 1080 1770 0 0 {name=l201 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1080 1830 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {estimate: latch output route} 1110 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M_ndp1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l1001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l1002 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l1003 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l1004 sig_type=std_logic lab=VDD}
+T {W 1: NAND of CMP_EN and swap_b, drives two pfet switch gates} 40 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2000 0 0 {name=M_ndp2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1970 0 0 {name=l1005 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 340 2000 0 0 {name=l1006 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 380 2030 0 0 {name=l1007 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l1008 sig_type=std_logic lab=VDD}
+T {W 1: as M_ndp1} 400 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=M_ndn1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1970 0 0 {name=l1009 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 700 2000 0 0 {name=l1010 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 740 2030 0 0 {name=l1011 sig_type=std_logic lab=d_m}
+C {devices/lab_pin.sym} 740 2000 0 0 {name=l1012 sig_type=std_logic lab=VSS}
+T {W 1: series pair, pulls down as a W 0.5 inverter} 760 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2000 0 0 {name=M_ndn2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1970 0 0 {name=l1013 sig_type=std_logic lab=d_m}
+C {devices/lab_pin.sym} 1060 2000 0 0 {name=l1014 sig_type=std_logic lab=swap_b}
+C {devices/lab_pin.sym} 1100 2030 0 0 {name=l1015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 2000 0 0 {name=l1016 sig_type=std_logic lab=VSS}
+T {W 1: as M_ndn1} 1120 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2000 0 0 {name=M_dp L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1970 0 0 {name=l1017 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 2000 0 0 {name=l1018 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 1460 2030 0 0 {name=l1019 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 1460 2000 0 0 {name=l1020 sig_type=std_logic lab=VDD}
+T {W 1: drives two nfet switch gates} 1480 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=M_dn L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1021 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1022 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1023 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=l1024 sig_type=std_logic lab=VSS}
+T {W 0.5: minimum inverter} 1840 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M_nxp1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l1025 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l1026 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l1027 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l1028 sig_type=std_logic lab=VDD}
+T {W 1: as M_ndp1, for the crossed switches} 40 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2200 0 0 {name=M_nxp2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2170 0 0 {name=l1029 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 340 2200 0 0 {name=l1030 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} 380 2230 0 0 {name=l1031 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l1032 sig_type=std_logic lab=VDD}
+T {W 1: as M_ndp1} 400 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=M_nxn1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2170 0 0 {name=l1033 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 700 2200 0 0 {name=l1034 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 740 2230 0 0 {name=l1035 sig_type=std_logic lab=x_m}
+C {devices/lab_pin.sym} 740 2200 0 0 {name=l1036 sig_type=std_logic lab=VSS}
+T {W 1: as M_ndn1} 760 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=M_nxn2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2170 0 0 {name=l1037 sig_type=std_logic lab=x_m}
+C {devices/lab_pin.sym} 1060 2200 0 0 {name=l1038 sig_type=std_logic lab=SWAP}
+C {devices/lab_pin.sym} 1100 2230 0 0 {name=l1039 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 2200 0 0 {name=l1040 sig_type=std_logic lab=VSS}
+T {W 1: as M_ndn1} 1120 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=M_xp L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2170 0 0 {name=l1041 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 2200 0 0 {name=l1042 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 1460 2230 0 0 {name=l1043 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1460 2200 0 0 {name=l1044 sig_type=std_logic lab=VDD}
+T {W 1: as M_dp} 1480 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=M_xn L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2170 0 0 {name=l1045 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1046 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 1820 2230 0 0 {name=l1047 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 2200 0 0 {name=l1048 sig_type=std_logic lab=VSS}
+T {W 0.5: minimum inverter} 1840 2245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M_ip1 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l1049 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l1050 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l1051 sig_type=std_logic lab=i_m1}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l1052 sig_type=std_logic lab=VDD}
+T {W 1.5: series three of NOR, drives two minimum gates} 40 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2400 0 0 {name=M_ip2 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2370 0 0 {name=l1053 sig_type=std_logic lab=i_m1}
+C {devices/lab_pin.sym} 340 2400 0 0 {name=l1054 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 380 2430 0 0 {name=l1055 sig_type=std_logic lab=i_m2}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l1056 sig_type=std_logic lab=VDD}
+T {W 1.5: as M_ip1} 400 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2400 0 0 {name=M_ip3 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2370 0 0 {name=l1057 sig_type=std_logic lab=i_m2}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l1058 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 740 2430 0 0 {name=l1059 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 740 2400 0 0 {name=l1060 sig_type=std_logic lab=VDD}
+T {W 1.5: as M_ip1} 760 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2400 0 0 {name=M_in1 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2370 0 0 {name=l1061 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l1062 sig_type=std_logic lab=CMP_EN}
+C {devices/lab_pin.sym} 1100 2430 0 0 {name=l1063 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l1064 sig_type=std_logic lab=VSS}
+T {W 0.5: minimum} 1120 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2400 0 0 {name=M_in2 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2370 0 0 {name=l1065 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1420 2400 0 0 {name=l1066 sig_type=std_logic lab=d}
+C {devices/lab_pin.sym} 1460 2430 0 0 {name=l1067 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 2400 0 0 {name=l1068 sig_type=std_logic lab=VSS}
+T {W 0.5: minimum} 1480 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=M_in3 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2370 0 0 {name=l1069 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l1070 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1820 2430 0 0 {name=l1071 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 2400 0 0 {name=l1072 sig_type=std_logic lab=VSS}
+T {W 0.5: minimum} 1840 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M_hga L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l1073 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l1074 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l1075 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l1076 sig_type=std_logic lab=VSS}
+T {W 0.42: minimum, holds the idle gate at VSS, the rail nearest the input range, so that the next enable draws the least charge} 40 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2600 0 0 {name=M_hgb L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2570 0 0 {name=l1077 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 340 2600 0 0 {name=l1078 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 380 2630 0 0 {name=l1079 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l1080 sig_type=std_logic lab=VSS}
+T {W 0.42: as M_hga} 400 2645 0 0 0.15 0.15 {}
