@@ -11,7 +11,7 @@ all: build
 
 # netlists, the drawn core and bias block, the core's reduced extraction, and the compiled calibration logic
 build: netlist build/layout/spuhold_core.gds build/layout/bias/bias.gds build/layout/spuhold_core.reduced.spice \
-  build/spuhold_cal.vvp spice/cal_logic.spice
+  build/spuhold_cal.vvp spice/cal_logic.spice build/cal_logic_fixed.spice
 
 # draw the core and the bias block, and write the schematic that the core is compared with
 build/layout/spuhold_core.gds build/layout/bias/bias.gds &: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
@@ -32,7 +32,8 @@ build/spuhold_cal.vvp: rtl/spuhold_cal.sv rtl/spuhold_cal_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s spuhold_cal_cosim $^
 
-spice/cal_logic.spice: spice/cal_logic.tcl
+# the co-simulated logic, and the same pins held at a fixed code for the forced-code runs
+spice/cal_logic.spice build/cal_logic_fixed.spice &: spice/cal_logic.tcl
 	tclsh $<
 
 # netlist every leaf cell
@@ -50,7 +51,7 @@ clean:
 	rm -rf build spec
 
 # short tests of the project's own measurement scripts and the walk
-test: build/spuhold_cal.vvp
+test: build/spuhold_cal.vvp build/cal_logic_fixed.spice
 	tclsh tests/run.tcl
 
 # the README's test command: tests, then the sign-off of the drawn core and of the whole macro

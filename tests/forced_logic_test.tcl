@@ -17,14 +17,26 @@ proc forced {code} {
     return [list ok [read_file $path]]
 }
 
-# return the level that a digital node is tied to
+# return the level that a digital node is tied to, from its source's expression at the forced parameters
 proc level {text node} {
-    if {[regexp -line "^Alevel_$node $node level_(high|low)$" $text - value]} { return $value }
-    return none
+    set name [string range $node 0 end-2]
+    if {![regexp -line "^Vlevel_$name ${name}_l VSS (.*)$" $text - value]} { return none }
+    if {![regexp {^\{(.*)\}$} $value - formula] && ![regexp {^PWL\(0 \{([^\}]*)\}} $value - formula]} { return none }
+    set parameters {}
+    foreach {- parameter number} [regexp -all -inline -line {^\.param (fixed_\w+) = (\S+)$} $text] {
+        lappend parameters $parameter $number
+    }
+    lappend parameters vdd 1
+    if {[catch {expr [string map $parameters $formula]} high]} { return none }
+    return [expr {$high > 0.5 ? "high" : "low"}]
 }
 
 proc count_high {text} {
-    return [regexp -all -line {^Alevel_trim_b_\d+_d trim_b_\d+_d level_high$} $text]
+    set count 0
+    for {set unit 0} {$unit < 63} {incr unit} {
+        if {[level $text trim_b_${unit}_d] eq "high"} { incr count }
+    }
+    return $count
 }
 
 set inverters [regexp -all -inline -line {^Xinv_.*$} [read_file [file join $root spice cal_logic.spice]]]
@@ -41,6 +53,7 @@ check "code pins read 39 through the inverters" {
 check "swap low, comparator off, no error" {
     [level $text swap_d] eq "high" && [level $text cmp_en_d] eq "high" && [level $text err_d] eq "high"}
 check "READY follows the reset release" {[regexp -line {^Aready rst_n_d ready_d ready_follow$} $text]}
+check "every other output has a level" {[regexp -all -line {^Vlevel_} $text] == 72}
 check "the co-simulated walk is gone" {![regexp -line {^Acal } $text] && ![string match "*d_cosim*" $text]}
 check "the 73 inverters are kept in their order" {
     [llength $inverters] == 73 && [regexp -all -inline -line {^Xinv_.*$} $text] eq $inverters}
