@@ -149,8 +149,8 @@ end
 * residual offset and its spread: four hold phases once the comparator is off
 * The first hold phase after READY still carries the comparator's turn-off, so it is skipped.
 let residual_sum = 0
-let held_low = 1
-let held_high = -1
+let held_low = 1e6
+let held_high = -1e6
 let cycle = 2
 while cycle <= 5
   let t_held = t_edge + cycle * 1u + 0.499u
