@@ -60,6 +60,10 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Latch reset on the sampling edge.** With CMPCLK as CLK and CMP_EN the latch reset at the falling edge, and its kick of 0.55 to 1.36 mV (comparator bench) landed in the sample. CMPCLK is now (CLK or the 20 ns copy) and CMP_EN, so the latch resets 25 ns into the hold phase, after the bottom plate is grounded again.
 
+**Idle comparator on VIN and VOUT.** With CMP_EN low the preamplifier's tail was off, but the swap switches still joined VIN and VOUT to its gates (pfet_01v8_lvt W 170 L 1.18 on an n-well at VDD). Each input carried 284 fF at 0.3 V and 322 fF at 0.8 V at ff_hot, 278 and 307 fF of it to VDD (AC scratch deck of the comparator schematic alone, idle). The four switches are now driven from CMP_EN and SWAP together, a NAND and an inverter for each pair, so all four open while CMP_EN is low, and two minimum nfets hold the gates at VSS once both pairs are open. The same deck gives 5.75 fF at 0.3 V and 5.72 fF at 0.8 V, 2.8 and 3.1 fF of it to VDD. The comparator bench reads the same noise, decision time, gain and kickback as before at tt, ss_cold and ff_hot, and 409 nA of idle current at ff_hot against 322 nA. With the comparator idle at code 32 at ff_hot, the held error falls from 0.3 to 0.8 V by 0.23 to 0.25 mV, against 0.29 to 0.33 mV before (scratch copies of the fixed-code bench's deck with the input at 0.3 and then 0.8 V, reltol 1e-4, extracted core and bias, comparator schematic).
+
+**Calibration against a load that is gone afterwards.** Once the idle comparator let go of VIN and VOUT, the held offset at code 32 at ff_hot read -2.24 mV with CMP_EN high and -2.72 mV with it low, a disturbance of 0.48 mV against the project's 0.1 mV (fixed-code bench, reltol 1e-4, extracted core and bias). With the comparator as it was, the same deck read -2.24 and -2.24 mV (0.003 mV). The running comparator was not changed, so calibration still nulls the offset with both gates on VIN and VOUT, and the part then holds 0.48 mV away from it at ff_hot. The idle load had hidden this, because it loaded both nodes about as much as the running preamplifier does.
+
 ## Clock generator
 
 **Delay cells too fast.** Without junctions a dlygate4sd3_1 gives only 0.37 ns (clockgen bench), so 20 ns would need about 55 cells. Two RC stages of kit resistors and MIM capacitors make the 6 ns and 20 ns copies.
@@ -79,6 +83,8 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 **Held-offset spread over mismatch samples at the default tolerance.** In `make mc` (`doc/runs/mc.txt`, tt, extracted core) 16 of 30 mismatch samples read a held-offset spread above the project's 0.1 mV (up to 0.480 mV in sample 30), where the nominal run reads 0.010 mV. The held offset alternates from one hold phase to the next at the final code: -0.263, +0.149, -0.184 and +0.150 mV at code 33 in sample 2 (spread 0.413 mV, as in the CI's tt sample 2). Four scratch copies of that sample's deck, with the sequence cut and run by ngspice with signoff's settings and the sample's seed beside other runs, separate the causes. With the DAC's connect switch held open the alternation stays (-0.286, +0.043, -0.286, +0.043 mV), so the DAC is not the cause. With the stand-in's logic held low it goes (0.133, 0.114, 0.204, 0.071 mV at code 34, and 5079 time points instead of 23223). With the stand-in's one edge at the sampling instant, which falls in alternate cycles and rises in the others, moved 20 ns later, it goes as well (0.137, 0.184, 0.165, 0.191 mV at code 34). And the unchanged deck at reltol 1e-4 gives -0.127, -0.109, -0.124 and -0.105 mV at code 33, a spread of 0.022 mV, with 50242 time points and 2778 s of analysis against 23223 and about 1600 s. So the alternation is numerical: at the default tolerance the supply edge that falls on the sampling instant, rising in one cycle and falling in the next, leaves a different error in the sampled charge in the two kinds of cycle, as in the settling bench's crossing below. The circuit is unchanged. The macro bench keeps the default tolerance, because the tighter one roughly doubles its time points and the CI's two hours cannot carry it, and the spread row stays judged at the three signed corners. At the default tolerance a mismatch sample's held figures can therefore move by up to about 0.4 mV from one cycle to the next, which the 1.5 mV limit of the held error still covers.
 
 **Decision threshold bound to the nodes.** In the trapezoidal runs the threshold at ss_cold lay at +0.3 to +0.65 mV of held offset in both swap states, so the swap could not cancel it. With Gear's method and the first-cut buffer, ss_cold sample 2 toggled between +0.11 and +0.46 mV before the swap and between -0.53 and -0.19 mV after it. The comparator's own offset (about 0.32 mV) now flips with the swap, less than 0.1 mV stays with the nodes, and the residual offset is 0.18 mV with a spread of 0.03 mV (code 40). At ff_hot sample 6 the first-cut buffer still left -0.72 mV with the nodes (toggles between -2.34 and -1.89 mV before the swap and between +0.45 and +0.89 mV after it) and a residual offset of -0.60 mV. There its downward steps raised the held offset by up to 4.5 mV, and the climb back was judged while that kick decayed. With the folded-cascode buffer the same sample toggled between +0.18 and +0.50 mV and between -0.87 and -0.55 mV, -0.19 mV stays with the nodes, and the residual offset is 0.20 mV with a spread of 0.03 mV and a held error of 0.40 mV. Sample 1 at ff_hot toggled between -1.25 and -0.91 mV and between +0.80 and +1.18 mV, which leaves a comparator offset of 1.03 mV that flips with the swap and -0.05 mV with the nodes, and its residual offset is 0.08 mV (spread 0.04 mV, held error 0.22 mV). These macro runs are single mismatch samples of the macro bench, run by ngspice on the deck that signoff wrote for the corner, with the sample's seed.
+
+At ss_cold, mismatch sample 4, an earlier CI run read a residual offset of 0.711 mV, with the toggles at about -2.5 mV before the swap and +1.15 mV after it and steps alternating between about 0.08 and 0.48 mV. On the circuits of the CI run of fbb08ca the same sample reads -0.069 mV at the default tolerance: toggles at -0.62 and -0.74 mV before the swap and at +0.24 and +0.71 mV after it, about -0.10 mV bound to the nodes, and the steps still alternating between 0.12 and 0.50 mV. The deck that signoff writes for that sample, with reltol 1e-4 added and run by ngspice on one thread with signoff's settings beside other runs, gives READY at cycle 24 with code 23, toggles at -0.60 and -0.90 mV and at +0.55 and +0.84 mV (a comparator offset of about 0.72 mV that flips with the swap, and -0.03 mV with the nodes, within one step), steps of 0.29 to 0.31 mV without alternation, a residual offset of -0.042 mV, a spread of 0.008 mV, a comparator disturbance of 0.005 mV and a held error of 0.211 mV (0.298 mV at the default tolerance), in 3920 s of analysis. No part bound to the nodes remains above the step, so the evaluation's kick was not pursued further.
 
 **DAC switch opening at the decision.** The converter's DAC switch opens 0.2 ns before CMPCLK rises, and VOUT fell by 1.7 mV within 0.3 ns of the rising edge and recovered in about 10 ns (scratch block run at ss_cold). With the switch opened 5 ns after the edge in a scratch stand-in, VOUT at the decision was 0.4 mV below its held level instead. The preamplifier's output is slow (133 kOhm loads), and its difference moved by only 0.13 mV, 0.013 mV at the input, before the latch fired (same run with Gear's method). The part bound to the nodes fell below 0.2 mV without a change to the timing. The converter interface is therefore unchanged. The effect on the threshold itself was not isolated, because the tracking run at ff_hot with the late switch stopped at its first time point (time step too small).
 
@@ -135,6 +141,10 @@ The time lies in the devices and the time points, which the converter's 23 edges
 **A one-corner run recorded as make corners.** The ramp at ss_cold alone, started by hand with `tclsh scripts/macro_run.tcl corners typ ss_cold 0`, wrote a record headed "make corners" (`doc/runs/corners_ss_cold.txt`), because the script named the make target after its first argument whatever the corners were. The Makefile's targets now pass their own command line to the script (MAKE_COMMAND), and a run started by hand is recorded as "run by hand" (as `doc/runs/corners_ff_hot.txt` is).
 
 **Forced-code runs counted as running before they started.** In the first split run of `make typ` (a shortened ramp in two forced-code runs, one at a time) the progress lines reported both runs as running while the first was still alone. signoff writes each command bench's folder ahead of its run, and the count took every folder as started. A folder now counts once its run has written a log.
+
+**Spread and disturbance rows judged within the macro bench's noise.** At the default tolerance the macro bench's held values carry 0.13 to 0.3 mV of numerical noise, so its held-offset spread (up to 0.480 mV) and its comparator disturbance (up to 0.281 mV) over the mismatch samples could not judge a 0.1 mV row (`make mc` on the 178-unit stacks, `doc/runs/mc.txt`). Both rows now read the fixed-code bench (`benches/hold_fixed.sp`) at reltol 1e-4: the macro at code 32 with the walk replaced by fixed levels, the comparator clocking for two hold phases and idle for four after the one that turns it off. The macro bench's spread is still printed beside it as a stretch row.
+
+**Held-offset spread wrong beyond 1 mV.** The macro bench began its search for the lowest and highest held offset at +1 and -1 mV, so four held offsets all below -1 mV read a spread of 1.727 mV instead of 0.010 mV (first run of the fixed-code bench at ff_hot, which had copied those lines). Both benches now start from 1e6 and -1e6.
 
 ## Drift over temperature and supply
 
