@@ -338,11 +338,11 @@ C {devices/lab_pin.sym} 740 1970 0 0 {name=l1009 sig_type=std_logic lab=d_b}
 C {devices/lab_pin.sym} 700 2000 0 0 {name=l1010 sig_type=std_logic lab=CMP_EN}
 C {devices/lab_pin.sym} 740 2030 0 0 {name=l1011 sig_type=std_logic lab=d_m}
 C {devices/lab_pin.sym} 740 2000 0 0 {name=l1012 sig_type=std_logic lab=VSS}
-T {W 1: series pair, pulls down as a W 0.5 inverter} 760 2045 0 0 0.15 0.15 {}
+T {W 1: series three of the NAND, each switch pair drives only two gates} 760 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 2000 0 0 {name=M_ndn2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1970 0 0 {name=l1013 sig_type=std_logic lab=d_m}
 C {devices/lab_pin.sym} 1060 2000 0 0 {name=l1014 sig_type=std_logic lab=swap_b}
-C {devices/lab_pin.sym} 1100 2030 0 0 {name=l1015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 2030 0 0 {name=l1015 sig_type=std_logic lab=d_m2}
 C {devices/lab_pin.sym} 1100 2000 0 0 {name=l1016 sig_type=std_logic lab=VSS}
 T {W 1: as M_ndn1} 1120 2045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 2000 0 0 {name=M_dp L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -378,7 +378,7 @@ T {W 1: as M_ndn1} 760 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 2200 0 0 {name=M_nxn2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 2170 0 0 {name=l1037 sig_type=std_logic lab=x_m}
 C {devices/lab_pin.sym} 1060 2200 0 0 {name=l1038 sig_type=std_logic lab=SWAP}
-C {devices/lab_pin.sym} 1100 2230 0 0 {name=l1039 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 2230 0 0 {name=l1039 sig_type=std_logic lab=x_m2}
 C {devices/lab_pin.sym} 1100 2200 0 0 {name=l1040 sig_type=std_logic lab=VSS}
 T {W 1: as M_ndn1} 1120 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 2200 0 0 {name=M_xp L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -441,3 +441,27 @@ C {devices/lab_pin.sym} 340 2600 0 0 {name=l1078 sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 380 2630 0 0 {name=l1079 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 2600 0 0 {name=l1080 sig_type=std_logic lab=VSS}
 T {W 0.42: as M_hga} 400 2645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=M_ndn3 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l2001 sig_type=std_logic lab=d_m2}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l2002 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l2003 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l2004 sig_type=std_logic lab=VSS}
+T {W 1: as M_ndn1. Opens the switches from the evaluation to the latch reset, so that the sampling instant sees no comparator load in calibration either} 40 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2800 0 0 {name=M_ndp3 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 2770 0 0 {name=l2005 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 340 2800 0 0 {name=l2006 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 380 2830 0 0 {name=l2007 sig_type=std_logic lab=d_b}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l2008 sig_type=std_logic lab=VDD}
+T {W 1: as M_ndp1} 400 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2800 0 0 {name=M_nxn3 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2770 0 0 {name=l2009 sig_type=std_logic lab=x_m2}
+C {devices/lab_pin.sym} 700 2800 0 0 {name=l2010 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 740 2830 0 0 {name=l2011 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 2800 0 0 {name=l2012 sig_type=std_logic lab=VSS}
+T {W 1: as M_ndn3} 760 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2800 0 0 {name=M_nxp3 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2770 0 0 {name=l2013 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 2800 0 0 {name=l2014 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 1100 2830 0 0 {name=l2015 sig_type=std_logic lab=x_b}
+C {devices/lab_pin.sym} 1100 2800 0 0 {name=l2016 sig_type=std_logic lab=VDD}
+T {W 1: as M_ndp1} 1120 2845 0 0 0.15 0.15 {}
