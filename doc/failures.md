@@ -62,7 +62,7 @@ Each failure met while the first-cut macro was built, with its cause and the fix
 
 **Idle comparator on VIN and VOUT.** With CMP_EN low the preamplifier's tail was off, but the swap switches still joined VIN and VOUT to its gates (pfet_01v8_lvt W 170 L 1.18 on an n-well at VDD). Each input carried 284 fF at 0.3 V and 322 fF at 0.8 V at ff_hot, 278 and 307 fF of it to VDD (AC scratch deck of the comparator schematic alone, idle). The four switches are now driven from CMP_EN and SWAP together, a NAND and an inverter for each pair, so all four open while CMP_EN is low, and two minimum nfets hold the gates at VSS once both pairs are open. The same deck gives 5.75 fF at 0.3 V and 5.72 fF at 0.8 V, 2.8 and 3.1 fF of it to VDD. With that change alone the comparator bench read the same noise, decision time, gain and kickback as before at tt, ss_cold and ff_hot, and 409 nA of idle current at ff_hot against 322 nA. With the comparator idle at code 32 at ff_hot, the held error falls from 0.3 to 0.8 V by 0.23 to 0.25 mV, against 0.29 to 0.33 mV before (scratch copies of the fixed-code bench's deck with the input at 0.3 and then 0.8 V, reltol 1e-4, extracted core and bias, comparator schematic).
 
-**Calibration against a load that is gone afterwards.** Once the idle comparator let go of VIN and VOUT, the held offset at code 32 at ff_hot read -2.24 mV with CMP_EN high and -2.72 mV with it low, a disturbance of 0.48 mV against the project's 0.1 mV (fixed-code bench, reltol 1e-4, extracted core and bias). With the comparator as it was, the same deck read -2.24 and -2.24 mV (0.003 mV). The running comparator was not changed, so calibration still nulls the offset with both gates on VIN and VOUT, and the part then holds 0.48 mV away from it at ff_hot. The idle load had hidden this, because it loaded both nodes about as much as the running preamplifier does. The running comparator's disturbance is therefore 0.31 mV at tt and 0.17 mV at ss_cold as well (same bench). It comes with the switches closed in the track phase: with a third input on clk_b in each switch pair's NAND, so that the switches also open from the evaluation to the latch reset (CMPCLK high, the whole track phase and the first 20 ns of hold), a scratch copy of the same deck at ff_hot reads -2.72 mV with CMP_EN high and low (0.001 mV). That is now the design, and the fixed-code bench reads a disturbance of 0.005 mV at tt and 0.002 mV at ss_cold, with held-offset spreads of 0.011 and 0.021 mV (`signoff sim` at each corner, 795 and 654 s of analysis). The preamplifier takes its inputs until the evaluation and keeps them on its gates through it. The comparator bench then reads the same noise and gain, decisions 0.006 to 0.010 ns slower, and a kick on the inputs of -491 and -336 uV at tt (-728 and -555 uV before), 4 and 35 uV at ss_cold (-305 and -233 uV before) and -1399 and -1032 uV at ff_hot (-1358 and -1026 uV before). The macro bench has not been run on it.
+**Calibration against a load that is gone afterwards.** Once the idle comparator let go of VIN and VOUT, the held offset at code 32 at ff_hot read -2.24 mV with CMP_EN high and -2.72 mV with it low, a disturbance of 0.48 mV against the project's 0.1 mV (fixed-code bench, reltol 1e-4, extracted core and bias). With the comparator as it was, the same deck read -2.24 and -2.24 mV (0.003 mV). The running comparator was not changed, so calibration still nulls the offset with both gates on VIN and VOUT, and the part then holds 0.48 mV away from it at ff_hot. The idle load had hidden this, because it loaded both nodes about as much as the running preamplifier does. The running comparator's disturbance is therefore 0.31 mV at tt and 0.17 mV at ss_cold as well (same bench). It comes with the switches closed in the track phase: with a third input on clk_b in each switch pair's NAND, so that the switches also open from the evaluation to the latch reset (CMPCLK high, the whole track phase and the first 20 ns of hold), a scratch copy of the same deck at ff_hot reads -2.72 mV with CMP_EN high and low (0.001 mV). That is now the design, and the fixed-code bench reads a disturbance of 0.005, 0.002 and 0.002 mV at tt, ss_cold and ff_hot, with held-offset spreads of 0.011, 0.021 and 0.010 mV (`signoff sim` at each corner, 795, 654 and 858 s of analysis). The preamplifier takes its inputs until the evaluation and keeps them on its gates through it. The comparator bench then reads the same noise and gain, decisions 0.006 to 0.010 ns slower, and a kick on the inputs of -491 and -336 uV at tt (-728 and -555 uV before), 4 and 35 uV at ss_cold (-305 and -233 uV before) and -1399 and -1032 uV at ff_hot (-1358 and -1026 uV before). The macro bench has not been run on it.
 
 ## Clock generator
 
