@@ -4,6 +4,7 @@ SHELL := /bin/bash
 XSCHEMRC := cells/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+STDCELLS := $(addprefix build/stdcells/sky130_fd_sc_hd__,$(addsuffix .spice,inv_1 buf_1 dlygate4sd3_1 nand2_2 nand2_4 and2_4 o21a_2))
 
 .PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
 
@@ -11,7 +12,11 @@ all: build
 
 # netlists, the drawn core and bias block, the core's reduced extraction, and the compiled calibration logic
 build: netlist build/layout/spuhold_core.gds build/layout/bias/bias.gds build/layout/spuhold_core.reduced.spice \
-  build/spuhold_cal.vvp spice/cal_logic.spice
+  build/spuhold_cal.vvp spice/cal_logic.spice $(STDCELLS)
+
+# the kit cells of the clock generator and the trim drivers, extracted with their junctions
+$(STDCELLS) &: scripts/stdcells.tcl
+	tclsh scripts/stdcells.tcl
 
 # draw the core and the bias block, and write the schematic that the core is compared with
 build/layout/spuhold_core.gds build/layout/bias/bias.gds &: $(NETLISTS) spice/spuhold_core.spice $(wildcard layout/*.tcl)
