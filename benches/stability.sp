@@ -175,40 +175,42 @@ let margin = 0
 let crossing = 0
 let gain = 0
 
-* measure the loop at each code
-foreach c 0 32 63
-  alterparam code = $c
-  reset
-  ac dec 50 1 1e9
-  let loop = -v(out) / v(inn)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac fc when loop_db=0
-  meas ac phase find loop_deg at=fc
-  meas ac dc_db find loop_db at=10
-  let mirror_gain = db(v(xdut.xbuffer.mirror) / v(inn))
-  meas ac mirror_dc find mirror_gain at=1e4
-  let mirror_3db = mirror_dc - 3
-  meas ac fmirror when mirror_gain=mirror_3db fall=1
-  * The continuous phase can come out a whole turn off, so the margin is folded into -180 to 180 degrees.
-  let margin = 180 + phase
-  let margin = margin - 360 * floor((margin + 180) / 360)
-  let crossing = fc / 1e6
-  let gain = dc_db
-  echo "code $c: margin $&margin deg, crossover $&crossing MHz, gain $&gain dB"
-  if margin < phase_margin_deg
-    let phase_margin_deg = margin
-  end
-  if crossing < crossover_mhz
-    let crossover_mhz = crossing
-  end
-  let doublet = fmirror / fc
-  echo "code $c: mirror pole $&fmirror Hz, $&doublet times the crossover"
-  if doublet < doublet_ratio
-    let doublet_ratio = doublet
-  end
-  if gain < gain_db
-    let gain_db = gain
+* measure the loop at each input level and code, one operating point a case
+foreach level 0.3 0.55 0.8
+  foreach c 0 32 63
+    alterparam vin = $level
+    alterparam code = $c
+    reset
+    ac dec 50 1 1e9
+    let loop = -v(out) / v(inn)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    meas ac fc when loop_db=0
+    meas ac phase find loop_deg at=fc
+    meas ac dc_db find loop_db at=10
+    let mirror_gain = db(v(xdut.xbuffer.mirror) / v(inn))
+    meas ac mirror_dc find mirror_gain at=1e4
+    let mirror_3db = mirror_dc - 3
+    meas ac fmirror when mirror_gain=mirror_3db fall=1
+    * The continuous phase can come out a whole turn off, so the margin is folded into -180 to 180 degrees.
+    let margin = 180 + phase
+    let margin = margin - 360 * floor((margin + 180) / 360)
+    let crossing = fc / 1e6
+    let gain = dc_db
+    let doublet = fmirror / fc
+    echo "input $level V, code $c: margin $&margin deg, crossover $&crossing MHz, gain $&gain dB, mirror pole $&fmirror Hz, $&doublet times the crossover"
+    if margin < phase_margin_deg
+      let phase_margin_deg = margin
+    end
+    if crossing < crossover_mhz
+      let crossover_mhz = crossing
+    end
+    if doublet < doublet_ratio
+      let doublet_ratio = doublet
+    end
+    if gain < gain_db
+      let gain_db = gain
+    end
   end
 end
 
@@ -239,6 +241,11 @@ alterparam vin = 0.3
 reset
 op
 let offset_low_mv = 1000 * (v(out) - v(inp))
+
+* find the headroom of the INP device at the low end of the input range
+let vsd_pair_mv = 1000 * (v(xdut.xbuffer.tail) - v(xdut.xbuffer.fold_p))
+let fold_mv = 1000 * v(xdut.xbuffer.fold_p)
+
 alterparam vin = 0.55
 reset
 op
@@ -251,12 +258,6 @@ let spread_mv = max(max(offset_low_mv, offset_mid_mv), offset_high_mv) - min(min
 let cmrr_db = 20 * log10(500 / spread_mv)
 echo "offset at 0.3, 0.55 and 0.8 V: $&offset_low_mv, $&offset_mid_mv, $&offset_high_mv mV"
 
-* find the headroom of the INP device at the low end of the input range
-alterparam vin = 0.3
-reset
-op
-let vsd_pair_mv = 1000 * (v(xdut.xbuffer.tail) - v(xdut.xbuffer.fold_p))
-let fold_mv = 1000 * v(xdut.xbuffer.fold_p)
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
 echo "slew_v_per_us = $&slew_v_per_us"
