@@ -158,13 +158,16 @@ Xinv62 code62 0 0 vdd vdd trim_b62 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vout) v(h) v(vin_src)
+save v(vout) v(h) v(vin_src) v(bot) v(supply)
 tran 1n 7u
+meas tran supply_dc find v(supply) at=10n
+let bot_half = supply_dc / 2
 
-* read the tracking error at the sampling instant and the held error at the end of hold
+* read the tracking error where BOT falls and the held error at the end of hold
 foreach n 1 3 4 6
-  let t_sample = $n * 1u + 0.4999u
+  let t_track = $n * 1u + 0.4u
   let t_end = $n * 1u + 0.9995u
+  meas tran t_sample when v(bot)=$&bot_half fall=1 td=$&t_track
   meas tran out_sample find v(vout) at=$&t_sample
   meas tran h_sample find v(h) at=$&t_sample
   meas tran in_sample find v(vin_src) at=$&t_sample
@@ -173,7 +176,8 @@ foreach n 1 3 4 6
   let held_$n = 1000 * (out_end - in_sample)
   let track_now = track_$n
   let held_now = held_$n
-  echo "cycle $n: input $&in_sample V, tracking error $&track_now mV, held error $&held_now mV"
+  let sample_ns = (t_sample - $n * 1u) * 1e9
+  echo "cycle $n: BOT falls $&sample_ns ns into the cycle, input $&in_sample V, tracking error $&track_now mV, held error $&held_now mV"
 end
 
 * compare each step with the same level two cycles later
@@ -185,5 +189,12 @@ echo "settle_sample_up_mv = $&settle_sample_up_mv"
 echo "settle_sample_down_mv = $&settle_sample_down_mv"
 echo "settle_hold_up_mv = $&settle_hold_up_mv"
 echo "settle_hold_down_mv = $&settle_hold_down_mv"
+
+* The repeat sees the same DAC kick, so the step cycles are also judged against the source level,
+* offset at code 32 included.
+let hold_error_up_mv = abs(held_1)
+let hold_error_down_mv = abs(held_4)
+echo "hold_error_up_mv = $&hold_error_up_mv"
+echo "hold_error_down_mv = $&hold_error_down_mv"
 .endc
 .end
