@@ -156,6 +156,10 @@ save v(out) v(vnw) v(vdd)
 let settle_us = 0
 let worst = 0
 
+* An offset beyond the trim range at code 32 cannot be calibrated out, so a final OUT further than
+* this from VIN is a failed start, whatever its timing.
+let trim_range = 11e-3
+
 * run the four cases: 100 ns and 100 us ramps, 0.3 V and 0.8 V in
 compose rises values 100n 100n 100u 100u
 compose inputs values 0.3 0.8 0.3 0.8
@@ -173,6 +177,7 @@ foreach case 0 1 2 3
 
   * time the supply, then the last excursion of OUT and VNW outside their bands
   let last = length(time) - 1
+  let window = time[last]
   let supply_ok = 1.71
   if v(vdd)[last] - 0.002 < supply_ok
     let supply_ok = v(vdd)[last] - 0.002
@@ -191,9 +196,35 @@ foreach case 0 1 2 3
     let case_us = 0
   end
   let final_out = v(out)[last]
+  let final_well = v(vnw)[last]
   let out_us = (out_late - supply_time) * 1e6
   let well_us = (well_late - supply_time) * 1e6
-  echo "rise $&rise_now s, input $&vin_now V: settled $&case_us us after the supply (OUT $&out_us, VNW $&well_us), OUT $&final_out V"
+
+  * judge the final state: OUT near VIN, VNW in its band, nothing moving in the last tenth
+  * The signed corners differ in supply, so the supply picks VNW's band (bias bench's VNW +-0.1 V).
+  let well_mid = 1.25
+  if v(vdd)[last] < 1.75
+    let well_mid = 1.44
+  end
+  if v(vdd)[last] > 1.85
+    let well_mid = 1.04
+  end
+  let final_ok = 1
+  if abs(final_out - vin_now) > trim_range
+    let final_ok = 0
+  end
+  if abs(final_well - well_mid) > 0.1
+    let final_ok = 0
+  end
+  if worst > 0.9 * window
+    let final_ok = 0
+  end
+  let offset_mv = 1000 * (final_out - vin_now)
+  echo "rise $&rise_now s, input $&vin_now V: settled $&case_us us after the supply (OUT $&out_us, VNW $&well_us), OUT $&final_out V ($&offset_mv mV from VIN), VNW $&final_well V"
+  if final_ok = 0
+    let case_us = window * 1e6
+    echo "rise $&rise_now s, input $&vin_now V: final state out of its bands, counted as the whole window"
+  end
   if case_us > settle_us
     let settle_us = case_us
   end
