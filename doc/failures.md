@@ -155,3 +155,53 @@ The attempts below change the first cause, the only one that a resize in the buf
 | 3 | attempt 2, and MCASP, MCASN: L 2 um, W 40 um | 1.558 / 1.325 / 1.953 | 0.449 | -7.15 | 58.8 | 2.46 | no |
 
 Attempt 1 cuts the drift at code 32 from 0.909 to 0.624 mV at tt and costs 0.7 degrees. Attempt 2 saves a further 0.05 to 0.15 mV but lowers the mirror pole to 2.64 times the crossover, against the plan's 3 and the 2.95 of the present design. Attempt 3 gives the lowest drift (0.398 mV at code 32 at tt) but leaves 58.8 degrees on the schematic, and the extracted core has run about 8 degrees below the schematic at ff_hot (57.6 degrees in the CI run of c1e3224 against 66.0 here), so it would not hold 55 degrees once drawn. Attempt 1 is kept, and the trim bench itself gives its 0.445 mV at ff_hot and -6.95 mV at ss_cold, as the copy did (`signoff sim signoff/spuhold.toml trim --schematic`). Code 4 stays the worst code in every attempt, because the second and third causes are not touched and both grow with the distance from code 32, and as the first cause shrinks the drift at code 60 grows (0.493 to 0.780 mV at tt with attempt 1), since the first cause had cancelled part of the other two there. To reach 0.5 mV the trim device itself must change: the switched units' gate level must not follow VDD, and VBN must not rise with temperature. That is a change of the trim stack and the bias block, and the row is listed in `signoff/pending`.
+
+## Benches that could not fail
+
+**Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
+
+| Start-up bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Settled after the supply ramp (us, row at most 10) | 1.79 | 1.79 | 2.19 | 2.20 | 1.30 | 1.30 |
+| Final OUT less VIN (mV) | | +0.07 | | +0.57 | | -0.46 |
+| Final VNW (V) | | 1.247 | | 1.443 | | 1.038 |
+| CPU (s) | 284 (wall) | 341 | 309 | 361 | 266 | 315 |
+
+Before is commit 54c364e and after is commit 1bd4dd4 with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml startup` run on the extracted core and bias. The deck adds no analysis, so the extra CPU most likely comes with the 63 extracted inv_1 cells on the trim lines, or with the load of the machine.
+
+**Phase margin judged at one input level.** The stability bench measured the loop at 0.55 V only, with 3.9 degrees to spare at ff_hot, while the pair's and the second stage's operating points move over the input range. It now measures the loop at 0.3, 0.55 and 0.8 V at codes 0, 32 and 63, one operating point and one AC sweep a case, and prints the worst of the nine as the phase margin, and likewise the crossover, the gain and the mirror pole over the crossover. The headroom of the input device is read from the common-mode error's operating point at 0.3 V, which is the same circuit, instead of a fourth one. The worst margin stays at 0.55 V at ff_hot and moves to 0.3 V at tt and ss_cold, where the open-loop gain also falls by 4 to 10 dB.
+
+| Stability bench figure, worst case | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Phase margin (degrees, row at least 55) | 64.88 | 64.67 | 69.21 | 68.86 | 58.86 | 58.86 |
+| Crossover (MHz) | 8.14 | 7.89 | 7.86 | 7.37 | 8.27 | 8.06 |
+| Open-loop gain (dB) | 90.2 | 83.9 | 90.0 | 85.7 | 88.3 | 78.4 |
+| Mirror pole over crossover | 2.44 | 2.41 | 1.89 | 1.87 | 2.02 | 2.02 |
+| CPU (s) | 278 | 420 | 285 | 449 | 265 (wall) | 291 |
+
+Before is commit 54c364e (0.55 V, three codes) and after is commit 76dcde6 with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml stability` run on the extracted core and bias. The CPU times were taken with other simulations sharing the machine, so they vary by some tens of percent from run to run.
+
+**Settling judged against a repeat with the same DAC kick.** The settling bench read the tracking error 1.3 ns before BOT falls, and judged the end of hold against the same level two cycles later, whose converter DAC kick is identical, so the DAC's recovery cancelled. The tracking error is now read at BOT's measured fall in each cycle, and the bench also prints the held error at the end of hold against the source level at the sampling instant (`hold_error_up_mv`, `hold_error_down_mv`), with the offset at code 32 included. The transient is as long as before (7 us).
+
+| Settling bench figure (mV) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Sampling instant, up / down, against the repeat (row at most 0.1) | 0.0042 / 0.0034 | 0.0004 / 0.0285 | 0.0030 / 0.0024 | 0.0152 / 0.0021 | 0.0060 / 0.0049 | 0.0064 / 0.0042 |
+| End of hold, up / down, against the repeat (row at most 0.1) | 0.0383 / 0.0444 | 0.0295 / 0.0369 | 0.0319 / 0.0261 | 0.0258 / 0.0269 | 0.0338 / 0.0387 | 0.0301 / 0.0668 |
+| End of hold against the source level, at 0.8 V / 0.3 V (signed) | -0.797 / -0.595 | -0.773 / -0.651 | -0.388 / +0.072 | -0.123 / +0.013 | -1.493 / -1.274 | -1.476 / -2.337 |
+| CPU (s) | 553 (wall) | 634 | 504 | 604 | 530 | 685 |
+
+Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. At BOT's fall the buffer trails H by 0.9 to 2.1 mV against 0.06 to 0.57 mV 1.3 ns earlier, the same in the step cycle and in its repeat. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
+
+**Clock separations computed without junctions.** The kit's standard-cell netlists carry no drain or source areas, so the clock generator's delays and its separations (at least 0.73 ns against the 0.5 ns rows) were computed without junction capacitance. `make build` now extracts the clock generator's kit cells and the trim drivers' inv_1 from the kit's own layouts with Magic (`scripts/stdcells.tcl`, through `signoff extract`), with their junction areas and wiring capacitance, and `signoff/spuhold.toml` simulates those netlists wherever the cells are used, in the clock generator and at the benches' top level. Every separation still meets its row, but the sampling switch now opens 1.3 ns later at tt, so the separation between it and the regrounding of the bottom plate shrinks by 0.6 to 1.1 ns.
+
+| Clock bench figure (ns), clock generator's netlist with the kit's cells (before) or their extractions (after) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| BOT falls after CLK | 0.92 | 1.37 | 0.80 | 1.20 | 0.73 | 1.06 |
+| TRK falls after CLK | 2.60 | 3.92 | 2.17 | 3.31 | 2.06 | 3.01 |
+| BOT rises after CLK | 6.08 | 6.31 | 8.83 | 9.36 | 4.61 | 4.74 |
+| LCLK rises after CLK | 7.20 | 8.04 | 9.56 | 10.58 | 5.48 | 6.06 |
+| BOT fall to TRK fall (row at least 0.5) | 1.68 | 2.54 | 1.37 | 2.11 | 1.32 | 1.94 |
+| TRK fall to BOT rise (row at least 0.5) | 3.49 | 2.39 | 6.67 | 6.06 | 2.56 | 1.73 |
+| BOT rise to LCLK rise (row at least 0.5) | 1.11 | 1.73 | 0.73 | 1.22 | 0.86 | 1.32 |
+
+The figures come from `signoff sim signoff/spuhold.toml clockgen` at each corner, before on commit 54c364e and after on commit d9b8b53. Each run takes 45 to 53 s of CPU.
