@@ -161,13 +161,15 @@ set num_threads=1
 save v(vout) v(h) v(vin_src) v(bot) v(supply)
 tran 1n 7u
 meas tran supply_dc find v(supply) at=10n
-let bot_half = supply_dc / 2
+
+* BOT's edge kicks H within picoseconds, so the sample is read where BOT starts to fall, at 90 % of the supply.
+let bot_start = 0.9 * supply_dc
 
 * read the tracking error where BOT falls and the held error at the end of hold
 foreach n 1 3 4 6
   let t_track = $n * 1u + 0.4u
   let t_end = $n * 1u + 0.9995u
-  meas tran t_sample when v(bot)=$&bot_half fall=1 td=$&t_track
+  meas tran t_sample when v(bot)=$&bot_start fall=1 td=$&t_track
   meas tran out_sample find v(vout) at=$&t_sample
   meas tran h_sample find v(h) at=$&t_sample
   meas tran in_sample find v(vin_src) at=$&t_sample

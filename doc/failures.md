@@ -181,7 +181,7 @@ Before is commit 54c364e and after is commit 1bd4dd4 with the kit cells of commi
 
 Before is commit 54c364e (0.55 V, three codes) and after is commit 76dcde6 with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml stability` run on the extracted core and bias. The CPU times were taken with other simulations sharing the machine, so they vary by some tens of percent from run to run.
 
-**Settling judged against a repeat with the same DAC kick.** The settling bench read the tracking error 1.3 ns before BOT falls, and judged the end of hold against the same level two cycles later, whose converter DAC kick is identical, so the DAC's recovery cancelled. The tracking error is now read at BOT's measured fall in each cycle, and the bench also prints the held error at the end of hold against the source level at the sampling instant (`hold_error_up_mv`, `hold_error_down_mv`), with the offset at code 32 included. The transient is as long as before (7 us).
+**Settling judged against a repeat with the same DAC kick.** The settling bench read the tracking error 1.3 ns before BOT falls, and judged the end of hold against the same level two cycles later, whose converter DAC kick is identical, so the DAC's recovery cancelled. The tracking error is now read where BOT starts to fall (90 % of the supply, measured in each cycle), and the bench also prints the held error at the end of hold against the source level at the sampling instant (`hold_error_up_mv`, `hold_error_down_mv`), with the offset at code 32 included. The transient is as long as before (7 us).
 
 | Settling bench figure (mV) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
@@ -190,7 +190,9 @@ Before is commit 54c364e (0.55 V, three codes) and after is commit 76dcde6 with 
 | End of hold against the source level, at 0.8 V / 0.3 V (signed) | -0.797 / -0.595 | -0.773 / -0.651 | -0.388 / +0.072 | -0.123 / +0.013 | -1.493 / -1.274 | -1.476 / -2.337 |
 | CPU (s) | 553 (wall) | 634 | 504 | 604 | 530 | 685 |
 
-Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. At BOT's fall the buffer trails H by 0.9 to 2.1 mV against 0.06 to 0.57 mV 1.3 ns earlier, the same in the step cycle and in its repeat. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
+Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. That commit read the tracking error at BOT's 50 % point, where the buffer trails H by 0.9 to 2.1 mV, because BOT's edge has already kicked H. There the reading depends on the time step: at reltol 1e-4 (scratch copy, ff_hot) the step up read 0.441 mV from its repeat, with BOT's crossings 4 ps apart. Read at 90 % of the supply instead (the committed bench), ff_hot gives 0.0055 and 0.0046 mV at the default tolerance (scratch copy of the committed deck, 484 s of CPU), with tracking errors of -0.45 and -0.14 mV, close to the earlier instant's. The 90 % reading has not been run at tt and ss_cold. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
+
+**Held level at ff_hot at the default tolerance.** With the extracted kit cells the settling bench at ff_hot read -2.34 and -2.40 mV against the source level at 0.3 V (cycles 4 and 6), against -1.27 and -1.31 mV with the kit's netlists (the runs in the table above). The same bench at reltol 1e-4 (scratch copies, extracted core and bias) gives -3.01, -2.95, -2.67 and -2.72 mV in cycles 1, 3, 4 and 6 with the extracted cells, and -2.96, -2.93, -2.69 and -2.73 mV with the kit's, so the kit cells' junctions move the held level by at most 0.05 mV. The default tolerance misplaces the held level at ff_hot by 1.2 to 1.6 mV in both, equally in the step and its repeat, so the rows against the repeat hold while the printed error against the source level does not mean much at that tolerance. A scratch deck that samples 0.3 V in its first cycle gives -1.29 mV with the extracted cells and -1.31 mV with the kit's at the default tolerance.
 
 **Clock separations computed without junctions.** The kit's standard-cell netlists carry no drain or source areas, so the clock generator's delays and its separations (at least 0.73 ns against the 0.5 ns rows) were computed without junction capacitance. `make build` now extracts the clock generator's kit cells and the trim drivers' inv_1 from the kit's own layouts with Magic (`scripts/stdcells.tcl`, through `signoff extract`), with their junction areas and wiring capacitance, and `signoff/spuhold.toml` simulates those netlists wherever the cells are used, in the clock generator and at the benches' top level. Every separation still meets its row, but the sampling switch now opens 1.3 ns later at tt, so the separation between it and the regrounding of the bottom plate shrinks by 0.6 to 1.1 ns.
 
