@@ -195,6 +195,58 @@ Attempt 9 is drawn (commit 0b7990f). The pull-ups and the twin's 32 gates take V
 
 No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_high`, `--samples 6`) the largest step is 0.404, 0.384, 0.387, 0.388, 0.387 and 0.388 mV. The drift at ss_cold falls to 0.51 of its value, and the worst code there is still code 4, at 0.776 mV. The row stays missed at every corner, and the first cause's supply part now sets it. VON adds 2 uA to the supply current, which was not measured on the macro bench. A scratch transient bench that steps the code from 32 to 33 in the hold phase leaves the offset within 0.002 mV of its final value 500 ns after the step at tt, ss_cold and ff_hot on the extracted core and bias, so VON's recovery after a code change does not reach the comparison. On the schematic at ss_cold, 0.0051 mV was left 200 ns after the step with the gates on VDD and 0.0067 mV with them on VON.
 
+## Benches that could not fail
+
+**Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
+
+| Start-up bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Settled after the supply ramp (us, row at most 10) | 1.79 | 1.79 | 2.19 | 2.20 | 1.30 | 1.30 |
+| Final OUT less VIN (mV) | | +0.07 | | +0.57 | | -0.46 |
+| Final VNW (V) | | 1.247 | | 1.443 | | 1.038 |
+| CPU (s) | 284 (wall) | 341 | 309 | 361 | 266 | 315 |
+
+Before is commit 54c364e and after is commit 1bd4dd4 with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml startup` run on the extracted core and bias. The deck adds no analysis, so the extra CPU most likely comes with the 63 extracted inv_1 cells on the trim lines, or with the load of the machine.
+
+**Phase margin judged at one input level.** The stability bench measured the loop at 0.55 V only, with 3.9 degrees to spare at ff_hot, while the pair's and the second stage's operating points move over the input range. It now measures the loop at 0.3, 0.55 and 0.8 V at codes 0, 32 and 63, one operating point and one AC sweep a case, and prints the worst of the nine as the phase margin, and likewise the crossover, the gain and the mirror pole over the crossover. The headroom of the input device is read from the common-mode error's operating point at 0.3 V, which is the same circuit, instead of a fourth one. The worst margin stays at 0.55 V at ff_hot and moves to 0.3 V at tt and ss_cold, where the open-loop gain also falls by 4 to 10 dB.
+
+| Stability bench figure, worst case | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Phase margin (degrees, row at least 55) | 64.88 | 64.67 | 69.21 | 68.86 | 58.86 | 58.86 |
+| Crossover (MHz) | 8.14 | 7.89 | 7.86 | 7.37 | 8.27 | 8.06 |
+| Open-loop gain (dB) | 90.2 | 83.9 | 90.0 | 85.7 | 88.3 | 78.4 |
+| Mirror pole over crossover | 2.44 | 2.41 | 1.89 | 1.87 | 2.02 | 2.02 |
+| CPU (s) | 278 | 420 | 285 | 449 | 265 (wall) | 291 |
+
+Before is commit 54c364e (0.55 V, three codes) and after is commit 76dcde6 with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml stability` run on the extracted core and bias. The CPU times were taken with other simulations sharing the machine, so they vary by some tens of percent from run to run.
+
+**Settling judged against a repeat with the same DAC kick.** The settling bench read the tracking error 1.3 ns before BOT falls, and judged the end of hold against the same level two cycles later, whose converter DAC kick is identical, so the DAC's recovery cancelled. The tracking error is now read where BOT starts to fall (90 % of the supply, measured in each cycle), and the bench also prints the held error at the end of hold against the source level at the sampling instant (`hold_error_up_mv`, `hold_error_down_mv`), with the offset at code 32 included. The transient is as long as before (7 us).
+
+| Settling bench figure (mV) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Sampling instant, up / down, against the repeat (row at most 0.1) | 0.0042 / 0.0034 | 0.0004 / 0.0285 | 0.0030 / 0.0024 | 0.0152 / 0.0021 | 0.0060 / 0.0049 | 0.0064 / 0.0042 |
+| End of hold, up / down, against the repeat (row at most 0.1) | 0.0383 / 0.0444 | 0.0295 / 0.0369 | 0.0319 / 0.0261 | 0.0258 / 0.0269 | 0.0338 / 0.0387 | 0.0301 / 0.0668 |
+| End of hold against the source level, at 0.8 V / 0.3 V (signed) | -0.797 / -0.595 | -0.773 / -0.651 | -0.388 / +0.072 | -0.123 / +0.013 | -1.493 / -1.274 | -1.476 / -2.337 |
+| CPU (s) | 553 (wall) | 634 | 504 | 604 | 530 | 685 |
+
+Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. That commit read the tracking error at BOT's 50 % point, where the buffer trails H by 0.9 to 2.1 mV, because BOT's edge has already kicked H. There the reading depends on the time step: at reltol 1e-4 (scratch copy, ff_hot) the step up read 0.441 mV from its repeat, with BOT's crossings 4 ps apart. Read at 90 % of the supply instead (the committed bench), ff_hot gives 0.0055 and 0.0046 mV at the default tolerance (scratch copy of the committed deck, 484 s of CPU), with tracking errors of -0.45 and -0.14 mV, close to the earlier instant's. The 90 % reading has not been run at tt and ss_cold. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
+
+**Held level at ff_hot at the default tolerance.** With the extracted kit cells the settling bench at ff_hot read -2.34 and -2.40 mV against the source level at 0.3 V (cycles 4 and 6), against -1.27 and -1.31 mV with the kit's netlists (the runs in the table above). The same bench at reltol 1e-4 (scratch copies, extracted core and bias) gives -3.01, -2.95, -2.67 and -2.72 mV in cycles 1, 3, 4 and 6 with the extracted cells, and -2.96, -2.93, -2.69 and -2.73 mV with the kit's, so the kit cells' junctions move the held level by at most 0.05 mV. The default tolerance misplaces the held level at ff_hot by 1.2 to 1.6 mV in both, equally in the step and its repeat, so the rows against the repeat hold while the printed error against the source level does not mean much at that tolerance. A scratch deck that samples 0.3 V in its first cycle gives -1.29 mV with the extracted cells and -1.31 mV with the kit's at the default tolerance.
+
+**Clock separations computed without junctions.** The kit's standard-cell netlists carry no drain or source areas, so the clock generator's delays and its separations (at least 0.73 ns against the 0.5 ns rows) were computed without junction capacitance. `make build` now extracts the clock generator's kit cells and the trim drivers' inv_1 from the kit's own layouts with Magic (`scripts/stdcells.tcl`, through `signoff extract`), with their junction areas and wiring capacitance, and `signoff/spuhold.toml` simulates those netlists wherever the cells are used, in the clock generator and at the benches' top level. Every separation still meets its row, but the sampling switch now opens 1.3 ns later at tt, so the separation between it and the regrounding of the bottom plate shrinks by 0.6 to 1.1 ns.
+
+| Clock bench figure (ns), clock generator's netlist with the kit's cells (before) or their extractions (after) | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| BOT falls after CLK | 0.92 | 1.37 | 0.80 | 1.20 | 0.73 | 1.06 |
+| TRK falls after CLK | 2.60 | 3.92 | 2.17 | 3.31 | 2.06 | 3.01 |
+| BOT rises after CLK | 6.08 | 6.31 | 8.83 | 9.36 | 4.61 | 4.74 |
+| LCLK rises after CLK | 7.20 | 8.04 | 9.56 | 10.58 | 5.48 | 6.06 |
+| BOT fall to TRK fall (row at least 0.5) | 1.68 | 2.54 | 1.37 | 2.11 | 1.32 | 1.94 |
+| TRK fall to BOT rise (row at least 0.5) | 3.49 | 2.39 | 6.67 | 6.06 | 2.56 | 1.73 |
+| BOT rise to LCLK rise (row at least 0.5) | 1.11 | 1.73 | 0.73 | 1.22 | 0.86 | 1.32 |
+
+The figures come from `signoff sim signoff/spuhold.toml clockgen` at each corner, before on commit 54c364e and after on commit d9b8b53. Each run takes 45 to 53 s of CPU.
+
 ## Runs outside CI
 
 The records of these runs are in `doc/runs/`, each with the command and commit that made it. What follows is what they showed when they were made, with the circuits of their commit, so a figure here can be older than the design.
