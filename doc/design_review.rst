@@ -207,22 +207,52 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - The part calibrates once at power-up and then runs anywhere in -20 to 85 C and 1.71 to 1.89 V. On the extracted core at tt the offset at a fixed code moves from (-20 C, 1.71 V) to (85 C, 1.89 V) by -2.15 mV at code 0, -0.89 mV at code 32 and +0.58 mV at code 63, and the trim slope grows from 0.309 to 0.352 mV a code. Calibrated cold and held hot, ``make drift`` read 1.335 mV at nominal. Over six mismatch draws two parts would miss 1.5 mV, and a part at 3 sigma (near code 5) drifts by about 2 mV. Every locked row calibrates and holds at one corner, so none sees it.
      - serious
      - Remove the drift at the balanced code and the slope's temperature and supply coefficient by design. A DC drift bench judges the worst change of the offset at one code between any two of the four ends of the ranges, over every fourth code that 3 sigma of the offset before trim reach, at most 0.5 mV.
-     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions. Open: the longer NMOS cascodes and the resized stacks bring ``drift_dc`` to 1.68, 1.52 and 1.97 mV at tt, ss_cold and ff_hot (0.49 mV at code 32 at tt), and what remains comes from the switched units' gates on VDD and from VBN's rise with temperature. ``make drift`` over six samples has not run.
+     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions. Open: the longer NMOS cascodes, the resized stacks and the trim gates on VON (a supply-independent level made in the buffer, in place of VDD) bring ``drift_dc`` to DRIFT_FIGURES mV at tt, ss_cold and ff_hot, and what remains is the folded stage's own supply dependence at every code. ``make drift`` over six samples has not run.
+   * - D2
+     - With CMP_EN low the swap switches still joined VIN and VOUT to the preamplifier's gates (pfet_01v8_lvt W 170 L 1.18, n-well on VDD), 284 fF at VIN at 0.3 V and 322 fF at 0.8 V at ff_hot, most of it to VDD. The stand-in's edge at the sampling instant then reached VIN through an input-dependent capacitance behind the 1 kOhm source, which fits the knee of the held error above 0.68 V at ff_hot.
+     - moderate
+     - All four swap switches open while CMP_EN is low, and the preamplifier's gates are held at a fixed level.
+     - The idle comparator now presents 5.7 fF at VIN and at VOUT at ff_hot against 284 to 322 fF, and with it idle at code 32 the held error falls over the input range by 0.23 to 0.25 mV against 0.29 to 0.33 mV (scratch decks, extracted core and bias). Opening the switches only while idle showed that calibration had run against a load that is gone afterwards (0.48 mV at ff_hot), so the switches also stay open through each track phase and the first 20 ns of hold. The project's ``comparator_disturbance`` row judges that on ``benches/hold_fixed.sp``.
    * - D3
      - The largest trim step is 0.493 mV at ff_hot with the bias schematic and 0.504 mV with the drawn bias extracted. Over six mismatch draws the step at the hot end grew by up to 4.5 %, so such a part steps by about 0.515 mV. The macro's benches simulated a bias schematic whose VBN was 15.6 mV away from the drawing's.
      - serious
      - The bias schematic follows its drawing, and every bench simulates the drawn bias extracted. The stacks are sized for at most 0.47 mV at ff_hot, with a trim range of 3 sigma of the offset before trim at ss_cold.
-     - ``trim_step`` at every corner, and the project's ``trim_step_mismatch`` row (largest step over six mismatch samples at ff_hot, codes 40 to 63). With 260 units of W 27 um a stack, the step is 0.468 mV at ff_hot, the six samples reach 0.479 mV, and the low-side range at ss_cold is -8.48 mV.
+     - ``trim_step`` at every corner, and the project's ``trim_step_mismatch`` row (largest step over six mismatch samples at ff_hot, codes 40 to 63). With 260 units of W 27 um a stack and the trim gates on VON, the step is STEP_FF mV at ff_hot, the six samples reach STEP_MC mV, and the low-side range at ss_cold is RANGE_SS mV.
    * - D4
      - The landing CI runs took 79 to 103 minutes of their 120, which leaves no room for the drift bench, the model and the logic. Of a macro run's CPU time, 78 % of the time points follow the converter stand-in's edges, and the 8,117 extracted capacitors take about 43 %.
      - moderate
      - The extracted couplings among nets that only logic cells drive (TRIM_B lines and the trim units' select nodes) are merged to VSS, with every net keeping its total. Any change to the macro's time points is judged with a pair of runs at reltol 1e-4.
      - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output).
+   * - D5
+     - The held-offset spread (0.1 mV) was judged on the macro bench at the default tolerance, whose numerical alternation reads up to 0.480 mV in ``make mc`` and 0.413 mV in tt sample 2 of a CI run, against 0.022 mV at reltol 1e-4.
+     - moderate
+     - The spread and the comparator's disturbance are judged on a short bench at a fixed code at reltol 1e-4, at the signed corners in CI and over the mismatch samples in ``make mc``. The macro bench still prints its own spread.
+     - The project's ``held_offset_spread`` and ``comparator_disturbance`` rows on ``benches/hold_fixed.sp`` (code 32, reltol 1e-4) at every corner, with the macro bench's spread printed beside them as a stretch row. Open: ``make mc`` does not yet run the fixed-code bench over its samples.
+   * - D6
+     - ``startup`` measured when OUT and VNW stop moving against their own last value, so an output stuck at a rail, or still drifting at the end of the window, read as settled.
+     - moderate
+     - The final state is judged too: OUT within the trim range of VIN, VNW within its band, and no movement in the last tenth of the window, or the figure is the whole window.
+     - ``startup``. A scratch copy with OUT tied to VSS reads 140 us, the whole window, against 2.00 us with the old judgement (``doc/failures.md``).
+   * - D7
+     - The stability bench ran at 0.55 V of input only, with 3.9 degrees to spare at ff_hot, while the pair's and the second stage's operating points move over 0.3 to 0.8 V.
+     - moderate
+     - The bench runs at 0.3, 0.55 and 0.8 V and at codes 0, 32 and 63, and judges the worst of the nine.
+     - ``phase_margin`` and the mirror pole over crossover, the worst of the nine cases at every corner.
+   * - D8
+     - The settling bench read the tracking error 1.3 ns before BOT falls, and judged the end of hold against a repeat of the same level whose DAC kick is identical, so the DAC's recovery cancelled.
+     - moderate
+     - The tracking error is read at BOT's measured fall, and the end-of-hold error is printed against the source level as well.
+     - ``settling_sample_up`` and ``settling_sample_down`` read at BOT's fall, and the bench prints ``hold_error_up_mv`` and ``hold_error_down_mv`` against the source level.
+   * - D9
+     - The clock separations (at least 0.73 ns) came from kit standard cells simulated without junction capacitance, since the kit's netlists of them carry no junction areas.
+     - moderate
+     - The clock generator's cells and the trim drivers are simulated from netlists extracted from the kit's cell layouts, with their junctions.
+     - The three clock separation rows, with the kit cells extracted by ``scripts/stdcells.tcl`` at ``make build`` and used wherever those cells appear. The separations fell by up to 1.1 ns (sampling switch to regrounding) and rose elsewhere, and every one stays at least 1.2 ns (``doc/failures.md``).
 
 Review of the third revision
 ----------------------------
 
-The fixes of D1, D3 and D4 were worked against the measured figures before any of them was built.
+The fixes of the findings above were worked against the measured figures before any of them was built.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +283,8 @@ The fixes of D1, D3 and D4 were worked against the measured figures before any o
      - moderate
      - The spread bench runs at the signed corners in CI and over the samples in ``make mc``, and the step row over samples runs at ff_hot only, over codes 40 to 63.
      - The CI's wall time in the README.
+   * - V5
+     - ``comparator_disturbance_mv`` is one hold phase with the comparator running less the idle ones, read on the macro bench at the default tolerance. It reads 0.117 to 0.281 mV in 13 of the 30 samples of ``make mc``, within that bench's noise.
+     - moderate
+     - The disturbance is judged on the fixed-code bench at reltol 1e-4, CMP_EN high against low.
+     - The project's ``comparator_disturbance`` row, at most 0.1 mV at every corner.
