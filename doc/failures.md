@@ -190,7 +190,7 @@ Before is commit 54c364e (0.55 V, three codes) and after is commit 76dcde6 with 
 | End of hold against the source level, at 0.8 V / 0.3 V (signed) | -0.797 / -0.595 | -0.773 / -0.651 | -0.388 / +0.072 | -0.123 / +0.013 | -1.493 / -1.274 | -1.476 / -2.337 |
 | CPU (s) | 553 (wall) | 634 | 504 | 604 | 530 | 685 |
 
-Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. That commit read the tracking error at BOT's 50 % point, where the buffer trails H by 0.9 to 2.1 mV, because BOT's edge has already kicked H. There the reading depends on the time step: at reltol 1e-4 (scratch copy, ff_hot) the step up read 0.441 mV from its repeat, with BOT's crossings 4 ps apart. Read at 90 % of the supply instead (the committed bench), ff_hot gives 0.0055 and 0.0046 mV at the default tolerance (scratch copy of the committed deck, 484 s of CPU), with tracking errors of -0.45 and -0.14 mV, close to the earlier instant's. The 90 % reading has not been run at tt and ss_cold. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
+Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commit d9b8b53, each one `signoff sim signoff/spuhold.toml settling` run on the extracted core and bias. That commit read the tracking error at BOT's 50 % point, where the buffer trails H by 0.9 to 2.1 mV, because BOT's edge has already kicked H. There the reading depends on the time step: at reltol 1e-4 (scratch copy, ff_hot) the step up read 0.441 mV from its repeat, with BOT's crossings 4 ps apart. Read at 90 % of the supply instead (the committed bench), ff_hot gives 0.0055 and 0.0046 mV at the default tolerance (scratch copy of the committed deck, 484 s of CPU), with tracking errors of -0.45 and -0.14 mV, close to the earlier instant's. At reltol 1e-4 (scratch copy, ff_hot, 1017 s of CPU) the 90 % reading still gives 0.156 mV for the step up (tracking errors of -0.149 and +0.007 mV, BOT's crossings 1 ps apart) and 0.0051 mV for the step down, against 0.0061 and 0.0049 mV for the earlier fixed instant at the same tolerance. So the row at the sampling instant misses at ff_hot at reltol 1e-4 while it is met at the default tolerance, and whether the step up's difference at BOT's edge is in the circuit or in the time step is not resolved. The 90 % reading has not been run at tt and ss_cold. The new measurements add no analysis, so the extra CPU most likely comes with the extracted kit cells in the clock generator and the converter stand-in, or with the load of the machine; no run separated the two.
 
 **Held level at ff_hot at the default tolerance.** With the extracted kit cells the settling bench at ff_hot read -2.34 and -2.40 mV against the source level at 0.3 V (cycles 4 and 6), against -1.27 and -1.31 mV with the kit's netlists (the runs in the table above). The same bench at reltol 1e-4 (scratch copies, extracted core and bias) gives -3.01, -2.95, -2.67 and -2.72 mV in cycles 1, 3, 4 and 6 with the extracted cells, and -2.96, -2.93, -2.69 and -2.73 mV with the kit's, so the kit cells' junctions move the held level by at most 0.05 mV. The default tolerance misplaces the held level at ff_hot by 1.2 to 1.6 mV in both, equally in the step and its repeat, so the rows against the repeat hold while the printed error against the source level does not mean much at that tolerance. A scratch deck that samples 0.3 V in its first cycle gives -1.29 mV with the extracted cells and -1.31 mV with the kit's at the default tolerance.
 
