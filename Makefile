@@ -82,9 +82,11 @@ typ: build
 corners: build
 	MAKE_COMMAND='make $@' tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
 
-# outside CI: the macro bench over the fixed-seed mismatch run at typical (result in doc/runs/mc.txt)
+# outside CI: the macro bench and the fixed-code bench over the fixed-seed mismatch run at typical
+# (results in doc/runs/mc.txt and doc/runs/hold_mc.txt)
 mc: build
-	MAKE_COMMAND='make $@$(if $(SAMPLES), SAMPLES=$(SAMPLES))' tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30)
+	MAKE_COMMAND='make $@$(if $(SAMPLES), SAMPLES=$(SAMPLES))' tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30); \
+	  macro=$$?; tclsh scripts/hold_mc.tcl $(or $(SAMPLES),30) && exit $$macro
 
 # outside CI: calibrate at one end of the temperature and supply ranges, hold at the other
 # (SAMPLES=0 runs the nominal part alone; result in doc/runs/drift.txt)
