@@ -60,8 +60,11 @@ test: build/spuhold_cal.vvp build/cal_logic_fixed.spice
 	tclsh tests/run.tcl
 
 # the README's test command: tests, then the sign-off of the drawn core and of the whole macro
+# The core's sign-off runs beside the macro's, and its log is printed once both have ended.
 check: build test
-	signoff run signoff/core.toml; core=$$?; signoff run signoff/spuhold.toml && exit $$core
+	signoff run signoff/core.toml > build/core_signoff.log 2>&1 & core_pid=$$!; \
+	  signoff run signoff/spuhold.toml; macro=$$?; \
+	  wait $$core_pid; core=$$?; cat build/core_signoff.log; exit $$(( core || macro ))
 
 # parallel simulations of the targets below, raised with JOBS=N
 JOBS ?= 2

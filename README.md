@@ -73,6 +73,8 @@ The converter's DAC (1 pF) is connected to VOUT from falling CLK + 10 ns, once t
 
 Releasing RST_N starts the calibration at code 32, with the comparator enabled, two clock cycles after the release. In each hold phase the comparator decides whether VOUT lies above VIN, and at the next logic clock the code moves one step against that decision. A walk that goes down turns when the decision changes and climbs back one code a cycle, so every turning point is taken on an upward step, because a downward step still shows its charge when it is judged. At the first turning point the code is noted, SWAP exchanges the comparator's inputs, and the walk runs again. At the second the code is set to the midpoint of the two, which cancels the comparator's own offset. The final code is held for two hold phases with the comparator still running, and then READY is asserted and the comparator is switched off.
 
+During calibration the comparator's swap switches close only from 20 ns into each hold phase until the next track phase begins, so every sample is taken without the comparator's load on VIN and VOUT, as it is after READY. The latch decides at the rising edge of CLK.
+
 ERR is asserted with READY when the walk would step past code 0 or 63, or when the calibration has not ended by cycle 77, so READY always comes within 80 cycles of the release.
 
 The calibration runs once. You must hold VIN within 0.3 to 0.8 V, keep CLK running and supply IBIAS from the release of RST_N until READY. The code is then kept for as long as the part is powered and RST_N stays high. To calibrate again, pulse RST_N low.

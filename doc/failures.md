@@ -126,7 +126,7 @@ At ss_cold, mismatch sample 4, an earlier CI run read a residual offset of 0.711
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. Tried again with B sources on the 260-unit stacks at ff_hot, it took 358 s against the trim bench's 333 s in the CI run of fbb08ca, with the same offsets to the last printed digit, because every code still fell back to gmin stepping (with itl2 raised to 300 as well). This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
-**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`). With the trim gates on VON the shared-line patch was moved onto the new pull-up lines of `cells/trim_stack.sch` and `layout/buffer.tcl`. It applies, and the patched design has not been simulated since.
+**Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`). With the trim gates on VON the shared-line patch was moved onto the new pull-up lines of `cells/trim_stack.sch` and `layout/buffer.tcl`. To shorten the fault's run in CI, the slip was then moved from unit 21 to unit 45, among the codes 40 to 63 that `trim_high` sweeps, and the fault is judged by the project's `trim_step_mismatch` row (six samples at ff_hot) instead of `trim_step` at three corners. On a patched copy (`make reduced`, then `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 2`) the largest step is 0.706 and 0.718 mV, against 0.5 mV.
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
 
