@@ -1,6 +1,7 @@
 trim offset against code
 * Buffer and bias in unity gain at 0.55 V, one operating point for each trim code
 
+.option klu
 .param code=32
 
 .include $ROOT/benches/trim_circuit.spice

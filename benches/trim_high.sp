@@ -1,6 +1,7 @@
 trim steps at the high codes
 * Buffer and bias in unity gain at 0.55 V, one operating point for each code from 40 to 63, where the steps are largest
 
+.option klu
 .param code=32
 
 .include $ROOT/benches/trim_circuit.spice
