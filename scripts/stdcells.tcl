@@ -13,6 +13,11 @@ set cells {
     sky130_fd_sc_hd__o21a_2
 }
 
+proc lookup_total {totals node} {
+    if {[dict exists $totals $node]} { return [dict get $totals $node] }
+    return 0.0
+}
+
 proc fail {message} {
     puts stderr "stdcells: $message"
     exit 1
@@ -49,5 +54,42 @@ foreach cell $cells {
         fail "$cell has $devices transistors, $bare of them without junction areas"
     }
     file delete [file join $out $cell.gds]
-    puts "stdcells: $cell, $devices transistors with junction areas"
+
+    # Lump each signal node's wiring capacitance to the rails into one to VGND, and keep the
+    # couplings between signal nodes. Each cell's 15 to 43 capacitors of a few tenths of a femtofarad
+    # would otherwise add about a tenth to the macro's CPU.
+    set rails {VGND VNB VPB VPWR}
+    set lumped [dict create]
+    set kept {}
+    set count 0
+    foreach line [split $text "\n"] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line - first second value]} {
+            lappend kept $line
+            continue
+        }
+        if {![string is double -strict $value]} { fail "$cell: capacitor value '$value' is not a number" }
+        incr count
+        if {$first ni $rails && $second ni $rails} {
+            lappend kept $line
+            continue
+        }
+        foreach node [list $first $second] {
+            if {$node in $rails} { continue }
+            dict set lumped $node [expr {[lookup_total $lumped $node] + $value}]
+        }
+    }
+    set ends [lsearch -regexp $kept {^\.ends}]
+    if {$ends < 0} { fail "$cell has no .ends" }
+    set added {}
+    set index 0
+    dict for {node total} $lumped {
+        lappend added [format "Cl%d %s VGND %.5g" $index $node $total]
+        incr index
+    }
+    set kept [linsert $kept $ends {*}$added]
+    set kept [linsert $kept 1 "* wiring capacitance of each signal node to the rails lumped to VGND by scripts/stdcells.tcl"]
+    set file [open $path w]
+    puts -nonewline $file [join $kept "\n"]
+    close $file
+    puts "stdcells: $cell, $devices transistors with junction areas, $count capacitors, [llength $added] lumped to VGND and the couplings between signal nodes kept"
 }
