@@ -1,6 +1,7 @@
 stability of the hold buffer
 * Loop gain at trim codes 0, 32 and 63, slew, open-loop gain and common-mode error
 
+.option klu
 .param code=32 vin=0.55 step_low=0.55 step_high=0.55
 
 * supply and bias
