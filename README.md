@@ -49,19 +49,19 @@ RST_N ──► spuhold_cal (SystemVerilog) ──► TRIM_B[62:0], SWAP, CMP_EN
 
 | Event | Time at tt | Signal |
 |---|---|---|
-| Bottom plate opens (sampling instant) | falling CLK + 1.0 ns | BOT falls |
-| Bootstrapped switch opens | falling CLK + 2.6 ns | TRK falls |
-| Bottom plate grounded again | falling CLK + 6.1 ns | BOT rises |
-| Code and swap change | falling CLK + 7.2 ns | LCLK rises |
+| Bottom plate opens (sampling instant) | falling CLK + 1.4 ns | BOT falls |
+| Bootstrapped switch opens | falling CLK + 3.9 ns | TRK falls |
+| Bottom plate grounded again | falling CLK + 6.3 ns | BOT rises |
+| Code and swap change | falling CLK + 8.0 ns | LCLK rises |
 | Latch evaluates (calibration only) | rising CLK | CMPCLK rises |
-| Latch resets | falling CLK + 25 ns | CMPCLK falls |
+| Latch resets | falling CLK + 26 ns | CMPCLK falls |
 | Bootstrapped switch closes | rising CLK + 20 ns | TRK rises |
 
-The logic clock comes after the bottom plate is grounded again, so the kick of the trim and swap lines does not reach the sample. The latch resets after the sample is held for the same reason. Figures are from `benches/clockgen.sp` at each corner (schematic).
+The logic clock comes after the bottom plate is grounded again, so the kick of the trim and swap lines does not reach the sample. The latch resets after the sample is held for the same reason. Figures are from `benches/clockgen.sp` at tt in the CI run of 9db7d90, on the clock generator's schematic with its kit cells extracted from the kit's layouts, junctions included. The separations between these edges are at least 1.22 ns at every corner.
 
 ### Converter interface
 
-The converter's DAC (1 pF) is connected to VOUT from falling CLK + 10 ns, once the bottom plate is grounded again, until the next rising edge of CLK, and it is reset to 0.55 V during track. The converter takes VOUT when its DAC switch opens at the rising edge, so the held error is VOUT at the end of the hold phase minus the input at the sampling instant (falling CLK + 1 ns). The conversion itself runs during track, and its switching shares the supply. Every bench that drives VOUT includes this interface (`benches/converter.spice`): a kit nfet switch to the DAC driven through a kit NOR gate and an RC delay, a second nfet that resets the DAC, and a kit clock buffer into 0.5 pF that switches 11 times in each track phase, 11 times in each hold phase and once at the sampling edge.
+The converter's DAC (1 pF) is connected to VOUT from falling CLK + 10 ns, once the bottom plate is grounded again, until the next rising edge of CLK, and it is reset to 0.55 V during track. The converter takes VOUT when its DAC switch opens at the rising edge, so the held error is VOUT at the end of the hold phase minus the input at the sampling instant (falling CLK + 1.4 ns). The conversion itself runs during track, and its switching shares the supply. Every bench that drives VOUT includes this interface (`benches/converter.spice`): a kit nfet switch to the DAC driven through a kit NOR gate and an RC delay, a second nfet that resets the DAC, and a kit clock buffer into 0.5 pF that switches 11 times in each track phase, 11 times in each hold phase and once at the sampling edge.
 
 | Event | Time | Signal |
 |---|---|---|
@@ -85,7 +85,11 @@ Each of the two current sinks at the folding nodes is a long main device (nfet_0
 
 A shorted unit still carries a share of the stack current that depends on its gate level, so that level must not follow the supply. VON is made in the buffer by about 2 µA from a pfet on VBP into an lvt diode (W 1 µm, L 8 µm) above an nfet_01v8 diode (W 2 µm, L 2 µm). It sits near 1.6 V, moves by at most 40 mV over the supply range, and falls by about 0.3 mV/K, which offsets VBN's rise with temperature. At -20 C and 1.71 V it sits only 66 mV below VDD, where its pfet leaves saturation. The stacks carry only DC, so the signal passes only through the short PMOS mirror at the top.
 
-A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, with the largest step judged at ff_hot and the low-side range at ss_cold. Both go as the stack's current over the pair's transconductance and the number of units, so the unit width scales them together and only the step law sets their ratio. The step grows from code 0 to 63 as the stack shortens, and the 197 fixed units above the switchable ones keep that growth small enough for the range at ss_cold to reach 3 sigma of the offset before trim (7.9 mV, from the 2.63 mV that `make mc` found) with the largest step at 0.46 mV. VBN is kept near 1.0 V, because a higher VBN shrinks the switched unit's step and raises the offset at code 32 at ss_cold, which eats the low-side range. `doc/failures.md` has the scratch runs behind these sizes.
+A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, with the largest step judged at ff_hot and the low-side range at ss_cold. Both go as the stack's current over the pair's transconductance and the number of units, so the unit width scales them together and only the step law sets their ratio. The step grows from code 0 to 63 as the stack shortens, and the 197 fixed units above the switchable ones keep that growth small enough for the range at ss_cold to reach 3 sigma of the offset before trim (7.9 mV, from the 2.63 mV that `make mc` found) with the largest step at 0.39 mV at ff_hot. VBN is kept near 1.0 V, because a higher VBN shrinks the switched unit's step and raises the offset at code 32 at ss_cold, which eats the low-side range. `doc/failures.md` has the scratch runs behind these sizes.
+
+## Temperature and supply after calibration
+
+The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads DRIFT_TT, DRIFT_SS and DRIFT_FF mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners and 0.76 mV over the mismatch samples at tt in the same run), that puts a part calibrated at one end of the ranges and held at the other at up to about COVER_SUM mV, within the specification's 1.5 mV for the nominal part. This is an estimate from DC offsets and held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has not run on this design, so the 1.5 mV over the whole range is not shown for the mismatched parts (`signoff/pending`).
 
 ## Changes from the plan
 
@@ -137,11 +141,30 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit fbb08ca with an empty HOME, run alone on this machine (8 cores). It took 5959 s. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
+The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an empty HOME on this machine (8 cores), with a few scratch runs beside it for part of the time. CI_TIME_SENTENCE The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
+|---|---|---|---|---|---|
+| Held error over the 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.108 | 0.355 | 0.756 (tt sample 1; 1.167 at ss_cold sample 6, which no row judges) |
+| Residual offset after calibration (mV) | at most 0.8 | 0.449 | 0.093 | 0.218 | 0.706 (ss_cold sample 6) |
+| Offset before trim, at code 32 (mV) | reported | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
+| Ready flag after the release of reset (cycles) | at most 80 | 15 | 8 | 17 | 33 (ss_cold sample 3) |
+| Final code | | 39 | 33 | 40 | 14 to 41 |
+| Held-offset spread, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | SPREAD_TT | SPREAD_SS | SPREAD_FF | |
+| Comparator disturbance, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | DIST_TT | DIST_SS | DIST_FF | |
+| Supply current after calibration (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
+| Largest trim step (mV) | at most 0.5 | 0.377 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63, the project's own row) |
+| Trim range (mV) | 3 sigma of the offset before trim (about 7.9) | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 | |
+| DC drift over the four ends of the ranges (mV) | at most 0.5 (the project's own) | DRIFT_TT | DRIFT_SS | DRIFT_FF | |
+| Supply rejection (dB) | at least 40 | 63.5 | 51.6 | 66.2 | |
+| Phase margin, worst of 0.3, 0.55 and 0.8 V at codes 0, 32 and 63 (degrees) | at least 55 | 64.2 | 68.5 | 58.2 | |
+| Crossover (MHz) | | 7.88 | 7.37 | 8.05 | |
+| Mirror pole over crossover | 3 in the plan | 2.29 | 1.82 | 1.90 | |
+| Start-up after the supply ramp, final state judged (µs) | at most 10 | 1.74 | 2.18 | 1.38 | |
+| Comparator noise (µV) | at most 300 | 84.6 | 68.9 | 107.1 | |
+| Clock separations, smallest (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
 
-The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is LOGIC_POWER µW, which is to be added.
+The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 
 The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases for the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, with the converter's DAC and switching logic on VOUT and the shared supply. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The held error is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
 

@@ -247,7 +247,7 @@ Before is commit 54c364e and after is commit ddd8e1d with the kit cells of commi
 
 The figures come from `signoff sim signoff/spuhold.toml clockgen` at each corner, before on commit 54c364e and after on commit d9b8b53. Each run takes 45 to 53 s of CPU.
 
-**Extracted kit cells cost a tenth of the macro's CPU.** The extracted kit cells carry 15 to 43 wiring capacitors each, a few tenths of a femtofarad apiece, and with 73 trim drivers and the clock generator's cells they added about 1,700 capacitors to each macro run, which with the other changes of this revision left the CI run of 9db7d90 over its two hours (macro runs of 949 to 2,170 s on a clean machine, against 889 to 2,111 s before). `scripts/stdcells.tcl` now lumps each signal node's capacitance to the rails into one capacitor to VGND and keeps the couplings between signal nodes, which leaves 3 to 19 capacitors a cell. The clock bench at tt gives the same edges within 5 ps (BOT falls at 1.374 ns, TRK at 3.916 ns, LCLK rises at 8.043 ns, separations 2.542, 2.393 and 1.734 ns, `signoff sim signoff/spuhold.toml clockgen --corner tt`). Lumping all of them to VGND, couplings included, had moved TRK's fall by 0.29 ns, so the couplings are kept.
+**Extracted kit cells cost a tenth of the macro's CPU.** The extracted kit cells carry 15 to 43 wiring capacitors each, a few tenths of a femtofarad apiece, and with 73 trim drivers and the clock generator's cells they added about 1,700 capacitors to each macro run, which with the other changes of this revision brought the CI run of 9db7d90 close to or over its two hours (macro runs of 949 to 2,950 s, against 889 to 2,111 s before). `scripts/stdcells.tcl` now lumps each signal node's capacitance to the rails into one capacitor to VGND and keeps the couplings between signal nodes, which leaves 3 to 19 capacitors a cell. The clock bench at tt gives the same edges to 0.1 ps as the unlumped cells in the CI run of 9db7d90 (BOT falls at 1.374 ns, TRK at 3.916 ns, LCLK rises at 8.043 ns, separations 2.542, 2.393 and 1.734 ns, `signoff sim signoff/spuhold.toml clockgen --corner tt`). Lumping all of them to VGND, couplings included, had moved TRK's fall by 0.29 ns, so the couplings are kept.
 
 ## Runs outside CI
 
