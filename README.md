@@ -89,7 +89,7 @@ A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, wi
 
 ## Temperature and supply after calibration
 
-The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads DRIFT_TT, DRIFT_SS and DRIFT_FF mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners and 0.76 mV over the mismatch samples at tt in the same run), that puts a part calibrated at one end of the ranges and held at the other at up to about COVER_SUM mV, within the specification's 1.5 mV for the nominal part. This is an estimate from DC offsets and held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has not run on this design, so the 1.5 mV over the whole range is not shown for the mismatched parts (`signoff/pending`).
+The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners in the same run), that puts the nominal part at up to about 1.4 mV when it is calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. This is an estimate from DC offsets and from held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has not run on this design (`signoff/pending`).
 
 ## Changes from the plan
 
@@ -141,7 +141,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an empty HOME on this machine (8 cores), with a few scratch runs beside it for part of the time. CI_TIME_SENTENCE The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
+The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an empty HOME on this machine (8 cores), with a few scratch runs beside it for part of the time. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's spec check SIGNOFF OPEN with 30 of 33 rows met, the three others (`model_agreement`, `logic_bench` and `drift_dc`) in `signoff/pending`. That spec check alone took 8,357 s, so the whole run was well over the two hours that CI allows. The changes made after it to shorten the CI (see Not met yet) have not run in a whole CI. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -150,12 +150,12 @@ The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an
 | Offset before trim, at code 32 (mV) | reported | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
 | Ready flag after the release of reset (cycles) | at most 80 | 15 | 8 | 17 | 33 (ss_cold sample 3) |
 | Final code | | 39 | 33 | 40 | 14 to 41 |
-| Held-offset spread, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | SPREAD_TT | SPREAD_SS | SPREAD_FF | |
-| Comparator disturbance, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | DIST_TT | DIST_SS | DIST_FF | |
+| Held-offset spread, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.014 | 0.001 | 0.014 | |
+| Comparator disturbance, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.004 | 0.001 | 0.001 | |
 | Supply current after calibration (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
 | Largest trim step (mV) | at most 0.5 | 0.377 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63, the project's own row) |
 | Trim range (mV) | 3 sigma of the offset before trim (about 7.9) | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 | |
-| DC drift over the four ends of the ranges (mV) | at most 0.5 (the project's own) | DRIFT_TT | DRIFT_SS | DRIFT_FF | |
+| DC drift over the four ends of the ranges (mV) | at most 0.5 (the project's own) | 0.748 | 0.776 | 0.898 | |
 | Supply rejection (dB) | at least 40 | 63.5 | 51.6 | 66.2 | |
 | Phase margin, worst of 0.3, 0.55 and 0.8 V at codes 0, 32 and 63 (degrees) | at least 55 | 64.2 | 68.5 | 58.2 | |
 | Crossover (MHz) | | 7.88 | 7.37 | 8.05 | |
@@ -174,7 +174,7 @@ Every figure not yet met and every part not yet built is a row of `signoff/pendi
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part only, and that part stayed within 1.5 mV in both directions (`doc/runs/drift.txt`, before the trim stacks were resized).
 - The real-number model with its bench, the logic bench around the model, and the planted fault that must move a figure of the model.
-- The CI takes longer than the 70 minutes that the plan aims at, because each macro run on the extracted core takes 15 to 35 minutes of one thread.
+- The CI does not fit. In the CI run of 9db7d90 the macro's spec check took 8,357 s, over the two hours that CI allows, because each macro run took 16 to 49 minutes of one thread. Four changes made after that run shorten it (the trim-line fault judged on the six `trim_high` samples at ff_hot, the core's sign-off beside the macro's, KLU in the trim and stability benches, and the extracted kit cells' wiring capacitance lumped per node), by an estimated 15 minutes, which is not enough.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
 
