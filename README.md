@@ -141,7 +141,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an empty HOME on this machine (8 cores), with a few scratch runs beside it for part of the time. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's spec check SIGNOFF OPEN with 30 of 33 rows met, the three others (`model_agreement`, `logic_bench` and `drift_dc`) in `signoff/pending`. That spec check alone took 8,357 s, so the whole run was well over the two hours that CI allows. The changes made after it to shorten the CI (see Not met yet) have not run in a whole CI. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
+The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an empty HOME on this machine (8 cores), with a few scratch runs beside it for part of the time. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's spec check SIGNOFF OPEN with 30 of 33 rows met, the three others (`model_agreement`, `logic_bench` and `drift_dc`) in `signoff/pending`. That spec check took 8,357 s and the whole run 9,345 s, well over the two hours that CI allows. Both planted faults of this configuration were caught: SWAP never set by `walk_downward_kick` (93 failures), and the shared trim line, then still at unit 21, by `trim_step` (0.625 mV at ff_hot). The changes made after it to shorten the CI (see Not met yet) have not run in a whole CI. The core's sign-off ended SIGNOFF PASS, and the macro's SIGNOFF OPEN, with the rows in `signoff/pending` open. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics. signoff's own table calls every simulated figure 'on the schematic'.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
