@@ -31,6 +31,14 @@ module reset_tb;
         unknown |= bad;
     endtask
 
+    // fixed-seed decisions, one a cycle, with the outputs checked in each hold phase
+    task automatic walk(input int cycles, input string label);
+        repeat (cycles) begin
+            @(negedge clk) dec = $random(seed) & 1;
+            #100 check(label);
+        end
+    endtask
+
     initial begin
         // assert reset with the clock stopped and DEC unknown
         #1 rst_n = 1'b0;
@@ -43,10 +51,7 @@ module reset_tb;
 
         // release and walk with fixed-seed decisions
         @(negedge clk) rst_n = 1'b1;
-        repeat (40) begin
-            @(negedge clk) dec = $random(seed) & 1;
-            #100 check("walking");
-        end
+        walk(40, "walking");
 
         // reset again between clock edges, DEC unknown
         #150 rst_n = 1'b0;
@@ -57,10 +62,7 @@ module reset_tb;
 
         // release and run to READY
         @(negedge clk) rst_n = 1'b1;
-        repeat (90) begin
-            @(negedge clk) dec = $random(seed) & 1;
-            #100 check("walking to READY");
-        end
+        walk(90, "walking to READY");
         if (ready !== 1'b1) $display("READY not set 90 cycles after the release");
 
         $display("checks = %0d", checks);
