@@ -86,9 +86,10 @@ corners: build
 	MAKE_COMMAND='make $@' tclsh scripts/macro_run.tcl corners typ ss_cold,ff_hot 0
 
 # outside CI: the macro bench and the fixed-code bench over the fixed-seed mismatch run at typical
-# (results in doc/runs/mc.txt and doc/runs/hold_mc.txt)
+# (CORNERS=ss_cold,ff_hot moves the macro bench's runs; results in doc/runs/mc.txt and doc/runs/hold_mc.txt)
 mc: build
-	MAKE_COMMAND='make $@$(if $(SAMPLES), SAMPLES=$(SAMPLES))' tclsh scripts/macro_run.tcl mc macro tt $(or $(SAMPLES),30); \
+	MAKE_COMMAND='make $@$(if $(SAMPLES), SAMPLES=$(SAMPLES))$(if $(CORNERS), CORNERS=$(CORNERS))' \
+	  tclsh scripts/macro_run.tcl mc macro $(or $(CORNERS),tt) $(or $(SAMPLES),30); \
 	  macro=$$?; tclsh scripts/hold_mc.tcl $(or $(SAMPLES),30) && exit $$macro
 
 # outside CI: calibrate at one end of the temperature and supply ranges, hold at the other

@@ -27,6 +27,11 @@ Vmacro vdd_shared vdd_macro 0
 .csparam t_release = {t_release}
 .csparam t_limit = {t_limit}
 
+* end of the run: after the last sample of the sequence, or six cycles after READY in a run
+* that reads the residual offset alone (see macro_stimulus.spice)
+Bend run_end 0 V = v(since) - (v(whole) > 0.5 ? {sequence_start + sequence_samples - 0.45} : 6.05)
+Rend run_end 0 1T
+
 Xdut vdd_macro 0 vin vout clk rst_n ibias ready err code5 code4 code3 code2 code1 code0 spuhold
 
 * converter: switched DAC on VOUT and its switching logic on the shared supply
@@ -37,11 +42,11 @@ set num_threads=1
 * The bridges and the co-simulated logic would cut trtol to 1 for the whole circuit,
 * which doubles the time points. The analog blocks keep the default of 7.
 set xtrtol=7
-save v(vin_src) v(vout) v(ready) v(err) v(since) v(xdut.dec) v(xdut.swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
-let since_end = sequence_start + sequence_samples - 0.45
-stop when v(since) > $&since_end
+save v(vin_src) v(vout) v(ready) v(err) v(since) v(whole) v(run_end) v(xdut.dec) v(xdut.swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
+stop when v(run_end) > 0
 tran 100n $&t_limit
 let t_end = time[length(time) - 1] - 1n
+let whole_run = v(whole)[length(time) - 1]
 echo "bench: stopped at $&t_end s"
 
 * calibration
@@ -153,7 +158,12 @@ let supply_current_ua = supply_current * 1e6
 echo "supply_current_ua = $&supply_current_ua"
 
 * sequence: input at each sampling instant and output at the end of its hold phase
-echo "sequence_begin $&sequence_samples $&vdd 550"
+if whole_run < 0.5
+  echo "sequence_skipped: a mismatch sample away from the typical corner reads the residual offset alone"
+  let sequence_samples = 0
+else
+  echo "sequence_begin $&sequence_samples $&vdd 550"
+end
 let sample = 0
 while sample < sequence_samples
   let t_sample = t_edge + (sequence_start + sample) * 1u + 1n
@@ -167,7 +177,9 @@ while sample < sequence_samples
   echo "sample $&sample $&vin_mv $&vout_mv"
   let sample = sample + 1
 end
-echo "sequence_end"
+if whole_run > 0.5
+  echo "sequence_end"
+end
 rusage time totiter accept rejected
 .endc
 

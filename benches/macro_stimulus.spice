@@ -37,3 +37,9 @@ Rinput vin_src vin 1k
 
 * bench current
 Ibias vdd_macro ibias 10u
+
+* whole sequence (1), or the residual offset alone (0)
+* Mismatch samples away from the typical corner's 27 C serve only the residual-offset rows,
+* so their runs end once the residual offset and the supply current are read, six cycles
+* after READY; the nominal runs and the typical corner's samples hold the whole sequence.
+Bwhole whole 0 V = {mc_mm_switch} > 0.5 && abs(temper - 27) > 1 ? 0 : 1

@@ -41,16 +41,29 @@ if {[catch {write_forced_config build/drift/drift.toml scripts/drift.tcl $benche
     exit 1
 }
 
+# the macro bench with its whole sequence in every run, for the calibrations at the two ends
+# (the bench's own stimulus ends a mismatch sample's run away from 27 C after the residual offset)
+if {[catch {stimulus_deck [read_file benches/macro.sp] build/drift/macro_stimulus.spice} deck]} {
+    puts stderr "drift: $deck"
+    exit 1
+}
+set fh [open build/drift/drift_cal.sp w]
+puts -nonewline $fh $deck
+close $fh
+set fh [open build/drift/drift.toml a]
+puts $fh "\n\[\[bench\]\]\nname = \"drift_cal\"\ndeck = \"build/drift/drift_cal.sp\"\npost = \"tclsh scripts/held_error.tcl\"\nminutes = 75"
+close $fh
+
 # calibrate at each end with the macro bench
 set failures {}
 set results [dict create]
 foreach end {cold hot} {
     set out build/signoff/drift-cal-$end
-    if {[simulate_end signoff/spuhold.toml macro $end $out $samples]} {
+    if {[simulate_end build/drift/drift.toml drift_cal $end $out $samples]} {
         lappend failures "signoff sim ended non-zero for the macro bench at the $end end (a missed row or a failed run)"
     }
     set codes {}
-    set dirs [lsort [glob -nocomplain -type d $out/spec/macro/*]]
+    set dirs [lsort [glob -nocomplain -type d $out/spec/drift_cal/*]]
     if {[llength $dirs] != $samples + 1} {
         lappend failures "the $end end has [llength $dirs] of [expr {$samples + 1}] calibration runs"
     }

@@ -26,12 +26,19 @@ close $fh
 puts "held_error: reading $log"
 
 # collect the samples between sequence_begin and sequence_end
+# A run that the bench ends after the residual offset says so in one line, and has no held error.
 set expected -1
 set finished 0
+set skipped ""
 set samples [dict create]
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
+        sequence_skipped: {
+            if {$skipped ne ""} { fail "second sequence_skipped: $line" }
+            set skipped [string trim [string range [string trim $line] [string length sequence_skipped:] end]]
+            if {$skipped eq ""} { fail "sequence_skipped gives no reason: $line" }
+        }
         sequence_begin {
             if {$expected >= 0} { fail "second sequence_begin: $line" }
             if {[llength $words] != 4 || ![string is integer -strict [lindex $words 1]]
@@ -56,6 +63,11 @@ foreach line $lines {
             set finished 1
         }
     }
+}
+if {$skipped ne ""} {
+    if {$expected >= 0 || [dict size $samples] > 0} { fail "a sequence in a run that says that it skipped it" }
+    puts "held_error: no held error in this run, since the bench skipped its sequence: $skipped"
+    exit 0
 }
 if {$expected < 0} { fail "no sequence in $log" }
 if {!$finished} { fail "the sequence in $log is cut off" }

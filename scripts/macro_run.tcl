@@ -61,17 +61,14 @@ if {$mode eq "typ"} {
 set calibrate [expr {$mode ne "typ" || [llength $forced_codes] == 0}]
 
 # write the macro bench, with no sequence for a calibration alone
-# The macro mode keeps the bench's own sequence.
+# The macro mode keeps the bench's own sequence, and holds it in every run at every corner.
 file mkdir build/$name
-set deck [read_file benches/macro.sp]
 set bench_mode [expr {$mode eq "macro" ? "macro" : "cal"}]
-set stimulus benches/macro_stimulus.spice
-if {$bench_mode eq "cal"} {
-    set stimulus build/$name/stimulus.spice
-    if {[catch {stimulus_deck $deck $stimulus -levels {}} deck]} {
-        puts stderr "macro_run: $deck"
-        exit 1
-    }
+set stimulus build/$name/stimulus.spice
+set levels [expr {$bench_mode eq "cal" ? [list -levels {}] : {}}]
+if {[catch {stimulus_deck [read_file benches/macro.sp] $stimulus {*}$levels} deck]} {
+    puts stderr "macro_run: $deck"
+    exit 1
 }
 if {![regexp -line {^\.param sequence_samples = (\d+)} [read_file $stimulus] - sequence_samples]} {
     puts stderr "macro_run: sequence_samples not found in $stimulus"

@@ -135,7 +135,7 @@ proc row_limit {name} {
 
 # Stimulus of the macro bench (benches/macro_stimulus.spice) with some of its parts replaced.
 # Options: -levels (the input sequence, one level a cycle), -release (t_release), -clock,
-# -reset, -since, -input and -bias (whole element lines). With none it writes the bench's own.
+# -reset, -since, -input, -bias and -whole (whole element lines). With none it writes the bench's own.
 proc macro_stimulus {args} {
     set options [dict merge [dict create \
         -levels {0.300 0.800 0.300 0.760 0.445 0.425 0.405} \
@@ -144,7 +144,8 @@ proc macro_stimulus {args} {
         -reset "Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})" \
         -since "Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0" \
         -input "" \
-        -bias "Ibias vdd_macro ibias 10u"] $args]
+        -bias "Ibias vdd_macro ibias 10u" \
+        -whole "Bwhole whole 0 V = {mc_mm_switch} > 0.5 && abs(temper - 27) > 1 ? 0 : 1"] $args]
     set levels [dict get $options -levels]
 
     # input sequence from the levels, unless a whole input line is given
@@ -173,14 +174,17 @@ proc macro_stimulus {args} {
         "* count microseconds once READY is high" [dict get $options -since] \
         "Csince since 0 1u" "Rsince since 0 1T" "" \
         "* input sequence through the front end's 1 kOhm" $input "Rinput vin_src vin 1k" "" \
-        "* bench current" [dict get $options -bias]]
+        "* bench current" [dict get $options -bias] "" \
+        "* whole sequence (1), or the residual offset alone (0)" [dict get $options -whole]]
     return "[join $lines \n]\n"
 }
 
 # Write a stimulus with OPTIONS to PATH and point the macro bench DECK at it.
+# A written deck holds the whole sequence in every run unless -whole says otherwise, since the
+# scripts' runs need it at any corner and sample.
 proc stimulus_deck {deck path args} {
     set fh [open $path w]
-    puts -nonewline $fh [macro_stimulus {*}$args]
+    puts -nonewline $fh [macro_stimulus {*}[dict merge [list -whole "Bwhole whole 0 V = 1"] $args]]
     close $fh
     set include {.include $ROOT/benches/macro_stimulus.spice}
     set at [string first $include $deck]

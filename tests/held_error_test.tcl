@@ -50,6 +50,12 @@ lassign [run_script [file join $cases sequence_negative.log]] status output
 check "negative error of 1.25 mV read at full size" {$status eq "ok" && [figure $output] eq "1.2500"}
 check "negative error keeps its sign" {[string match "*worst held error -1.2500 mV at sample 1*" $output]}
 
+# a run that the bench ended after the residual offset
+puts "== skipped sequence"
+lassign [run_script [file join $cases sequence_skipped.log]] status output
+check "a skipped sequence with its reason prints no held error" {$status eq "ok" && [figure $output] eq ""}
+check "a skipped sequence prints its reason" {[string match "*skipped its sequence: a mismatch sample*" $output]}
+
 # check inputs that must fail
 puts "== inputs that must fail"
 foreach {file why} {
@@ -63,6 +69,8 @@ foreach {file why} {
     sequence_twice.log          "a sample given twice"
     sequence_begin_garbled.log  "a garbled sequence_begin"
     sequence_none.log           "no sequence at all"
+    sequence_skipped_no_reason.log  "a skipped sequence without its reason"
+    sequence_skipped_and_run.log    "a skipped sequence that was run all the same"
     missing.log                 "a missing log"
 } {
     lassign [run_script [file join $cases $file]] status output

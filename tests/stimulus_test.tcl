@@ -50,6 +50,10 @@ set written [stimulus_deck $deck $path -levels {0.3}]
 check "deck includes the written file" {[string first ".include $path" $written] >= 0}
 check "deck no longer includes the bench's file" {[string first {benches/macro_stimulus.spice} $written] < 0}
 check "written file holds one level" {[regexp -line {^\.param sequence_samples = 1$} [read_file $path]]}
+check "written file holds the whole sequence in every run" {[regexp -line {^Bwhole whole 0 V = 1$} [read_file $path]]}
+check "bench's file ends mismatch runs away from 27 C early" {[regexp -line {^Bwhole whole 0 V = \{mc_mm_switch\} > 0\.5 && abs\(temper - 27\) > 1 \? 0 : 1$} [read_file benches/macro_stimulus.spice]]}
+stimulus_deck $deck $path -whole "Bwhole whole 0 V = 0"
+check "a written file can end every run early" {[regexp -line {^Bwhole whole 0 V = 0$} [read_file $path]]}
 check "a deck without the include is refused" {[catch {stimulus_deck "no include here" $path}]}
 check "a deck with two includes is refused" {[catch {stimulus_deck "$deck\n$deck" $path}]}
 

@@ -166,7 +166,7 @@ The figures below come from `.ci/run` on a fresh clone of commit 9db7d90 with an
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 
-The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases for the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, with the converter's DAC and switching logic on VOUT and the shared supply. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The held error is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step.
+The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases for the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, with the converter's DAC and switching logic on VOUT and the shared supply. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The held error is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. The twelve mismatch samples at ss_cold and ff_hot serve only the residual-offset rows, so their runs end six cycles after READY, once the residual offset and the supply current are read, and print no held error. Their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI.
 
 ## Not met yet
 

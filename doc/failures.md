@@ -123,6 +123,8 @@ At ss_cold, mismatch sample 4, an earlier CI run read a residual offset of 0.711
 3. Driving the 63 TRIM_B lines from the bridges through 3 kOhm instead of the logic's inv_1 cells saved 10% of the load time and nothing overall (312 against 305 s for the first 8 µs). Not taken.
 4. Merging to VSS the 3621 capacitors between two nets that only logic drives (TRIM_B lines and the units' select nodes), with each value added to both nets' capacitance to VSS, made the first 6 µs of the CI's tt deck 1.19 times faster at the default tolerance (145 against 173 s of analysis) and 1.16 times faster at reltol 1e-4 (408 against 475 s), two runs at once beside other runs on the machine. At reltol 1e-4, with the walk replaced by fixed steps from code 32 to 33 and 34, the held output moved by at most 0.0017 mV over six hold phases (`doc/runs/reduced_netlist.txt`, scratch copies of the deck, extracted core). Taken: `make build` writes the reduced netlist with `layout/reduce.tcl`, and the macro's benches simulate it.
 5. A converter stand-in with the same 0.2 ns edges from a B source, which sets no breakpoints, made the same 6 µs on the reduced core 1.37 times faster at the default tolerance, with every edge still there. At reltol 1e-4 it was no faster (431 against 432 s) and moved the held output by at most 0.0021 mV, but at the default tolerance the held output alternated from one hold phase to the next by up to 0.23 mV at one code, against 0.07 mV with the PWL source (scratch copies of the deck, `doc/runs/reduced_netlist.txt`). Not taken, because the CI's runs use the default tolerance and the held-offset spread row allows 0.1 mV.
+6. Device bypass again, on the design of commit 632cdb8 (VON trim gates, the switched comparator, the extracted kit cells), judged by a pair at reltol 1e-4: the first 9 µs of the CI's tt deck took 803 s with it against 971 s without (1.21 times faster; 429 against 505 s at the default tolerance), but from 6 µs on the held output at the end of each hold phase moved by 0.30 to 0.32 mV, one step of the walk, against the 0.02 mV that a change of the macro's time points may move it (scratch copies of the deck, six runs beside the CI's own benches). Not taken.
+7. The twelve mismatch samples at ss_cold and ff_hot serve only the residual-offset rows (`residual_offset_mismatch`, its stretch row and the offset before trim), so their runs now end six cycles after READY, once the residual offset and the supply current are read, instead of after the 7-sample sequence. The bench's stimulus decides it from the run itself (mismatch on and a temperature other than the typical corner's 27 C), the run prints why it skipped its sequence, and `scripts/held_error.tcl` then prints no held error. The nominal runs at every corner and the six samples at tt, which the held-error rows judge, keep the whole sequence, and the decks that the scripts write (`make mc`, `make drift`, `make corners`) hold it in every run. Each of those twelve runs is about 6.5 µs shorter, about a fifth of its length.
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. Tried again with B sources on the 260-unit stacks at ff_hot, it took 358 s against the trim bench's 333 s in the CI run of fbb08ca, with the same offsets to the last printed digit, because every code still fell back to gmin stepping (with itl2 raised to 300 as well). This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
@@ -143,6 +145,8 @@ The time lies in the devices and the time points, which the converter's 23 edges
 **Forced-code runs counted as running before they started.** In the first split run of `make typ` (a shortened ramp in two forced-code runs, one at a time) the progress lines reported both runs as running while the first was still alone. signoff writes each command bench's folder ahead of its run, and the count took every folder as started. A folder now counts once its run has written a log.
 
 **Spread and disturbance rows judged within the macro bench's noise.** At the default tolerance the macro bench's held values carry 0.13 to 0.3 mV of numerical noise, so its held-offset spread (up to 0.480 mV) and its comparator disturbance (up to 0.281 mV) over the mismatch samples could not judge a 0.1 mV row (`make mc` on the 178-unit stacks, `doc/runs/mc.txt`). Both rows now read the fixed-code bench (`benches/hold_fixed.sp`) at reltol 1e-4: the macro at code 32 with the walk replaced by fixed levels, the comparator clocking for two hold phases and idle for four after the one that turns it off. The macro bench's spread is still printed beside it as a stretch row.
+
+**A residual offset too good to be read.** At ss_cold the nominal part calibrated to a residual offset of 0.009 mV (`signoff sim signoff/spuhold.toml macro --corner ss_cold --samples 2` on commit 632cdb8 with the early end of the mismatch runs), and signoff refused the figure as one that seems to lack its unit's prefix, so the locked `residual_offset` row would have failed in CI on a good part. The macro bench now lists its residual offset, spread and held error as printed in mV (`as_printed`), since each can lie within a few microvolts of zero.
 
 **Held-offset spread wrong beyond 1 mV.** The macro bench began its search for the lowest and highest held offset at +1 and -1 mV, so four held offsets all below -1 mV read a spread of 1.727 mV instead of 0.010 mV (first run of the fixed-code bench at ff_hot, which had copied those lines). Both benches now start from 1e6 and -1e6.
 
