@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 STDCELLS := $(addprefix build/stdcells/sky130_fd_sc_hd__,$(addsuffix .spice,inv_1 buf_1 dlygate4sd3_1 nand2_2 nand2_4 and2_4 o21a_2))
 
-.PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout clean
+.PHONY: all build netlist reduced test check typ cal corners mc drift badinputs crossings rtl model layout plots clean
 
 all: build
 
@@ -112,6 +112,12 @@ rtl: build/spuhold_cal.vvp
 	tclsh tests/reset_test.tcl
 	tclsh flow/run.tcl
 	@echo "make rtl: the logic bench around the model is not built yet (signoff/pending)"; exit 1
+
+# datasheet plots from the signoff sim runs at tt in build/signoff (gnuplot comes from the Debian
+# package gnuplot-nox); CORNERS=tt,ss_cold,ff_hot and MACRO_CORNERS=... plot more corners
+plots: build/layout/spuhold_core.gds
+	tclsh scripts/plots.tcl -corners $(or $(CORNERS),tt) -macro_corners $(or $(MACRO_CORNERS),tt) \
+	  $(if $(PLOTS),-only $(PLOTS))
 
 model:
 	@echo "make $@: not built yet (signoff/pending)"; exit 1

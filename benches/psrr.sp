@@ -101,6 +101,7 @@ Cdac vout 0 1p
 .control
 set num_threads=1
 ac dec 20 1k 10Meg
+wrdata psrr.txt vdb(vout) vdb(h)
 meas ac gain_vout find vdb(vout) at = 100k
 meas ac gain_h find vdb(h) at = 100k
 meas ac gain_vnw find vdb(vnw) at = 100k

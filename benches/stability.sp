@@ -186,6 +186,7 @@ foreach level 0.3 0.55 0.8
     let loop = -v(out) / v(inn)
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
+    wrdata loop_{$level}_{$c}.txt loop_db loop_deg
     meas ac fc when loop_db=0
     meas ac phase find loop_deg at=fc
     meas ac dc_db find loop_db at=10

@@ -39,6 +39,11 @@ puts "== reduced core netlist"
 set status [catch {exec tclsh tests/reduce_test.tcl 2>@1} output]
 tally "reduced core netlist" $output $status
 
+# datasheet plot script
+puts "== datasheet plots"
+set status [catch {exec tclsh tests/plots_test.tcl 2>@1} output]
+tally "datasheet plots" $output $status
+
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
