@@ -1,0 +1,8 @@
+* The cells of bench trim
+* bias, extracted by Magic
+.subckt bias VDD VSS IBIAS VBP VBN VNW
+.ends
+* spuhold_core, extracted by the project
+* spuhold_core
+.subckt spuhold_core VDD VSS
+.ends
