@@ -146,6 +146,9 @@ proc describe_run {folder} {
             error "no $cell in $folder/cells.spice"
         }
     }
+    if {$parts eq {{spuhold_core extracted} {bias extracted}}} {
+        return [list $conditions "extracted core and bias"]
+    }
     return [list $conditions [join $parts ", "]]
 }
 
@@ -174,11 +177,15 @@ proc gnuplot {script} {
 proc title_of {bench corners descriptions} {
     set netlists [lsort -unique [lmap item $descriptions {lindex $item 1}]]
     if {[llength $netlists] != 1} { error "the runs of $bench differ in their netlists: $netlists" }
+    if {[llength $corners] == 1} {
+        set conditions [regsub {^[^,]*, } [lindex $descriptions 0 0] ""]
+        return "$bench bench, [lindex $corners 0] ($conditions), [lindex $netlists 0]"
+    }
     return "$bench bench, [join $corners {, }], [lindex $netlists 0]"
 }
 
 proc terminal {png} {
-    return "set terminal pngcairo size 640,400 font 'sans,9'\nset output '$png'\nset grid\nset key top left\n"
+    return "set terminal pngcairo size 640,400 font 'sans,9' noenhanced\nset output '$png'\nset grid\nset key top left\n"
 }
 
 # Plot every part from its runs
@@ -285,7 +292,7 @@ plot [join $lines ", "]
                 set png $out/loop_gain.png
                 gnuplot "[terminal $png]set multiplot layout 2,1 title '[title_of stability $corners $descriptions]'
 set logscale x
-set format x '10^{%T}'
+set format x '%.0s%c'
 set xrange \[1e3:1e9\]
 set ylabel 'loop gain (dB)'
 set key outside right font 'sans,7'
@@ -294,8 +301,8 @@ set rmargin 20
 plot [join $gains ", "]
 set ylabel 'loop phase (degrees)'
 set xlabel 'frequency (Hz)'
-set yrange \[-270:45\]
-set ytics 45
+set yrange \[-360:45\]
+set ytics 90
 plot [join $phases ", "]
 unset multiplot
 "
@@ -322,8 +329,9 @@ unset multiplot
                 set png $out/supply_rejection.png
                 gnuplot "[terminal $png]set title '[title_of psrr $corners $descriptions]'
 set logscale x
-set format x '10^{%T}'
+set format x '%.0s%c'
 set xlabel 'supply ripple frequency (Hz)'
+set xrange \[1e3:1e7\]
 set ylabel 'rejection of VDD ripple (dB)'
 set key bottom left
 set arrow from 1e5, graph 0 to 1e5, graph 1 nohead dt 3

@@ -76,9 +76,10 @@ puts "== run folders"
 set runs [file join $cases plots_run]
 set folder [run_folder $runs trim tt]
 check "folder: signoff sim layout found" {[file tail $folder] eq "tt"}
-check "folder: extracted core and bias named" {[describe_run $folder] eq {{tt, 1.8 V, 27 C} {spuhold_core extracted, bias extracted}}}
+check "folder: extracted core and bias named" {[describe_run $folder] eq {{tt, 1.8 V, 27 C} {extracted core and bias}}}
 check "folder: schematic core named" {[lindex [describe_run [run_folder $runs trim ss_cold]] 1] eq "spuhold_core schematic, bias extracted"}
 check "folder: mixed netlists refused" {[fails {title_of trim {tt ss_cold} [list [describe_run [run_folder $runs trim tt]] [describe_run [run_folder $runs trim ss_cold]]]}]}
+check "folder: title names bench, corner and netlists" {[title_of trim tt [list [describe_run [run_folder $runs trim tt]]]] eq "trim bench, tt (1.8 V, 27 C), extracted core and bias"}
 check "folder: fails on a missing corner" {[fails {run_folder $runs trim nocorner}]}
 check "folder: fails on a missing cells file" {[fails {describe_run [run_folder $runs trim ff_hot]}]}
 

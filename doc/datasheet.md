@@ -1,0 +1,176 @@
+# spuhold datasheet
+
+spuhold is a self-calibrating sample-and-hold for the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It samples inputs of 0.3 to 0.8 V at 1 MS/s onto a 2 pF MIM capacitor with a bootstrapped switch and bottom-plate sampling, and a two-stage Miller-compensated buffer in unity gain drives the converter's 1 pF DAC. One current sink of the buffer's folded first stage is an L-decomposed trim device with 63 switchable units. After you release reset, a StrongARM comparator compares the held output with the input and the calibration logic walks the trim code until the offset is nulled, then asserts READY.
+
+The macro is the subcircuit `spuhold` in `spice/spuhold.spice`. It contains the drawn core (`spuhold_core`: switch, hold capacitor and buffer), the drawn bias block, the comparator, the clock generator and the calibration logic `spuhold_cal`, which is SystemVerilog with a kit inverter on every output.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | supply | ground |
+| VIN | in | input, 0.3 to 0.8 V, from a source of about 1 kΩ |
+| VOUT | out | held output, loaded by the converter's 1 pF DAC |
+| CLK | in | 1 MHz clock, 50 % duty cycle, high is track and low is hold |
+| RST_N | in | low resets the calibration, and its release starts it |
+| IBIAS | in | bias current of 10 µA flowing into the pin |
+| READY | out | asserted when the calibration has ended |
+| ERR | out | asserted with READY when the calibration failed (see Calibration) |
+| CODE[5:0] | out | trim code, 32 after reset |
+
+## Timing
+
+The sample is taken when the bottom plate of the hold capacitor opens, shortly after CLK falls. The times below come from `benches/clockgen.sp` at tt in the CI run of commit 9db7d90, on the clock generator's schematic with its kit cells extracted from the kit's layouts. The separations between these edges are at least 1.22 ns at every corner of that run.
+
+| Event | Time at tt | Signal |
+|---|---|---|
+| Bottom plate opens (sampling instant) | falling CLK + 1.4 ns | BOT falls |
+| Sampling switch opens | falling CLK + 3.9 ns | TRK falls |
+| Bottom plate grounded again | falling CLK + 6.3 ns | BOT rises |
+| Trim code and swap lines change | falling CLK + 8.0 ns | LCLK rises |
+| Comparator latch evaluates (calibration only) | rising CLK | CMPCLK rises |
+| Comparator latch resets | falling CLK + 26 ns | CMPCLK falls |
+| Sampling switch closes | rising CLK + 20 ns | TRK rises |
+
+The code lines change only after the bottom plate is grounded again, and the latch resets only after the sample is held, so that neither kick reaches the sample.
+
+## Converter interface
+
+The converter must connect its DAC to VOUT only after the sample is complete, and take the held value at the end of the hold phase. The held error is VOUT at the rising edge of CLK minus VIN at the sampling instant. The conversion runs during track and shares the supply with the macro. Every testbench that drives VOUT models this interface with kit switches and gates, and with a kit clock buffer into 0.5 pF that switches 11 times in each track phase, 11 times in each hold phase and once at the sampling edge.
+
+| Event | Time | Requirement |
+|---|---|---|
+| DAC connected to VOUT | falling CLK + 10 ns | not before the bottom plate is grounded again |
+| VOUT taken by the converter | rising CLK | DAC switch opens |
+| DAC reset to 0.55 V | during track | the DAC starts each hold phase near mid-range |
+| Time for VOUT to recover from the DAC's connection | about 490 ns | |
+
+## Calibration
+
+Reset sets the code to 32. Two clock cycles after RST_N is released the comparator is enabled, and in each hold phase it decides whether VOUT lies above VIN. At the next logic clock the code moves one step against that decision. A walk that goes down turns when the decision changes and climbs back one code a cycle, so every turning point is taken on an upward step. At the first turning point the code is noted, SWAP exchanges the comparator's inputs, and the walk runs again. At the second turning point the code is set to the midpoint of the two, which cancels the comparator's own offset. The final code is held for two more hold phases, and then READY is asserted and the comparator is switched off.
+
+ERR is asserted together with READY when the walk would step past code 0 or 63, or when the calibration has not ended by cycle 77. READY therefore always comes within 80 cycles of the release of RST_N. A part whose calibration ends with ERR keeps the code that it reached.
+
+During calibration you must hold VIN within 0.3 to 0.8 V, keep CLK running and supply IBIAS. The code is then kept for as long as the part is powered and RST_N stays high. To calibrate again, pulse RST_N low.
+
+| Calibration figure (CI run of 9db7d90, extracted core and bias) | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
+|---|---|---|---|---|
+| Cycles from the release of RST_N to READY | 15 | 8 | 17 | 33 (ss_cold sample 3) |
+| Final code | 39 | 33 | 40 | 14 to 41 |
+| Offset at code 32 before trim (mV) | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
+
+## Results
+
+The results below come from the CI run of commit 9db7d90 (`.ci/run` on a fresh clone, the whole `signoff run` of both configurations). Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". No figure comes from a model, because the model is not built yet. A limit marked as the project's own is not a row of the specification.
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
+|---|---|---|---|---|---|
+| Held error over the macro bench's 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.108 | 0.355 | 0.756 (tt sample 1), 1.167 at ss_cold sample 6, which no row judges |
+| Residual offset after calibration (mV) | at most 0.8 (stretch 0.3) | 0.449 | 0.093 | 0.218 | 0.706 (ss_cold sample 6) |
+| Cycles to READY | at most 80 | 15 | 8 | 17 | 33 (ss_cold sample 3) |
+| Held-offset spread over four hold phases at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.014 | 0.001 | 0.014 | |
+| Comparator disturbance at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.004 | 0.001 | 0.001 | |
+| Supply current after calibration, bias current included (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
+| Largest trim step (mV) | at most 0.5 | 0.377 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63) |
+| Trim steps against the direction of the code | 0 | 0 | 0 | 0 | |
+| Trim range (mV) | 3 sigma of the offset before trim, about 7.9 | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 | |
+| DC drift of the offset at one code over the four ends of the ranges (mV) | at most 0.5 (the project's own) | 0.748 | 0.776 | 0.898 | |
+| Supply rejection at 100 kHz in hold (dB) | at least 40 | 63.5 | 51.6 | 66.2 | |
+| Phase margin into 1 pF, worst of 0.3, 0.55 and 0.8 V at codes 0, 32 and 63 (degrees) | at least 55 | 64.2 | 68.5 | 58.2 | |
+| Smallest crossover (MHz) | | 7.88 | 7.37 | 8.05 | |
+| Mirror pole over crossover, smallest | 3 in the design plan | 2.29 | 1.82 | 1.90 | |
+| Start-up after the supply ramp, final state judged (µs) | at most 10 | 1.74 | 2.18 | 1.38 | |
+| Comparator input-referred noise, estimated from .noise (µV rms) | at most 300 | 84.6 | 68.9 | 107.1 | |
+| Smallest clock separation (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
+| Calibration walk cases that miss their code, Icarus (failures) | 0 | 0 | | | |
+| Logic outputs unknown after reset, Icarus | 0 | 0 | | | |
+| Logic worst setup slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 93.6 | | | |
+| Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
+| Routing and antenna violations of the routed logic | 0 | 0 | | | |
+| Logic power, typical Liberty corner, OpenSTA default activity (µW) | | 11.1 | | | |
+
+The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The held-error, residual-offset and ready rows were judged at ss_cold and ff_hot over six mismatch samples each, and at tt over six more. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
+
+## Drift over temperature and supply
+
+The part calibrates once at power-up, so its code must serve wherever the temperature and supply go afterwards. The rows above calibrate and hold at the same corner, which cannot show this drift.
+
+The `drift_dc` row measures, at the process of each corner, the largest change of the offset at one code between any two of the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. In the CI run of 9db7d90 it read 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias, against the project's own 0.5 mV. The part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the three corners in the same run), this gives an estimate of about 1.4 mV for the nominal part calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. These are estimates from DC offsets and from held errors at fixed conditions.
+
+`make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse. It has not run on the present design. Its last record was made at commit 21c90c2 on an earlier design (178-unit trim stacks, trim gates switched to VDD, the comparator before it opened its inputs in track, kit cells without junctions), on the nominal part at tt only, with the extracted core and bias.
+
+| Calibrated at | Held at | Code | Worst held error (mV) |
+|---|---|---|---|
+| -20 C, 1.71 V | 85 C, 1.89 V | 35 | 1.335 |
+| 85 C, 1.89 V | -20 C, 1.71 V | 38 | 0.969 |
+
+In that record the macro bench's own signoff runs at both ends also ended non-zero. The run over six mismatch samples on the present design is pending.
+
+## Behaviour on bad inputs
+
+`make badinputs` applies each fault during calibration, reads the state just before the fault ends, and then checks normal operation: READY within 80 cycles, ERR low, a residual offset of at most 0.8 mV and a supply current of at most 200 µA. Both records were made at tt on an earlier design (178-unit trim stacks, trim gates switched to VDD, the comparator before it opened its inputs in track, kit cells without junctions), the first three cases at commit 2ac990d with local changes and on the extracted core with the bias block as a schematic, the last three at commit 1535a47 on the extracted core and bias. They have not run on the present design. The kit's models contain no parasitic thyristor, so latch-up is not simulated, only stuck states and supply current.
+
+| Fault | State before it ends | Supply current during the fault (µA) | After the fault | Result |
+|---|---|---|---|---|
+| CLK held high (track) from 10 to 30.5 µs | READY low, ERR low, code kept | 151.7 | READY after 14 cycles, ERR low, offset 0.065 mV | pass |
+| CLK held low (hold) from 10.5 to 31 µs | READY low, ERR low, code kept | 151.7 | READY after 13 cycles, ERR low, offset 0.065 mV | pass |
+| RST_N held low until 30.3 µs | READY low, ERR low, code 32 | 153.2 | READY after 14 cycles, ERR low, offset 0.065 mV | pass |
+| No current into IBIAS until 85 µs | READY and ERR raised at code 0 | 1.2 | READY after 13 cycles, ERR low, offset 0.038 mV | pass |
+| VIN source at 0 V until 85 µs | READY and ERR raised at code 0 | 138.9 | READY after 15 cycles, ERR low, offset 0.038 mV | pass |
+| VIN source at VDD until 85 µs | READY raised with code 35 and ERR low | 81.4 | READY after 13 cycles, ERR low, offset 0.038 mV | fail |
+
+With the input at VDD the comparator's decisions still toggle, so the walk ends normally at a code that means nothing, and ERR does not flag the fault. You must keep VIN within 0.3 to 0.8 V during calibration, as stated above, and calibrate again after a fault.
+
+## Area
+
+| Cell | Size (µm) | Area (mm²) |
+|---|---|---|
+| `spuhold_core` (switch, hold capacitor, buffer) | 493.2 × 439.6 | 0.217 |
+| `bias` | 91.0 × 88.0 | 0.008 |
+
+The sizes are the bounding boxes of `build/layout/spuhold_core.gds` and `build/layout/bias/bias.gds` as `make build` drew them at commit 632cdb8. The comparator and the clock generator are not drawn yet, and the routed logic's area is not reported by the flow script.
+
+![Drawn core](plots/core_layout.png)
+
+The picture is `build/layout/spuhold_core.gds` from `make build` at commit 632cdb8, drawn by `make plots`.
+
+## Power
+
+| Figure | tt (1.8 V) | ss_cold (1.71 V) | ff_hot (1.89 V) |
+|---|---|---|---|
+| Supply current after calibration, 10 µA bias current included (µA) | 156.2 | 154.0 | 159.6 |
+| Power from VDD (µW) | 281 | 263 | 302 |
+
+The supply current comes from the macro bench in the CI run of 9db7d90 on the extracted core and bias, averaged after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice. Its own power from the routed flow in the same run, at the typical Liberty corner with OpenSTA's default activity, is 11.1 µW, which must be added.
+
+## Curves
+
+The curves below are drawn by `make plots` (`scripts/plots.tcl` with gnuplot) from `signoff sim signoff/spuhold.toml BENCH --corner tt` runs on branch commit 7f41475, whose circuits and benches are those of commit 632cdb8 with the curves written out. Every run simulated the extracted drawn core and bias block, and none is from a model. Their figures at tt are the same as the rows above except where noted. `make plots` reads the run folders that `signoff sim` leaves in `build/signoff`, and `CORNERS=tt,ss_cold,ff_hot` adds the other corners once they have run.
+
+![Offset against trim code](plots/trim_offset.png)
+
+Offset against trim code, from the trim bench at tt (one operating point a code, 367 s of wall time on one thread beside other runs). The run printed a largest step of 0.415 mV and a range of -9.39 to +10.80 mV. The largest step is higher than the 0.377 mV of the CI run of 9db7d90, with the same range.
+
+![Loop gain and phase](plots/loop_gain.png)
+
+Loop gain and phase of the hold buffer into the converter's DAC and the comparator's input, from the stability bench at tt at inputs of 0.3, 0.55 and 0.8 V and codes 0, 32 and 63 (247 s). The run printed a worst phase margin of 64.2 degrees and a smallest crossover of 7.88 MHz.
+
+![Supply rejection](plots/supply_rejection.png)
+
+Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench at tt (30 s). The run printed 63.5 dB at VOUT and 57.2 dB at H at 100 kHz, where the limit is 40 dB at VOUT.
+
+HELD
+
+## Not met and not built
+
+Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
+
+- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`, 0.748 to 0.898 mV), and `make drift` has not run on the present design.
+- The real-number model, its fits, `make model`, the model's agreement row, the SFDR stretch row on the model and the planted fault that must move a figure of the model are not built.
+- The logic's self-checking bench around the model is not built, so `make rtl` fails.
+- The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
+- The CI does not fit in its two hours (the CI run of 9db7d90 took 9,345 s).
+- `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
+- The comparator and the clock generator are simulated as schematics and are not drawn.
+- The held-error curve was not plotted at ss_cold and ff_hot, and the other curves are at tt only.
