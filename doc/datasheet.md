@@ -48,17 +48,13 @@ The converter must connect its DAC to VOUT only after the sample is complete, an
 
 ## Calibration
 
-Reset sets the code to 32. Two clock cycles after RST_N is released the comparator is enabled, and in each hold phase it decides whether VOUT lies above VIN. At the next logic clock the code moves one step against that decision. A walk that goes down turns when the decision changes and climbs back one code a cycle, so every turning point is taken on an upward step. At the first turning point the code is noted, SWAP exchanges the comparator's inputs, and the walk runs again. At the second turning point the code is set to the midpoint of the two, which cancels the comparator's own offset. The final code is held for two more hold phases, and then READY is asserted and the comparator is switched off.
+Reset sets the code to 32 and enables the comparator. The walk starts two clock cycles after RST_N is released, and in each hold phase the comparator decides whether VOUT lies above VIN. At the next logic clock the code moves one step against that decision. A walk that goes down turns when the decision changes and climbs back one code a cycle, so every turning point is taken on an upward step. At the first turning point the code is noted, SWAP exchanges the comparator's inputs, and the walk runs again. At the second turning point the code is set to the midpoint of the two, which cancels the comparator's own offset. The final code is held for two more hold phases, and then READY is asserted and the comparator is switched off.
 
-ERR is asserted together with READY when the walk would step past code 0 or 63, or when the calibration has not ended by cycle 77. READY therefore always comes within 80 cycles of the release of RST_N. A part whose calibration ends with ERR keeps the code that it reached.
+ERR is asserted together with READY when the walk would step past code 0 or 63, or when the calibration has not ended by cycle 77. READY therefore always comes within 80 cycles of the release of RST_N. A stop at cycle 77 that comes while the final code is already being held asserts READY without ERR. A part whose calibration ends with ERR keeps the code that it reached.
 
 During calibration you must hold VIN within 0.3 to 0.8 V, keep CLK running and supply IBIAS. The code is then kept for as long as the part is powered and RST_N stays high. To calibrate again, pulse RST_N low.
 
-| Calibration figure (CI run of 9db7d90, extracted core and bias) | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
-|---|---|---|---|---|
-| Cycles from the release of RST_N to READY | 15 | 8 | 17 | 33 (ss_cold sample 3) |
-| Final code | 39 | 33 | 40 | 14 to 41 |
-| Offset at code 32 before trim (mV) | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
+The cycles to READY, the final code and the offset before trim at each corner are in the results table below.
 
 ## Results
 
@@ -69,6 +65,8 @@ The results below come from the CI run of commit 9db7d90 (`.ci/run` on a fresh c
 | Held error over the macro bench's 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.108 | 0.355 | 0.756 (tt sample 1), 1.167 at ss_cold sample 6, which no row judges |
 | Residual offset after calibration (mV) | at most 0.8 (stretch 0.3) | 0.449 | 0.093 | 0.218 | 0.706 (ss_cold sample 6) |
 | Cycles to READY | at most 80 | 15 | 8 | 17 | 33 (ss_cold sample 3) |
+| Final code | | 39 | 33 | 40 | 14 to 41 |
+| Offset before trim, at code 32 (mV) | reported | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
 | Held-offset spread over four hold phases at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.014 | 0.001 | 0.014 | |
 | Comparator disturbance at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.004 | 0.001 | 0.001 | |
 | Supply current after calibration, bias current included (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
@@ -90,7 +88,7 @@ The results below come from the CI run of commit 9db7d90 (`.ci/run` on a fresh c
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
 | Logic power, typical Liberty corner, OpenSTA default activity (µW) | | 11.1 | | | |
 
-The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The held-error, residual-offset and ready rows were judged at ss_cold and ff_hot over six mismatch samples each, and at tt over six more. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
+The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The mismatch column covers six fixed-seed mismatch samples at each of the three corners. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
 
 ## Drift over temperature and supply
 
@@ -120,7 +118,7 @@ In that record the macro bench's own signoff runs at both ends also ended non-ze
 | VIN source at 0 V until 85 µs | READY and ERR raised at code 0 | 138.9 | READY after 15 cycles, ERR low, offset 0.038 mV | pass |
 | VIN source at VDD until 85 µs | READY raised with code 35 and ERR low | 81.4 | READY after 13 cycles, ERR low, offset 0.038 mV | fail |
 
-With the input at VDD the comparator's decisions still toggle, so the walk ends normally at a code that means nothing, and ERR does not flag the fault. You must keep VIN within 0.3 to 0.8 V during calibration, as stated above, and calibrate again after a fault.
+With the input at VDD the held output and the input both sit at the rail, so the comparator's decisions still alternate with the code, the walk ends as on a valid input, and ERR does not flag the fault. You must keep VIN within 0.3 to 0.8 V during calibration, as stated above, and calibrate again after a fault.
 
 ## Area
 
@@ -169,6 +167,7 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`, 0.748 to 0.898 mV), and `make drift` has not run on the present design.
 - The real-number model, its fits, `make model`, the model's agreement row, the SFDR stretch row on the model and the planted fault that must move a figure of the model are not built.
 - The logic's self-checking bench around the model is not built, so `make rtl` fails.
+- The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.449 mV) or over the mismatch samples (up to 0.706 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
 - The CI does not fit in its two hours (the CI run of 9db7d90 took 9,345 s).
 - `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
