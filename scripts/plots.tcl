@@ -66,6 +66,7 @@ proc parse_held_error {text} {
         if {[dict exists $rows $index]} { error "sample $index appears twice" }
         dict set rows $index [list $input $error_mv]
     }
+    if {[string match "*no held error in this run*" $text]} { error "the run skipped its sequence, so it has no held error" }
     if {!$header} { error "no table of samples" }
     if {$worst eq ""} { error "no worst held error line, so the table may be cut off" }
     if {![is_number $worst]} { error "garbled worst held error $worst" }

@@ -48,6 +48,7 @@ foreach {file why} {
     plots_held_garbled.log      "a garbled error"
     plots_held_wrong_worst.log  "a closing line that names another sample"
     plots_held_missing.log      "a missing sample"
+    plots_held_skipped.log      "a run that skipped its sequence"
     plots_trim_known.log        "a log with no table"
     no_such_post.log            "a missing log"
 } {
