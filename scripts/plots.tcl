@@ -257,6 +257,7 @@ set xlabel 'input at the sampling instant (mV)'
 set ylabel 'held error (mV)'
 set xrange \[250:850\]
 set yrange \[-2:2\]
+set key bottom right box opaque
 set arrow from graph 0, first 1.5 to graph 1, first 1.5 nohead dt 2
 set arrow from graph 0, first -1.5 to graph 1, first -1.5 nohead dt 2
 plot [join $lines ", "]

@@ -158,7 +158,9 @@ Loop gain and phase of the hold buffer into the converter's DAC and the comparat
 
 Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench at tt (30 s). The run printed 63.5 dB at VOUT and 57.2 dB at H at 100 kHz, where the limit is 40 dB at VOUT.
 
-HELD
+![Held error against input](plots/held_error.png)
+
+Held error of every sample of the macro bench's sequence against its input, from the macro bench at tt after calibration (post step `scripts/held_error.tcl`, 1,423 s of ngspice analysis on one thread, with six mismatch runs of the same bench beside it until they were stopped). The run printed READY after 15 cycles, code 39, a residual offset of 0.453 mV and a worst held error of 0.487 mV, the same as the CI run of 9db7d90. The offset before trim was -2.00 mV against -1.82 mV in that run. The curve was not run at ss_cold and ff_hot, because a macro run there takes up to 49 minutes of one thread.
 
 ## Not met and not built
 
@@ -172,4 +174,4 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The CI does not fit in its two hours (the CI run of 9db7d90 took 9,345 s).
 - `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.
-- The held-error curve was not plotted at ss_cold and ff_hot, and the other curves are at tt only.
+- The curves are plotted at tt only. The held-error curve at ss_cold and ff_hot and the other curves at every corner need their `signoff sim` runs first.
