@@ -21,7 +21,7 @@ The macro is the subcircuit `spuhold` in `spice/spuhold.spice`. It contains the 
 
 ## Timing
 
-The sample is taken when the bottom plate of the hold capacitor opens, shortly after CLK falls. The times below come from `benches/clockgen.sp` at tt in the CI run of commit 9db7d90, on the clock generator's schematic with its kit cells extracted from the kit's layouts. The separations between these edges are at least 1.22 ns at every corner of that run.
+The sample is taken when the bottom plate of the hold capacitor opens, shortly after CLK falls. The times below come from `benches/clockgen.sp` at tt in the CI run of commit 9db7d90, on the clock generator's schematic with its kit cells extracted from the kit's layouts. The smallest separation between these edges at each corner is in the results table.
 
 | Event | Time at tt | Signal |
 |---|---|---|
@@ -86,7 +86,6 @@ The results below come from the CI run of commit 9db7d90 (`.ci/run` on a fresh c
 | Logic worst setup slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 93.6 | | | |
 | Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
-| Logic power, typical Liberty corner, OpenSTA default activity (µW) | | 11.1 | | | |
 
 The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The mismatch column covers six fixed-seed mismatch samples at each of the three corners. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
 
@@ -94,7 +93,7 @@ The three logic rows and the walk row do not depend on a transistor corner, so t
 
 The part calibrates once at power-up, so its code must serve wherever the temperature and supply go afterwards. The rows above calibrate and hold at the same corner, which cannot show this drift.
 
-The `drift_dc` row measures, at the process of each corner, the largest change of the offset at one code between any two of the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. In the CI run of 9db7d90 it read 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias, against the project's own 0.5 mV. The part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the three corners in the same run), this gives an estimate of about 1.4 mV for the nominal part calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. These are estimates from DC offsets and from held errors at fixed conditions.
+The `drift_dc` row measures, at the process of each corner, the largest change of the offset at one code between any two of the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. Its figures in the results table exceed the project's own 0.5 mV at every corner. The part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the three corners in the same run), this gives an estimate of about 1.4 mV for the nominal part calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. These are estimates from DC offsets and from held errors at fixed conditions.
 
 `make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse. It has not run on the present design. Its last record was made at commit 21c90c2 on an earlier design (178-unit trim stacks, trim gates switched to VDD, the comparator before it opened its inputs in track, kit cells without junctions), on the nominal part at tt only, with the extracted core and bias.
 
@@ -137,10 +136,10 @@ The picture is `build/layout/spuhold_core.gds` from `make build` at commit 632cd
 
 | Figure | tt (1.8 V) | ss_cold (1.71 V) | ff_hot (1.89 V) |
 |---|---|---|---|
-| Supply current after calibration, 10 µA bias current included (µA) | 156.2 | 154.0 | 159.6 |
-| Power from VDD (µW) | 281 | 263 | 302 |
+| Power from VDD after calibration, 10 µA bias current included (µW) | 281 | 263 | 302 |
+| Logic, routed, typical Liberty corner, OpenSTA default activity (µW) | 11.1 | | |
 
-The supply current comes from the macro bench in the CI run of 9db7d90 on the extracted core and bias, averaged after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice. Its own power from the routed flow in the same run, at the typical Liberty corner with OpenSTA's default activity, is 11.1 µW, which must be added.
+The analog power is the supply current of the results table times the corner's supply. That current comes from the macro bench in the CI run of 9db7d90 on the extracted core and bias, averaged after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice, so its power from the routed flow in the same run must be added.
 
 ## Curves
 
@@ -166,7 +165,7 @@ Held error of every sample of the macro bench's sequence against its input, from
 
 Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 
-- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`, 0.748 to 0.898 mV), and `make drift` has not run on the present design.
+- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), and `make drift` has not run on the present design.
 - The real-number model, its fits, `make model`, the model's agreement row, the SFDR stretch row on the model and the planted fault that must move a figure of the model are not built.
 - The logic's self-checking bench around the model is not built, so `make rtl` fails.
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.449 mV) or over the mismatch samples (up to 0.706 mV).
