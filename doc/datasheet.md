@@ -151,15 +151,15 @@ Offset against trim code, from the trim bench at tt (one operating point a code,
 
 ![Loop gain and phase](plots/loop_gain.png)
 
-Loop gain and phase of the hold buffer into the converter's DAC and the comparator's input, from the stability bench at tt at inputs of 0.3, 0.55 and 0.8 V and codes 0, 32 and 63 (247 s). The run printed a worst phase margin of 64.2 degrees and a smallest crossover of 7.88 MHz.
+Loop gain and phase of the hold buffer into the converter's DAC and the comparator's input, from the stability bench at tt at inputs of 0.3, 0.55 and 0.8 V and codes 0, 32 and 63 (247 s of wall time). The run printed a worst phase margin of 64.2 degrees and a smallest crossover of 7.88 MHz.
 
 ![Supply rejection](plots/supply_rejection.png)
 
-Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench at tt (30 s). The run printed 63.5 dB at VOUT and 57.2 dB at H at 100 kHz, where the limit is 40 dB at VOUT.
+Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench at tt (30 s of wall time). The run printed 63.5 dB at VOUT and 57.2 dB at H at 100 kHz, where the limit is 40 dB at VOUT.
 
 ![Held error against input](plots/held_error.png)
 
-Held error of every sample of the macro bench's sequence against its input, from the macro bench at tt after calibration (post step `scripts/held_error.tcl`, 1,423 s of ngspice analysis on one thread, with six mismatch runs of the same bench beside it until they were stopped). The run printed READY after 15 cycles, code 39, a residual offset of 0.453 mV and a worst held error of 0.487 mV, the same as the CI run of 9db7d90. The offset before trim was -2.00 mV against -1.82 mV in that run. The curve was not run at ss_cold and ff_hot, because a macro run there takes up to 49 minutes of one thread.
+Held error of every sample of the macro bench's sequence against its input, from the macro bench at tt after calibration (post step `scripts/held_error.tcl`, 1,423 s of ngspice analysis on one thread, with six mismatch runs of the same bench beside it until they were stopped). The run printed READY after 15 cycles, code 39 and a worst held error of 0.487 mV, as in the CI run of 9db7d90, with a residual offset of 0.453 mV and an offset before trim of -2.00 mV against 0.449 and -1.82 mV in that run. The curve was not run at ss_cold and ff_hot, because a macro run there takes up to 49 minutes of one thread.
 
 ## Not met and not built
 
