@@ -147,7 +147,7 @@ The curves below are drawn by `make plots` (`scripts/plots.tcl` with gnuplot) fr
 
 ![Offset against trim code](plots/trim_offset.png)
 
-Offset against trim code, from the trim bench at tt (one operating point a code, 367 s of wall time on one thread beside other runs). The run printed a largest step of 0.415 mV and a range of -9.39 to +10.80 mV. That step, from code 61 to 62, follows one of 0.332 mV, while the steps beside them are 0.371 and 0.377 mV, so the operating point at code 61 reads about 0.04 mV low. The CI run of 9db7d90, made before the trim bench solved with KLU, read 0.377 mV with the same range. The cause has not been traced.
+Offset against trim code, from the trim bench at tt (one operating point a code, 367 s of wall time on one thread beside other runs). The run printed a largest step of 0.415 mV and a range of -9.39 to +10.80 mV. That step, from code 61 to 62, follows one of 0.332 mV, while the steps beside them are 0.371 and 0.377 mV, so the operating point at code 61 reads about 0.04 mV low. A scratch copy of the same run without `.option klu` read 10.045 mV at code 61 against KLU's 10.005 mV, every other code within 0.1 µV, and a largest step of 0.377 mV (394 s of wall time), as in the CI run of 9db7d90, which was made before the trim bench solved with KLU. The trim_step row at tt therefore reads 0.04 mV high under KLU.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
