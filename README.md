@@ -2,6 +2,8 @@
 
 spuhold is the self-calibrating sample-and-hold in front of the 10-bit SAR converter of a wearable ECG and EEG acquisition chip, on SKY130 at 1.8 V (1.71 to 1.89 V, -20 to 85 C). It holds inputs of 0.3 to 0.8 V at 1 MS/s within 1.5 mV, offset included, after a calibration that runs once at power-up. During calibration a StrongARM comparator compares the held output with the input, and up/down-counter logic walks the code of an L-decomposed trim device in the hold buffer's first-stage load until the offset is nulled.
 
+The datasheet, with the ports, the timing, the converter interface and the main curves, is `doc/datasheet.md`.
+
 Every analog block is transistors on the kit's models, and the calibration logic is synthesisable SystemVerilog, co-simulated in ngspice through d_cosim. The sampling switch, the hold capacitor and the hold buffer are drawn as one core, and the bias block as a cell of its own. Both are simulated from their extracted netlists in every bench. The comparator and the clock generator are simulated as schematics with estimated wire loads.
 
 ## Block diagram
@@ -200,13 +202,14 @@ The make targets are these.
 | `make check` | `make test`, then `signoff run` on `signoff/core.toml` and `signoff/spuhold.toml` |
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
 | `make typ` | calibration at typical, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs at the code found, split into forced-code runs of about 40 samples, with the held error of every sample in `doc/runs/typ.txt` |
-| `make mc` | calibration and the macro bench's own 7-sample sequence (with its full-scale steps, not the 285-code ramp) at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more), with the result in `doc/runs/mc.txt` |
+| `make mc` | calibration and the macro bench's own 7-sample sequence (with its full-scale steps, not the 285-code ramp) at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more, `CORNERS=ss_cold,ff_hot` for the other corners), then the fixed-code bench over the same samples at typical, with the results in `doc/runs/mc.txt` and `doc/runs/hold_mc.txt` |
 | `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
 | `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make layout` | draws the core and the bias block, runs DRC, LVS and extraction on both, writes their pictures, then `make cal` on the extracted core |
-| `make rtl` | the calibration walk's test against a behavioural offset, the reset test in Icarus, and the logic through the kit's stock OpenROAD flow (`flow/run.tcl`), with its slack at the slow and fast corners; the logic bench around the model is not built yet |
-| `make model` | not built yet; it says so and fails |
+| `make rtl` | the calibration walk's test against a behavioural offset, the reset test and the logic bench around the model in Icarus (`tests/rtl_bench.tcl`), and the logic through the kit's stock OpenROAD flow (`flow/run.tcl`), with its slack at the slow and fast corners |
+| `make model` | the model bench at the three corners: block fits, the model's own calibration, the transistors over the macro bench's sequence at the model's code, and each fit printed beside its simulated value |
+| `make plots` | the datasheet's plots in `doc/plots/` from the run folders that `signoff sim` runs of the trim, stability, psrr and macro benches left at tt (`CORNERS=`, `MACRO_CORNERS=` for others; it needs gnuplot, Debian's `gnuplot-nox`) |
 
 The targets from `make typ` on run outside CI and take an hour or more. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
 
