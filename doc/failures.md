@@ -199,6 +199,8 @@ Attempt 9 is drawn (commit 0b7990f). The pull-ups and the twin's 32 gates take V
 
 No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_high`, `--samples 6`) the largest step is 0.404, 0.384, 0.387, 0.388, 0.387 and 0.388 mV. The drift at ss_cold falls to 0.51 of its value, and the worst code there is still code 4, at 0.776 mV. The row stays missed at every corner, and the first cause's supply part now sets it. VON adds 2 uA to the supply current, which was not measured on the macro bench. A scratch transient bench that steps the code from 32 to 33 in the hold phase leaves the offset within 0.002 mV of its final value 500 ns after the step at tt, ss_cold and ff_hot on the extracted core and bias, so VON's recovery after a code change does not reach the comparison. On the schematic at ss_cold, 0.0051 mV was left 200 ns after the step with the gates on VDD and 0.0067 mV with them on VON.
 
+**One trim code moved by the solver.** With KLU the trim bench at tt reads code 61 0.04 mV lower than without it (10.005 against 10.045 mV; every other code agrees within 0.1 µV), so its largest step at tt reads 0.415 mV where the CI run of 9db7d90, without KLU, read 0.377 mV (`signoff sim signoff/spuhold.toml trim --corner tt` on commit 632cdb8, and a scratch copy of that run without `.option klu`). At ff_hot, where the row binds, both solvers gave the same offsets to the last printed digit. Which of the two operating points at code 61 is the better converged one has not been found, and both steps are within the 0.5 mV row.
+
 ## Benches that could not fail
 
 **Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
