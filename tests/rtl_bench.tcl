@@ -10,7 +10,8 @@ foreach {script name} {reset_test.tcl reset_unknowns logic_bench.tcl failures} {
     puts "rtl_bench: running tests/$script"
     if {[catch {exec tclsh [file join $root tests $script] 2>@1} output]} {
         puts $output
-        puts stderr "rtl_bench: tests/$script failed"
+        set lines [lsearch -all -inline -not [split $output \n] "child process exited abnormally"]
+        puts stderr "rtl_bench: tests/$script failed: [lindex $lines end]"
         set status 1
         continue
     }
