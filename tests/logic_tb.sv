@@ -14,6 +14,7 @@ module logic_cases;
     real    offset_mv [0:63];
     real    edge_nulls [9] = '{0.4, 1.6, 2.5, 31.5, 32.0, 32.5, 60.5, 61.4, 62.6};
     real    edge_comparators [2] = '{-0.4, 0.25};
+    string  levels [3] = '{"0p3", "0p55", "0p8"};
 
     function automatic real uniform(input real low, input real high);
         return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
@@ -59,7 +60,18 @@ module logic_cases;
         if (fits == 0) $fatal(1, "logic_cases: cannot write %s/%s.fits", folder, name);
         foreach (offset_mv[k]) $fdisplay(fits, "offset_mv_code_%0d %0.6f", k, offset_mv[k]);
         $fdisplay(fits, "comparator_offset_mv %0.6f", comparator);
-        $fdisplay(fits, "pedestal_mv_at_0p55 0");
+
+        // The model needs every fit. These settle the sample and the buffer well within a phase
+        // and add no pedestal or input dependence, so that the null is that of the trim curve.
+        $fdisplay(fits, "vdd_v 1.8");
+        foreach (levels[index]) begin
+            $fdisplay(fits, "ron_ohm_at_%s 300", levels[index]);
+            $fdisplay(fits, "pedestal_mv_at_%s 0", levels[index]);
+            if (levels[index] != "0p55") $fdisplay(fits, "common_mode_mv_at_%s 0", levels[index]);
+        end
+        $fdisplay(fits, "slew_v_per_us 5");
+        $fdisplay(fits, "tau_ns 20");
+        $fdisplay(fits, "psrr_db 60");
         $fclose(fits);
         $fdisplay(list, "%s %s", name, kind);
         count++;
@@ -151,6 +163,7 @@ module logic_tb;
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
     real        vin = 0.55;
+    real        vdd = 1.8;
     real        vout;
     logic       ready, err;
     logic [5:0] code;
