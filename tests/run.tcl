@@ -39,15 +39,15 @@ puts "== reduced core netlist"
 set status [catch {exec tclsh tests/reduce_test.tcl 2>@1} output]
 tally "reduced core netlist" $output $status
 
-# logic bench case lists and results
-puts "== logic bench results"
-set status [catch {exec tclsh tests/logic_results_test.tcl 2>@1} output]
-tally "logic bench results" $output $status
-
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
 tally "calibration walk" $output $status
+
+# logic bench case lists and results
+puts "== logic bench results"
+set status [catch {exec tclsh tests/logic_results_test.tcl 2>@1} output]
+tally "logic bench results" $output $status
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
