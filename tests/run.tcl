@@ -39,6 +39,11 @@ puts "== reduced core netlist"
 set status [catch {exec tclsh tests/reduce_test.tcl 2>@1} output]
 tally "reduced core netlist" $output $status
 
+# model agreement and spectrum
+puts "== model agreement and spectrum"
+set status [catch {exec tclsh tests/model_measure_test.tcl 2>@1} output]
+tally "model agreement and spectrum" $output $status
+
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
