@@ -106,13 +106,12 @@ badinputs: build
 crossings: build
 	tclsh scripts/crossings.tcl
 
-# calibration logic: the walk bench and the reset test in Icarus, and the OpenROAD flow (the bench
-# around the model is not built yet)
+# calibration logic: the walk bench, the reset test and the bench around the model in Icarus,
+# and the OpenROAD flow
 rtl: build/spuhold_cal.vvp
 	tclsh tests/walk_bench.tcl
-	tclsh tests/reset_test.tcl
+	tclsh tests/rtl_bench.tcl
 	tclsh flow/run.tcl
-	@echo "make rtl: the logic bench around the model is not built yet (signoff/pending)"; exit 1
 
 # datasheet plots from the signoff sim runs at tt in build/signoff (gnuplot comes from the Debian
 # package gnuplot-nox); CORNERS=tt,ss_cold,ff_hot and MACRO_CORNERS=... plot more corners
@@ -120,8 +119,10 @@ plots: build/layout/spuhold_core.gds
 	tclsh scripts/plots.tcl -corners $(or $(CORNERS),tt) -macro_corners $(or $(MACRO_CORNERS),tt) \
 	  $(if $(PLOTS),-only $(PLOTS))
 
-model:
-	@echo "make $@: not built yet (signoff/pending)"; exit 1
+# the model bench at the three corners, then its fits, code and agreement side by side
+model: build
+	signoff sim signoff/spuhold.toml model --corner tt,ss_cold,ff_hot; status=$$?; \
+	  tclsh scripts/model_table.tcl tt ss_cold ff_hot && exit $$status
 
 # drawn core and bias block: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction, the datasheet
 # pictures, and a calibration at typical on the extracted core

@@ -44,10 +44,20 @@ puts "== datasheet plots"
 set status [catch {exec tclsh tests/plots_test.tcl 2>@1} output]
 tally "datasheet plots" $output $status
 
+# model agreement and spectrum
+puts "== model agreement and spectrum"
+set status [catch {exec tclsh tests/model_measure_test.tcl 2>@1} output]
+tally "model agreement and spectrum" $output $status
+
 # calibration walk in Icarus
 puts "== calibration walk"
 set status [catch {exec tclsh tests/walk_bench.tcl 2>@1} output]
 tally "calibration walk" $output $status
+
+# logic bench case lists and results
+puts "== logic bench results"
+set status [catch {exec tclsh tests/logic_results_test.tcl 2>@1} output]
+tally "logic bench results" $output $status
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
