@@ -113,10 +113,11 @@ rtl: build/spuhold_cal.vvp
 	tclsh flow/run.tcl
 	@echo "make rtl: the logic bench around the model is not built yet (signoff/pending)"; exit 1
 
-# the model bench at the three corners, then its fits, code and agreement side by side
+# the model bench at the three corners one after another, then its fits, code and agreement side by side
 model: build
-	signoff sim signoff/spuhold.toml model --corner tt,ss_cold,ff_hot; status=$$?; \
-	  tclsh scripts/model_table.tcl tt ss_cold ff_hot && exit $$status
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/spuhold.toml model --corner $$corner --out build/signoff/model-$$corner || status=1; \
+	done; tclsh scripts/model_table.tcl tt ss_cold ff_hot && exit $$status
 
 # drawn core and bias block: Magic drawing, Magic and KLayout DRC, netgen LVS, extraction, the datasheet
 # pictures, and a calibration at typical on the extracted core

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module spuhold_model_tb;
+module spuhold_model_tb #(
+    parameter real STEP_NS = 1.0
+);
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
     real        vin = 0.55;
@@ -21,7 +23,7 @@ module spuhold_model_tb;
     int    file;
     string level_text;
 
-    spuhold_model model (.*);
+    spuhold_model #(.STEP_NS(STEP_NS)) model (.*);
 
     // 1 MS/s, track while CLK is high
     always #500 clk = ~clk;

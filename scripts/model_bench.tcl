@@ -25,7 +25,7 @@ puts "model_bench: corner $env(SIGNOFF_CORNER), $vdd V, working in $work"
 
 # sequence of the macro bench, and the tone near Nyquist
 # The record is 4096 samples, with 2047 periods so that every sample falls on its own phase. The model
-# steps every nanosecond, so the record costs about 50 s of CPU in Icarus.
+# steps every 2 ns for it (1 ns elsewhere), which keeps the record near 25 s of CPU in Icarus.
 set levels {0.300 0.800 0.300 0.760 0.445 0.425 0.405}
 set record_samples 4096
 set record_periods 2047
@@ -194,16 +194,18 @@ proc interpolate {codes values code} {
 
 # on-resistance, pedestal, slew and settling of the sampler, hold capacitor and buffer at code 32
 # One cycle at each of 0.3, 0.8 and 0.55 V is the shortest run that gives all three inputs. The step
-# from 0.3 to 0.8 V gives the slew rate. A 10 uA test current in each track phase, ended 200 ns before
+# from 0.3 to 0.8 V gives the slew rate. A 10 uA test current in each track phase, ended 220 ns before
 # the sample, gives the on-resistance, and the output's small step at its end gives the time constant.
+# The phases come from the clock generator itself, into the converter's 1 pF. The converter's switching
+# moved the pedestal by less than 0.03 mV at tt and doubled the run, so it is left out here.
 set mid_lines [string repeat "vdd " 31][string repeat "0 " 32]
 set reads {}
 foreach {cycle level} {0 0.3 1 0.8 2 0.55} {
     set start [expr {$cycle * 1000}]
     set name [string map {. p} $level]
-    lappend reads "meas tran before find drop at=[expr {$start + 190}]n" \
-        "meas tran during find drop at=[expr {$start + 390}]n" \
-        "meas tran held find v(h) at=[expr {$start + 1110}]n" \
+    lappend reads "meas tran before find drop at=[expr {$start + 75}]n" \
+        "meas tran during find drop at=[expr {$start + 275}]n" \
+        "meas tran held find v(h) at=[expr {$start + 999}]n" \
         "let ron = (during - before) / 10u" \
         "let pedestal = 1000 * (held - $level)" \
         "echo \"ron_ohm_at_$name = \$&ron\"" \
@@ -218,17 +220,15 @@ Rsupply supply supply_l 1
 Lsupply supply_l vdd 1n
 Cdecouple vdd 0 200p
 
-* track from 120 to 602 ns of each cycle, the bottom plate opening at 601 ns
-Vtrack_in track_in 0 pulse(0 {vdd} 120n 0.1n 0.1n 482.4n 1u)
-Vbottom_in bottom_in 0 pulse({vdd} 0 601n 0.1n 0.1n 4.9n 1u)
-Xtrack track_in 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2
-Xtrack_b track_in 0 0 vdd vdd trk_b sky130_fd_sc_hd__inv_2
-Xbottom bottom_in 0 0 vdd vdd bot sky130_fd_sc_hd__buf_2
+* track while the clock is high, from 0 to 500 ns of each cycle
+Vclock clock_in 0 PULSE(0 {vdd} 0 0.2n 0.2n 0.4998u 1u)
+Xclock clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Xclockgen vdd 0 clk 0 trk trk_b bot cmpclk lclk clockgen
 
-* levels change 20 ns into the track phase, the test current 80 ns later
-Vsource source 0 pwl(0 0.55 140n 0.55 141n 0.3 1140n 0.3 1141n 0.8 2140n 0.8 2141n 0.55)
+* levels change 20 ns into the track phase, the test current 60 ns later
+Vsource source 0 pwl(0 0.55 20n 0.55 21n 0.3 1020n 0.3 1021n 0.8 2020n 0.8 2021n 0.55)
 Rsource source vin 1k
-Itest 0 h pwl(0 0 200n 0 201n 10u 400n 10u 401n 0 1200n 0 1201n 10u 1400n 10u 1401n 0 2200n 0 2201n 10u 2400n 10u 2401n 0)
+Itest 0 h pwl(0 0 80n 0 81n 10u 280n 10u 281n 0 1080n 0 1081n 10u 1280n 10u 1281n 0 2080n 0 2081n 10u 2280n 10u 2281n 0)
 
 Ibias vdd ibias 10u
 Xbias vdd 0 ibias vbp vbn vnw bias
@@ -238,18 +238,18 @@ Cdac vout 0 1p
 .control
 set num_threads=1
 save v(h) v(vin) v(vout)
-tran 1n 3120n
+tran 1n 3000n
 let drop = v(h) - v(vin)
 [join $reads "\n"]
 
 * slew of the full-scale step, and settling after the test current of cycle 2 ends, between
 * 1 and 0.1 mV from the output at the sampling instant
 let slope = deriv(v(vout))
-meas tran slope_max max slope from=1140n to=1400n
-meas tran settled find v(vout) at=2595n
+meas tran slope_max max slope from=1020n to=1250n
+meas tran settled find v(vout) at=2495n
 let gap = abs(v(vout) - settled)
-meas tran t_far when gap=1m fall=last from=2401n to=2595n
-meas tran t_near when gap=0.1m fall=last from=2401n to=2595n
+meas tran t_far when gap=1m fall=last from=2281n to=2495n
+meas tran t_near when gap=0.1m fall=last from=2281n to=2495n
 let slew_v_per_us = slope_max * 1e-6
 let tau_ns = (t_near - t_far) * 1e9 / ln(10)
 echo \"slew_v_per_us = \$&slew_v_per_us\"
@@ -340,6 +340,12 @@ if {[catch {exec iverilog -g2012 -o $image -s spuhold_model_tb [file join $root 
         [file join $root model spuhold_model.sv] [file join $root model spuhold_model_tb.sv] 2>@1} message]} {
     fail "model compile failed: $message"
 }
+set sine_image [file join $work spuhold_model_sine.vvp]
+if {[catch {exec iverilog -g2012 -o $sine_image -s spuhold_model_tb -Pspuhold_model_tb.STEP_NS=2.0 \
+        [file join $root rtl spuhold_cal.sv] [file join $root model spuhold_model.sv] \
+        [file join $root model spuhold_model_tb.sv] 2>@1} message]} {
+    fail "model compile failed: $message"
+}
 run_all [list [list model_sequence "vvp -n $image +fits=fits.txt +vdd=$vdd +record=sequence +levels=[join $levels ,]"]]
 set model [figures model_sequence]
 set handle [open [file join $work model_sequence.log] r]
@@ -352,8 +358,9 @@ if {[figure $model err model_sequence] != 0} { fail "the model's calibration end
 puts "model_code = $code"
 
 # The transistor run holds the same levels as the model, one cycle each from the calibration level.
-# It is the bench's longest run (about 40 s of CPU a simulated microsecond with the converter's edges),
-# so it has no cycle beyond the sequence.
+# It is the bench's longest run (about 48 s of CPU a simulated microsecond with the converter's edges),
+# so it has no cycle beyond the sequence. Gear integration, as in the macro bench, because the trapezoidal
+# rule at the default tolerance put H 1.1 mV higher at tt than Gear or a tolerance of 1e-4 did.
 set points {0 0.55}
 set previous 0.55
 set reads {}
@@ -377,6 +384,7 @@ for {set unit 0} {$unit < 63} {incr unit} {
 }
 write_deck sequence "[deck_head {model agreement: sampler, hold capacitor and buffer over the macro bench's sequence}]
 .include $root/benches/converter.spice
+.option method=gear
 
 Vsupply supply 0 {vdd}
 Rsupply supply supply_r 1
@@ -410,7 +418,7 @@ tran 1n [expr {[llength $levels] * 1000}]n
 
 # the transistors over the sequence beside the model's record near Nyquist
 run_all [list [list sequence "ngspice -b sequence.sp"] \
-             [list model_sine "vvp -n $image +fits=fits.txt +vdd=$vdd +record=sine +samples=$record_samples +periods=$record_periods"]]
+             [list model_sine "vvp -n $sine_image +fits=fits.txt +vdd=$vdd +record=sine +samples=$record_samples +periods=$record_periods"]]
 
 # rewrite the transistors' samples in the sequence format, at the precision of the error
 # ngspice echoes six digits, which is 1 uV on the output itself, so the error is printed in its place.

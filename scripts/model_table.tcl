@@ -3,13 +3,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
-set runs [file join $root build signoff spuhold.sim.model spec model]
+set runs [file join $root build signoff]
 
 # read each corner's printed figures
 set names {}
 set values [dict create]
 foreach corner $corners {
-    set log [file join $runs $corner command.log]
+    set log [file join $runs model-$corner spec model $corner command.log]
     if {![file readable $log]} {
         puts stderr "model_table: no log at $corner ($log)"
         exit 1
@@ -40,7 +40,7 @@ foreach name $names {
 
 # the samples of each corner, model against transistors
 foreach corner $corners {
-    set log [file join $runs $corner command.log]
+    set log [file join $runs model-$corner spec model $corner command.log]
     set handle [open $log r]
     set text [read $handle]
     close $handle
