@@ -16,7 +16,7 @@ foreach corner $corners {
     }
     set handle [open $log r]
     foreach line [split [read $handle] "\n"] {
-        if {[regexp {^(fit_\w+|agreement_mv|sfdr_db|model_code) = (\S+)$} $line - name value]} {
+        if {[regexp {^(fit_\w+|offset_at_code_\d+|agreement_mv|sfdr_db|model_code) = (\S+)$} $line - name value]} {
             if {$name ni $names} { lappend names $name }
             dict set values $corner $name $value
         }
@@ -28,7 +28,7 @@ foreach corner $corners {
     }
 }
 
-# print the fits, the code and the figures side by side
+# print the fits (the offsets simulated at nine codes among them), the code and the figures side by side
 puts [format "%-28s[string repeat { %12s} [llength $corners]]" figure {*}$corners]
 foreach name $names {
     set row {}
