@@ -3,20 +3,20 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
-set runs [file join $root build signoff spuhold.sim.model spec model]
+set runs [file join $root build signoff]
 
 # read each corner's printed figures
 set names {}
 set values [dict create]
 foreach corner $corners {
-    set log [file join $runs $corner command.log]
+    set log [file join $runs model-$corner spec model $corner command.log]
     if {![file readable $log]} {
         puts stderr "model_table: no log at $corner ($log)"
         exit 1
     }
     set handle [open $log r]
     foreach line [split [read $handle] "\n"] {
-        if {[regexp {^(fit_\w+|agreement_mv|sfdr_db|model_code) = (\S+)$} $line - name value]} {
+        if {[regexp {^(fit_\w+|offset_at_code_\d+|agreement_mv|sfdr_db|model_code) = (\S+)$} $line - name value]} {
             if {$name ni $names} { lappend names $name }
             dict set values $corner $name $value
         }
@@ -28,7 +28,7 @@ foreach corner $corners {
     }
 }
 
-# print the fits, the code and the figures side by side
+# print the fits (the offsets simulated at nine codes among them), the code and the figures side by side
 puts [format "%-28s[string repeat { %12s} [llength $corners]]" figure {*}$corners]
 foreach name $names {
     set row {}
@@ -40,7 +40,7 @@ foreach name $names {
 
 # the samples of each corner, model against transistors
 foreach corner $corners {
-    set log [file join $runs $corner command.log]
+    set log [file join $runs model-$corner spec model $corner command.log]
     set handle [open $log r]
     set text [read $handle]
     close $handle
