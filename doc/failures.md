@@ -138,7 +138,7 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **Held-offset spread at the ends of the ranges.** At the ends of `make drift` (tt at -20 C and 1.71 V, and at 85 C and 1.89 V, commit 21c90c2, extracted core) the held offset spread over four hold phases by 0.294 and 0.163 mV against the project's 0.1 mV, which is met at the three signed corners. The cause was not looked for at the ends; at tt a spread of this kind in a mismatch sample is numerical (see "Held-offset spread over mismatch samples at the default tolerance"), but that was not checked by a run at the ends. The worst held error at both ends is still within 1.5 mV.
 
-**READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, first run of this session) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
+**READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, the first run of that target) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
 
 **A one-corner run recorded as make corners.** The ramp at ss_cold alone, started by hand with `tclsh scripts/macro_run.tcl corners typ ss_cold 0`, wrote a record headed "make corners" (`doc/runs/corners_ss_cold.txt`), because the script named the make target after its first argument whatever the corners were. The Makefile's targets now pass their own command line to the script (MAKE_COMMAND), and a run started by hand is recorded as "run by hand" (as `doc/runs/corners_ff_hot.txt` is).
 
