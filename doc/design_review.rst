@@ -59,7 +59,7 @@ First review
      - The trim correction is a current ratio and scales with I/gm, while the pair's threshold mismatch does not. A part calibrated at -20 C and held at 85 C keeps part of its mismatch, which no locked row sees because each calibrates and holds at one corner.
      - serious
      - The inversion coefficient of R8 cuts the drift to about 0.18 of the mismatch, and drift has its own line in the held-error budget.
-     - ``make drift`` (calibrate at -20 C, force the code, ramp at 85 C on the same sample, and the reverse). It is not built yet and stands in ``signoff/pending``.
+     - ``make drift`` (calibrate at -20 C, force the code, hold the sequence at 85 C on the same sample, and the reverse), and the project's ``drift_dc`` row. ``make drift`` has run on the nominal part of the present design only (``doc/runs/drift.txt``); the six mismatch samples stand in ``signoff/pending``.
    * - R10
      - A stop at 78 counted cycles after the two-flop release puts READY just past cycle 80 when reset rises a few ns after a logic clock edge.
      - moderate
@@ -222,12 +222,12 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - The landing CI runs took 79 to 103 minutes of their 120, which leaves no room for the drift bench, the model and the logic. Of a macro run's CPU time, 78 % of the time points follow the converter stand-in's edges, and the 8,117 extracted capacitors take about 43 %.
      - moderate
      - The extracted couplings among nets that only logic cells drive (TRIM_B lines and the trim units' select nodes) are merged to VSS, with every net keeping its total. Any change to the macro's time points is judged with a pair of runs at reltol 1e-4.
-     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output).
+     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output). The mismatch samples at ss_cold and ff_hot, which only the residual-offset rows judge, end after the residual offset. The CI rehearsal of 663d1de, with the model and the logic bench, took 5,417 s.
    * - D5
      - The held-offset spread (0.1 mV) was judged on the macro bench at the default tolerance, whose numerical alternation reads up to 0.480 mV in ``make mc`` and 0.413 mV in tt sample 2 of a CI run, against 0.022 mV at reltol 1e-4.
      - moderate
      - The spread and the comparator's disturbance are judged on a short bench at a fixed code at reltol 1e-4, at the signed corners in CI and over the mismatch samples in ``make mc``. The macro bench still prints its own spread.
-     - The project's ``held_offset_spread`` and ``comparator_disturbance`` rows on ``benches/hold_fixed.sp`` (code 32, reltol 1e-4) at every corner, with the macro bench's spread printed beside them as a stretch row. Open: ``make mc`` does not yet run the fixed-code bench over its samples.
+     - The project's ``held_offset_spread`` and ``comparator_disturbance`` rows on ``benches/hold_fixed.sp`` (code 32, reltol 1e-4) at every corner, with the macro bench's spread printed beside them as a stretch row. ``make mc`` runs the fixed-code bench over its samples, and has not run yet.
    * - D6
      - ``startup`` measured when OUT and VNW stop moving against their own last value, so an output stuck at a rail, or still drifting at the end of the window, read as settled.
      - moderate

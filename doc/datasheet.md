@@ -58,34 +58,39 @@ The cycles to READY, the final code and the offset before trim at each corner ar
 
 ## Results
 
-The results below come from the CI run of commit 9db7d90 (`.ci/run` on a fresh clone, the whole `signoff run` of both configurations). Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". No figure comes from a model, because the model is not built yet. A limit marked as the project's own is not a row of the specification.
+The results below come from the CI rehearsal of commit 663d1de (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 5,417 s). Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
-| Held error over the macro bench's 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.108 | 0.355 | 0.756 (tt sample 1), 1.167 at ss_cold sample 6, which no row judges |
-| Residual offset after calibration (mV) | at most 0.8 (stretch 0.3) | 0.449 | 0.093 | 0.218 | 0.706 (ss_cold sample 6) |
-| Cycles to READY | at most 80 | 15 | 8 | 17 | 33 (ss_cold sample 3) |
-| Final code | | 39 | 33 | 40 | 14 to 41 |
-| Offset before trim, at code 32 (mV) | reported | -1.82 | -0.49 | -2.93 | -3.24 to +5.40 |
-| Held-offset spread over four hold phases at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.014 | 0.001 | 0.014 | |
-| Comparator disturbance at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.004 | 0.001 | 0.001 | |
+| Held error over the macro bench's 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.393 | 0.345 | 0.756 (tt sample 1; the samples at ss_cold and ff_hot end after the residual offset) |
+| Residual offset after calibration (mV) | at most 0.8 (stretch 0.3) | 0.453 | 0.009 | 0.240 | 0.416 (ff_hot sample 4) |
+| Cycles to READY | at most 80 | 15 | 8 | 15 | 31 (ss_cold sample 3) |
+| Final code | | 39 | 33 | 40 | 13 to 41 |
+| Offset before trim, at code 32 (mV) | reported | -2.00 | -0.14 | -2.93 | -3.14 to +5.42 |
+| Held-offset spread over four hold phases at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.013 | 0.002 | 0.013 | |
+| Comparator disturbance at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.002 | 0.000 | 0.001 | |
 | Supply current after calibration, bias current included (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
-| Largest trim step (mV) | at most 0.5 | 0.377 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63) |
+| Largest trim step (mV) | at most 0.5 | 0.415 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63) |
 | Trim steps against the direction of the code | 0 | 0 | 0 | 0 | |
 | Trim range (mV) | 3 sigma of the offset before trim, about 7.9 | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 | |
 | DC drift of the offset at one code over the four ends of the ranges (mV) | at most 0.5 (the project's own) | 0.748 | 0.776 | 0.898 | |
+| Model against transistors, held error over the sequence (mV) | at most 0.3 | 0.191 | 0.364 | 0.113 | |
+| SFDR at 1 MS/s near Nyquist, on the model (dB) | at least 66 (stretch) | 87.3 | 84.7 | 90.6 | |
 | Supply rejection at 100 kHz in hold (dB) | at least 40 | 63.5 | 51.6 | 66.2 | |
 | Phase margin into 1 pF, worst of 0.3, 0.55 and 0.8 V at codes 0, 32 and 63 (degrees) | at least 55 | 64.2 | 68.5 | 58.2 | |
 | Smallest crossover (MHz) | | 7.88 | 7.37 | 8.05 | |
 | Mirror pole over crossover, smallest | 3 in the design plan | 2.29 | 1.82 | 1.90 | |
-| Start-up after the supply ramp, final state judged (µs) | at most 10 | 1.74 | 2.18 | 1.38 | |
+| Start-up after the supply ramp, final state judged (µs) | at most 10 | 1.75 | 2.18 | 1.40 | |
 | Comparator input-referred noise, estimated from .noise (µV rms) | at most 300 | 84.6 | 68.9 | 107.1 | |
 | Smallest clock separation (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
+| Logic bench around the model, Icarus (failures of 158 cases) | 0 | 0 | | | |
 | Calibration walk cases that miss their code, Icarus (failures) | 0 | 0 | | | |
 | Logic outputs unknown after reset, Icarus | 0 | 0 | | | |
 | Logic worst setup slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 93.6 | | | |
 | Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
+
+The trim step at tt reads 0.415 mV because the trim bench solves with KLU, which puts code 61 0.04 mV lower than the default solver does. The model misses its 0.3 mV at ss_cold, where the transistors' sampled level alternates from cycle to cycle with the converter's two-cycle pattern of supply edges, which the model does not contain.
 
 The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The mismatch column covers six fixed-seed mismatch samples at each of the three corners. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
 
@@ -139,7 +144,7 @@ The picture is `build/layout/spuhold_core.gds` from `make build` at commit 632cd
 | Power from VDD after calibration, 10 µA bias current included (µW) | 281 | 263 | 302 |
 | Logic, routed, typical Liberty corner, OpenSTA default activity (µW) | 11.1 | | |
 
-The analog power is the supply current of the results table times the corner's supply. That current comes from the macro bench in the CI run of 9db7d90 on the extracted core and bias, averaged after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice, so its power from the routed flow in the same run must be added.
+The analog power is the supply current of the results table times the corner's supply. That current comes from the macro bench in the CI rehearsal of 663d1de on the extracted core and bias, averaged over four cycles after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice, so its power from the routed flow in the same run must be added.
 
 ## Curves
 
@@ -165,12 +170,11 @@ Held error of every sample of the macro bench's sequence against its input, from
 
 Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 
-- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), and `make drift` has not run on the present design.
-- The real-number model, its fits, `make model`, the model's agreement row, the SFDR stretch row on the model and the planted fault that must move a figure of the model are not built.
-- The logic's self-checking bench around the model is not built, so `make rtl` fails.
-- The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.449 mV) or over the mismatch samples (up to 0.706 mV).
+- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). `make drift` has run on the nominal part alone (see Drift over temperature and supply).
+- The model misses its 0.3 mV agreement at ss_cold (0.364 mV), and the planted fault that must move a figure of the model is not built.
+- The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
-- The CI does not fit in its two hours (the CI run of 9db7d90 took 9,345 s).
+- The CI rehearsal took 5,417 s of its two hours, against the plan's aim of 30 minutes.
 - `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.
 - The curves are plotted at tt only. The held-error curve at ss_cold and ff_hot and the other curves at every corner need their `signoff sim` runs first.
