@@ -360,7 +360,9 @@ puts "model_code = $code"
 # The transistor run holds the same levels as the model, one cycle each from the calibration level.
 # It is the bench's longest run (about 48 s of CPU a simulated microsecond with the converter's edges),
 # so it has no cycle beyond the sequence. Gear integration, as in the macro bench, because the trapezoidal
-# rule at the default tolerance put H 1.1 mV higher at tt than Gear or a tolerance of 1e-4 did.
+# rule at the default tolerance put H 1.1 mV higher at tt than Gear or a tolerance of 1e-4 did. Gear at
+# the default tolerance still left the sampled level alternating by about 0.5 mV from cycle to cycle at
+# ss_cold, which a tolerance of 1e-4 removes, so the run takes it at about 2.5 times the CPU.
 set points {0 0.55}
 set previous 0.55
 set reads {}
@@ -385,6 +387,7 @@ for {set unit 0} {$unit < 63} {incr unit} {
 write_deck sequence "[deck_head {model agreement: sampler, hold capacitor and buffer over the macro bench's sequence}]
 .include $root/benches/converter.spice
 .option method=gear
+.option reltol=1e-4
 
 Vsupply supply 0 {vdd}
 Rsupply supply supply_r 1

@@ -143,7 +143,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an empty HOME on this machine (8 cores), which exited 0 after 5,417 s: 3 minutes of build and tests, the macro's spec check 5,152 s and its faults 233 s, with the core's sign-off beside it. For its first half hour one scratch simulation of `make drift` ran beside it, and two more at the lowest priority. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 31 of 33 rows met; the two others, `model_agreement` (at ss_cold) and `drift_dc`, are in `signoff/pending`. Both planted faults of this configuration were caught. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an empty HOME on this machine (8 cores), which exited 0 after 5,417 s: 3 minutes of build and tests, the macro's spec check 5,152 s and its faults 233 s, with the core's sign-off beside it. For its first half hour one scratch simulation of `make drift` ran beside it, and two more at the lowest priority. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 31 of 33 rows met; the two others, `model_agreement` (at ss_cold) and `drift_dc`, were in `signoff/pending`. The model's transistor run then moved to reltol 1e-4 (see below the table), which meets `model_agreement` at every corner, and that change has not run in a whole CI. Both planted faults of this configuration were caught. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -158,7 +158,7 @@ The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an
 | Largest trim step (mV) | at most 0.5 | 0.415 | 0.352 | 0.388 | 0.404 (ff_hot, codes 40 to 63, the project's own row) |
 | Trim range (mV) | 3 sigma of the offset before trim (about 7.9) | -9.39 to +10.80 | -8.21 to +10.55 | -10.25 to +10.60 | |
 | DC drift over the four ends of the ranges (mV) | at most 0.5 (the project's own) | 0.748 | 0.776 | 0.898 | |
-| Model against transistors, held error over the sequence (mV) | at most 0.3 | 0.191 | 0.364 | 0.113 | |
+| Model against transistors, held error over the sequence (mV) | at most 0.3 | 0.085 | 0.054 | 0.109 | |
 | SFDR near Nyquist on the model (dB) | at least 66 (stretch) | 87.3 | 84.7 | 90.6 | |
 | Supply rejection (dB) | at least 40 | 63.5 | 51.6 | 66.2 | |
 | Phase margin, worst of 0.3, 0.55 and 0.8 V at codes 0, 32 and 63 (degrees) | at least 55 | 64.2 | 68.5 | 58.2 | |
@@ -169,7 +169,7 @@ The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an
 | Clock separations, smallest (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
 | Logic bench around the model, reset test, walk test (failures, unknown outputs) | 0 | 0, 0, 0 | | | |
 
-The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
+The model's agreement is that of its transistor run at reltol 1e-4: at the default tolerance the CI rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The ss_cold figure comes from `signoff sim signoff/spuhold.toml model --corner ss_cold` on the changed bench, and the tt and ff_hot figures from the rehearsal's own transistor decks run again at reltol 1e-4 and compared with its model samples. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 
@@ -180,7 +180,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part of this design alone (see Temperature and supply after calibration).
-- The model agrees with the transistors within 0.19 mV at tt and 0.11 mV at ff_hot, but 0.364 mV at ss_cold against 0.3 mV, where the transistors' sampled level alternates from cycle to cycle with the converter's two-cycle pattern of supply edges, which the model does not contain. The planted fault that must move a figure of the model is not built.
+- The planted fault that must move a figure of the model is not built.
 - The CI fits, but not the plan's aim. The CI rehearsal of 663d1de took 5,417 s of its two hours: each macro run took 708 to 1,900 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.

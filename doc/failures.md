@@ -201,6 +201,8 @@ No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_h
 
 **One trim code moved by the solver.** With KLU the trim bench at tt reads code 61 0.04 mV lower than without it (10.005 against 10.045 mV; every other code agrees within 0.1 µV), so its largest step at tt reads 0.415 mV where the CI run of 9db7d90, without KLU, read 0.377 mV (`signoff sim signoff/spuhold.toml trim --corner tt` on commit 632cdb8, and a scratch copy of that run without `.option klu`). At ff_hot, where the row binds, both solvers gave the same offsets to the last printed digit. Which of the two operating points at code 61 is the better converged one has not been found, and both steps are within the 0.5 mV row.
 
+**Model agreement missed at ss_cold by a numerical alternation.** The model bench's transistor run read the sampled level alternating from one cycle to the next by about 0.5 mV at ss_cold (H minus input -1.71, -1.14, -1.60, -1.12 mV and so on), with the converter stand-in's two-cycle pattern, and the agreement read 0.364 mV against 0.3 mV (CI rehearsal of 663d1de, Gear at the default tolerance). The same transistor deck at reltol 1e-4 gives -1.43, -1.48, -1.37, -1.48, -1.44, -1.46 and -1.45 mV, and the agreement 0.054 mV (`signoff sim signoff/spuhold.toml model --corner ss_cold` on the changed bench; its transistor run took 590 s of CPU against about 300 s). The rehearsal's tt and ff_hot decks at reltol 1e-4 give 0.085 and 0.109 mV against 0.191 and 0.113 mV. The model's transistor run now uses reltol 1e-4.
+
 ## Benches that could not fail
 
 **Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
