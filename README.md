@@ -91,7 +91,7 @@ A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, wi
 
 ## Temperature and supply after calibration
 
-The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners in the same run), that puts the nominal part at up to about 1.4 mV when it is calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. This is an estimate from DC offsets and from held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has not run on this design (`signoff/pending`).
+The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners in the same run), that puts the nominal part at up to about 1.4 mV when it is calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. This is an estimate from DC offsets and from held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has run on the nominal part of this design at tt (`doc/runs/drift.txt`, extracted core and bias). Calibrated at -20 C and 1.71 V and held at 85 C and 1.89 V, the worst held error is 0.619 mV. Calibrated at the hot end (code 40, against code 38 at the cold end) and held cold, the record reads 2.054 mV, but its check at the cold end misses the walked run by 0.51 mV, and single samples there jump by about 1 mV at the default tolerance. The same forced-code hold at reltol 1e-4 (a scratch copy of that run's deck) holds a residual offset of 1.203 mV with a spread of 0.009 mV, and a worst held error of 1.285 mV, so the nominal part stays within 1.5 mV with 0.2 mV to spare, and the drift takes most of the budget. The six mismatch samples have not run (`signoff/pending`).
 
 ## Changes from the plan
 

@@ -100,14 +100,14 @@ The part calibrates once at power-up, so its code must serve wherever the temper
 
 The `drift_dc` row measures, at the process of each corner, the largest change of the offset at one code between any two of the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. Its figures in the results table exceed the project's own 0.5 mV at every corner. The part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the three corners in the same run), this gives an estimate of about 1.4 mV for the nominal part calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. These are estimates from DC offsets and from held errors at fixed conditions.
 
-`make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse. It has not run on the present design. Its last record was made at commit 21c90c2 on an earlier design (178-unit trim stacks, trim gates switched to VDD, the comparator before it opened its inputs in track, kit cells without junctions), on the nominal part at tt only, with the extracted core and bias.
+`make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse. Its record of the present design (commit 891c445, `doc/runs/drift.txt`) covers the nominal part at tt, with the extracted core and bias.
 
 | Calibrated at | Held at | Code | Worst held error (mV) |
 |---|---|---|---|
-| -20 C, 1.71 V | 85 C, 1.89 V | 35 | 1.335 |
-| 85 C, 1.89 V | -20 C, 1.71 V | 38 | 0.969 |
+| -20 C, 1.71 V | 85 C, 1.89 V | 38 | 0.619 |
+| 85 C, 1.89 V | -20 C, 1.71 V | 40 | 2.054 at the default tolerance, 1.285 at reltol 1e-4 |
 
-In that record the macro bench's own signoff runs at both ends also ended non-zero. The run over six mismatch samples on the present design is pending.
+At the cold end the default tolerance is not good enough: the forced-code check missed the walked run by 0.51 mV, and single samples jump by about 1 mV. The same hold at reltol 1e-4 (a scratch copy of the record's deck) holds a residual offset of 1.203 mV with a spread of 0.009 mV, so the drift from the hot code takes most of the 1.5 mV. The run over six mismatch samples is pending.
 
 ## Behaviour on bad inputs
 
