@@ -203,6 +203,8 @@ No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_h
 
 **Model agreement missed at ss_cold by a numerical alternation.** The model bench's transistor run read the sampled level alternating from one cycle to the next by about 0.5 mV at ss_cold (H minus input -1.71, -1.14, -1.60, -1.12 mV and so on), with the converter stand-in's two-cycle pattern, and the agreement read 0.364 mV against 0.3 mV (CI rehearsal of 663d1de, Gear at the default tolerance). The same transistor deck at reltol 1e-4 gives -1.43, -1.48, -1.37, -1.48, -1.44, -1.46 and -1.45 mV, and the agreement 0.054 mV (`signoff sim signoff/spuhold.toml model --corner ss_cold` on the changed bench; its transistor run took 590 s of CPU against about 300 s). The rehearsal's tt and ff_hot decks at reltol 1e-4 give 0.085 and 0.109 mV against 0.191 and 0.113 mV. The model's transistor run now uses reltol 1e-4.
 
+**make drift's check missed at the cold end.** On the nominal part of commit 891c445 (`doc/runs/drift.txt`), the forced-code hold at -20 C and 1.71 V with the code found there read a worst held error of 0.908 mV against 1.416 mV in the walked run, over the 0.1 mV that the check allows, and single samples of both runs jumped by about 1 mV while their neighbours read 0.04 to 0.5 mV. The hold with the hot end's code read 2.054 mV. That hold run again at reltol 1e-4 (scratch copy of its deck with signoff's ngspice settings) reads 1.156 to 1.285 mV over the seven samples and a residual offset of 1.203 mV with a spread of 0.009 mV, so the jumps are the default tolerance's at the cold end. The scripts of `make drift` still run at the default tolerance, so their check fails there; the drift row in `signoff/pending` quotes the reltol 1e-4 figure.
+
 ## Benches that could not fail
 
 **Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
