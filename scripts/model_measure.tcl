@@ -6,10 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
-                  && ![string match -nocase *inf* $text]}]
-}
+source [file join [file dirname [file normalize [info script]]] sequence.tcl]
 
 proc read_lines {path} {
     if {![file readable $path]} { fail "cannot read $path" }
@@ -19,50 +16,17 @@ proc read_lines {path} {
     return $lines
 }
 
-# held samples between "sequence_begin N VDD PREVIOUS_MV" and "sequence_end", as {vin_mv vout_mv} by index
-proc read_sequence {path} {
-    set expected -1
-    set finished 0
-    set samples [dict create]
-    foreach line [read_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            sequence_begin {
-                if {$expected >= 0} { fail "second sequence_begin in $path" }
-                if {[llength $words] != 4 || ![string is integer -strict [lindex $words 1]]} {
-                    fail "garbled line in $path: $line"
-                }
-                set expected [lindex $words 1]
-            }
-            sample {
-                if {$expected < 0 || $finished} { fail "sample outside the sequence in $path: $line" }
-                lassign $words - index vin_mv vout_mv
-                if {[llength $words] != 4 || ![string is integer -strict $index]
-                    || ![is_number $vin_mv] || ![is_number $vout_mv]} {
-                    fail "garbled line in $path: $line"
-                }
-                if {[dict exists $samples $index]} { fail "sample $index twice in $path" }
-                dict set samples $index [list $vin_mv $vout_mv]
-            }
-            sequence_end {
-                if {$expected < 0} { fail "sequence_end before sequence_begin in $path" }
-                set finished 1
-            }
-        }
-    }
-    if {$expected < 1} { fail "no sequence in $path" }
-    if {!$finished} { fail "the sequence in $path is cut off" }
-    for {set index 0} {$index < $expected} {incr index} {
-        if {![dict exists $samples $index]} { fail "sample $index missing in $path" }
-    }
-    if {[dict size $samples] != $expected} { fail "$path holds [dict size $samples] of $expected samples" }
-    return $samples
+# held samples of a log, as {vin_mv vout_mv} by index
+proc held_samples {path} {
+    if {[catch {read_sequence [read_lines $path]} sequence]} { fail "$sequence in $path" }
+    if {[dict get $sequence skipped] ne ""} { fail "$path holds no sequence: [dict get $sequence skipped]" }
+    return [dict get $sequence samples]
 }
 
 # largest difference in held error (output minus input) over the same sequence
 proc agreement {model_path transistor_path} {
-    set model [read_sequence $model_path]
-    set transistor [read_sequence $transistor_path]
+    set model [held_samples $model_path]
+    set transistor [held_samples $transistor_path]
     if {[dict size $model] != [dict size $transistor]} {
         fail "the model holds [dict size $model] samples and the transistors [dict size $transistor]"
     }

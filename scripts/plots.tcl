@@ -6,10 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
-                  && ![string match -nocase *inf* $text]}]
-}
+source [file join [file dirname [file normalize [info script]]] sequence.tcl]
 
 proc read_text {path} {
     if {![file readable $path]} { error "cannot read $path" }
