@@ -23,10 +23,20 @@ set vdd $env(SIGNOFF_VDD)
 file mkdir $work
 puts "model_bench: corner $env(SIGNOFF_CORNER), $vdd V, working in $work"
 
-# sequence of the macro bench, and the tone near Nyquist
+# sequence of the macro bench from its own stimulus, and the tone near Nyquist
 # The record is 4096 samples, with 2047 periods so that every sample falls on its own phase. The model
 # steps every 2 ns for it (1 ns elsewhere), which keeps the record near 25 s of CPU in Icarus.
-set levels {0.300 0.800 0.300 0.760 0.445 0.425 0.405}
+set levels {}
+set handle [open [file join $root benches macro_stimulus.spice] r]
+set stimulus [read $handle]
+close $handle
+foreach {- level} [regexp -all -line -inline {^\+ \d+\.512, \S+, \d+\.517, ([0-9.]+),$} $stimulus] {
+    lappend levels $level
+}
+if {![regexp -line {^\.param sequence_samples = (\d+)$} $stimulus - count] || $count != [llength $levels]
+    || $count == 0} {
+    fail "benches/macro_stimulus.spice gives [llength $levels] levels, not its sequence_samples"
+}
 set record_samples 4096
 set record_periods 2047
 

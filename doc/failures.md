@@ -124,7 +124,7 @@ At ss_cold, mismatch sample 4, an earlier CI run read a residual offset of 0.711
 4. Merging to VSS the 3621 capacitors between two nets that only logic drives (TRIM_B lines and the units' select nodes), with each value added to both nets' capacitance to VSS, made the first 6 µs of the CI's tt deck 1.19 times faster at the default tolerance (145 against 173 s of analysis) and 1.16 times faster at reltol 1e-4 (408 against 475 s), two runs at once beside other runs on the machine. At reltol 1e-4, with the walk replaced by fixed steps from code 32 to 33 and 34, the held output moved by at most 0.0017 mV over six hold phases (`doc/runs/reduced_netlist.txt`, scratch copies of the deck, extracted core). Taken: `make build` writes the reduced netlist with `layout/reduce.tcl`, and the macro's benches simulate it.
 5. A converter stand-in with the same 0.2 ns edges from a B source, which sets no breakpoints, made the same 6 µs on the reduced core 1.37 times faster at the default tolerance, with every edge still there. At reltol 1e-4 it was no faster (431 against 432 s) and moved the held output by at most 0.0021 mV, but at the default tolerance the held output alternated from one hold phase to the next by up to 0.23 mV at one code, against 0.07 mV with the PWL source (scratch copies of the deck, `doc/runs/reduced_netlist.txt`). Not taken, because the CI's runs use the default tolerance and the held-offset spread row allows 0.1 mV.
 6. Device bypass again, on the design of commit 632cdb8 (VON trim gates, the switched comparator, the extracted kit cells), judged by a pair at reltol 1e-4: the first 9 µs of the CI's tt deck took 803 s with it against 971 s without (1.21 times faster; 429 against 505 s at the default tolerance), but from 6 µs on the held output at the end of each hold phase moved by 0.30 to 0.32 mV, one step of the walk, against the 0.02 mV that a change of the macro's time points may move it (scratch copies of the deck, six runs beside the CI's own benches). Not taken.
-7. The twelve mismatch samples at ss_cold and ff_hot serve only the residual-offset rows (`residual_offset_mismatch`, its stretch row and the offset before trim), so their runs now end six cycles after READY, once the residual offset and the supply current are read, instead of after the 7-sample sequence. The bench's stimulus decides it from the run itself (mismatch on and a temperature other than the typical corner's 27 C), the run prints why it skipped its sequence, and `scripts/held_error.tcl` then prints no held error. The nominal runs at every corner and the six samples at tt, which the held-error rows judge, keep the whole sequence, and the decks that the scripts write (`make mc`, `make drift`, `make corners`) hold it in every run. Each of those twelve runs is about 6.5 µs shorter, about a fifth of its length.
+7. The twelve mismatch samples at ss_cold and ff_hot serve only the residual-offset rows (`residual_offset_mismatch`, its stretch row and the offset before trim), so their runs now end six cycles after READY, once the residual offset and the supply current are read, instead of after the 7-sample sequence. The bench's stimulus decides it from the run itself (mismatch on and a temperature other than the typical corner's 27 C), the run prints why it skipped its sequence, and `scripts/held_error.tcl` then prints no held error. The nominal runs at every corner and the six samples at tt, which the held-error rows judge, keep the whole sequence, and the decks that the scripts write (`make mc`, `make drift`, `make corners`) hold it in every run. Each of those twelve runs is about 6.5 µs shorter, about a fifth of its length. The two sources that decide it add no time point: the first 9 µs of the CI's tt deck at reltol 1e-4 with and without them (scratch copies, the same ngspice settings for both) held the same output at the end of all six hold phases to the last printed digit (548.275 to 551.338 mV).
 
 The time lies in the devices and the time points, which the converter's 23 edges a cycle set (each rings the supply for 30 to 45 points). The sequence after calibration is now 7 samples instead of 30, so a run is about 17 µs plus its walk. A first cut to 12 samples (with both 2 mV steps after a full-scale one) was projected from the runs of its CI rehearsal to take about 111 minutes in all, too close to the CI's two hours, and was stopped. With 7 samples the CI run of 640f199 took 107 minutes (macro runs of 18 to 37 minutes). A trim bench that swept the code by a DC sweep instead of an operating point for each code was tried to shorten the fault's run, and it was no faster (scratch runs), so it was not kept. Tried again with B sources on the 260-unit stacks at ff_hot, it took 358 s against the trim bench's 333 s in the CI run of fbb08ca, with the same offsets to the last printed digit, because every code still fell back to gmin stepping (with itl2 raised to 300 as well). This does not reach the plan's 6 minutes, and `macro_cpu_time` stays in `signoff/pending`.
 
