@@ -169,7 +169,7 @@ The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an
 | Clock separations, smallest (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
 | Logic bench around the model, reset test, walk test (failures, unknown outputs) | 0 | 0, 0, 0 | | | |
 
-The model's agreement is that of its transistor run at reltol 1e-4: at the default tolerance the CI rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The ss_cold figure comes from `signoff sim signoff/spuhold.toml model --corner ss_cold` on the changed bench, and the tt and ff_hot figures from the rehearsal's own transistor decks run again at reltol 1e-4 and compared with its model samples. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
+The model's agreement is that of its transistor run at reltol 1e-4: at the default tolerance the CI rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The ss_cold and tt figures come from `signoff sim signoff/spuhold.toml model --corner ss_cold` and `--corner tt` on the changed bench (800 and 829 s of CPU), and the ff_hot figure from the rehearsal's own transistor deck run again at reltol 1e-4 and compared with its model samples. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 

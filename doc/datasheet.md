@@ -90,7 +90,7 @@ The results below come from the CI rehearsal of commit 663d1de (`.ci/run` on a f
 | Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
 
-The trim step at tt reads 0.415 mV because the trim bench solves with KLU, which puts code 61 0.04 mV lower than the default solver does. The model's agreement is that of its transistor run at reltol 1e-4, which came after the rehearsal: the ss_cold figure from a `signoff sim` run of the changed model bench, the tt and ff_hot figures from the rehearsal's own transistor decks run again at that tolerance. At the default tolerance the rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold.
+The trim step at tt reads 0.415 mV because the trim bench solves with KLU, which puts code 61 0.04 mV lower than the default solver does. The model's agreement is that of its transistor run at reltol 1e-4, which came after the rehearsal: the ss_cold and tt figures from `signoff sim` runs of the changed model bench, the ff_hot figure from the rehearsal's own transistor deck run again at that tolerance. At the default tolerance the rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold.
 
 The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The mismatch column covers six fixed-seed mismatch samples at each of the three corners. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
 
