@@ -248,6 +248,34 @@ plot [join $lines ", "]
                     lappend lines "'$work/held_error.dat' index [llength $lines] with points pt 7 ps 0.8 title '$corner'"
                 }
                 write_data $work/held_error.dat $blocks
+                # the same samples in the order that the sequence applies them, with the input level
+                set sequence {}
+                foreach rows $blocks {
+                    set numbered {}
+                    set index 0
+                    foreach row $rows { lappend numbered [list $index {*}$row]; incr index }
+                    lappend sequence $numbered
+                }
+                write_data $work/held_sequence.dat $sequence
+                set seq_lines [list "'$work/held_sequence.dat' index 0 using 1:2 axes x1y2 with histeps lc rgb 'gray60' title 'input (right axis)'"]
+                for {set index 0} {$index < [llength $corners]} {incr index} {
+                    lappend seq_lines "'$work/held_sequence.dat' index $index using 1:3 with linespoints pt 7 ps 0.7 title '[lindex $corners $index]'"
+                }
+                set png $out/held_sequence.png
+                gnuplot "[terminal $png]set title '[title_of macro $corners $descriptions]'
+set xlabel 'sample number in the held sequence'
+set ylabel 'held error (mV)'
+set yrange \[-2:2\]
+set y2label 'input at the sampling instant (mV)'
+set y2range \[0:1000\]
+set y2tics 100
+set ytics nomirror
+set key bottom right box opaque
+set arrow from graph 0, first 1.5 to graph 1, first 1.5 nohead dt 2
+set arrow from graph 0, first -1.5 to graph 1, first -1.5 nohead dt 2
+plot [join $seq_lines ", "]
+"
+                lappend written $png
                 set png $out/held_error.png
                 gnuplot "[terminal $png]set title '[title_of macro $corners $descriptions]'
 set xlabel 'input at the sampling instant (mV)'
