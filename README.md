@@ -180,7 +180,6 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part of this design alone (see Temperature and supply after calibration).
-- The planted fault that must move a figure of the model is not built.
 - The CI fits, but not the plan's aim. The CI rehearsal of 663d1de took 5,417 s of its two hours: each macro run took 708 to 1,900 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.

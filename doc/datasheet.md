@@ -171,7 +171,6 @@ Held error of every sample of the macro bench's sequence against its input, from
 Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). `make drift` has run on the nominal part alone (see Drift over temperature and supply).
-- The planted fault that must move a figure of the model is not built.
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
 - The CI rehearsal took 5,417 s of its two hours, against the plan's aim of 30 minutes.
