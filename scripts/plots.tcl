@@ -167,9 +167,43 @@ proc write_data {path blocks} {
     close $channel
 }
 
+# gnuplot prints nothing for a good plot; a warning (a data block it skipped, for one) is an error
 proc gnuplot {script} {
     if {[auto_execok gnuplot] eq ""} { error "gnuplot is not installed (apt-get install -y gnuplot-nox)" }
-    exec gnuplot << $script 2>@1
+    set said [exec gnuplot << $script 2>@1]
+    if {[string trim $said] ne ""} { error "gnuplot: $said" }
+}
+
+# the supply-rejection curves: VOUT and H of each corner, from that corner's data block
+proc psrr_lines {data corners} {
+    set lines {}
+    set index 0
+    foreach corner $corners {
+        lappend lines "'$data' index $index using 1:(-\$2) with lines lw 2 title '$corner, VOUT'"
+        lappend lines "'$data' index $index using 1:(-\$3) with lines dt 2 title '$corner, H'"
+        incr index
+    }
+    return $lines
+}
+
+# the loop curves: nine a corner in one colour, with the corner's name on the first
+proc loop_lines {data corners cases column} {
+    set colours {#9400d3 #009e73 #e69f00 #56b4e9 #d55e00}
+    set lines {}
+    set index 0
+    set number 0
+    foreach corner $corners {
+        set colour [lindex $colours [expr {$number % [llength $colours]}]]
+        set first 1
+        foreach case $cases {
+            set title [expr {$first && $column == 2 ? "title '$corner'" : "notitle"}]
+            lappend lines "'$data' index $index using 1:$column with lines lc rgb '$colour' $title"
+            set first 0
+            incr index
+        }
+        incr number
+    }
+    return $lines
 }
 
 proc title_of {bench corners descriptions} {
@@ -305,26 +339,32 @@ plot [join $lines ", "]
                             puts [format "plots: %s, %d points, %.1f dB at %g Hz" $data [llength $rows] \
                                       [lindex $rows 0 1] [lindex $rows 0 0]]
                             lappend blocks_$corner $rows
-                            set name "$corner, $level V, code $code"
-                            if {[llength $corners] == 1} { set name "$level V, code $code" }
-                            lappend gains "'$work/loop.dat' index $count using 1:2 with lines title '$name'"
-                            lappend phases "'$work/loop.dat' index $count using 1:3 with lines notitle"
+                            if {[llength $corners] == 1} {
+                                lappend gains "'$work/loop.dat' index $count using 1:2 with lines title '$level V, code $code'"
+                                lappend phases "'$work/loop.dat' index $count using 1:3 with lines notitle"
+                            }
                             incr count
                         }
                     }
                 }
+                if {[llength $corners] > 1} {
+                    set cases [lrepeat 9 case]
+                    set gains [loop_lines $work/loop.dat $corners $cases 2]
+                    set phases [loop_lines $work/loop.dat $corners $cases 3]
+                }
                 set blocks {}
                 foreach corner $corners { lappend blocks {*}[set blocks_$corner] }
                 write_data $work/loop.dat $blocks
+                set key_settings "set key outside right font 'sans,7'\nset rmargin 20"
+                if {[llength $corners] > 1} { set key_settings "set key top right" }
                 set png $out/loop_gain.png
                 gnuplot "[terminal $png]set multiplot layout 2,1 title '[title_of stability $corners $descriptions]'
 set logscale x
 set format x '%.0s%c'
 set xrange \[1e3:1e9\]
 set ylabel 'loop gain (dB)'
-set key outside right font 'sans,7'
+$key_settings
 set lmargin 10
-set rmargin 20
 plot [join $gains ", "]
 set ylabel 'loop phase (degrees)'
 set xlabel 'frequency (Hz)'
@@ -348,10 +388,8 @@ unset multiplot
                     puts [format "plots: %s, %d points from %g to %g Hz" $data [llength $rows] \
                               [lindex $rows 0 0] [lindex $rows end 0]]
                     lappend blocks $rows
-                    set index [llength $lines]
-                    lappend lines "'$work/psrr.dat' index $index using 1:(-\$2) with lines lw 2 title '$corner, VOUT'"
-                    lappend lines "'$work/psrr.dat' index $index using 1:(-\$3) with lines dt 2 title '$corner, H'"
                 }
+                set lines [psrr_lines $work/psrr.dat $corners]
                 write_data $work/psrr.dat $blocks
                 set png $out/supply_rejection.png
                 gnuplot "[terminal $png]set title '[title_of psrr $corners $descriptions]'

@@ -84,5 +84,17 @@ check "folder: title names bench, corner and netlists" {[title_of trim tt [list 
 check "folder: fails on a missing corner" {[fails {run_folder $runs trim nocorner}]}
 check "folder: fails on a missing cells file" {[fails {describe_run [run_folder $runs trim ff_hot]}]}
 
+# check that each corner's curves read that corner's data block
+puts "== plot lines"
+set lines [psrr_lines d.dat {tt ss_cold ff_hot}]
+check "psrr: two curves a corner" {[llength $lines] == 6}
+check "psrr: ss_cold reads block 1" {[string match "*index 1 *ss_cold, VOUT*" [lindex $lines 2]] && [string match "*index 1 *ss_cold, H*" [lindex $lines 3]]}
+check "psrr: ff_hot reads block 2" {[string match "*index 2 *ff_hot, H*" [lindex $lines 5]]}
+set lines [loop_lines d.dat {tt ff_hot} [lrepeat 9 case] 2]
+check "loop: nine curves a corner" {[llength $lines] == 18}
+check "loop: ff_hot starts at block 9 with its name" {[string match "*index 9 *title 'ff_hot'" [lindex $lines 9]]}
+check "loop: one name a corner" {[llength [lsearch -all $lines "*title '*"]] == 2}
+check "loop: phases carry no names" {[llength [lsearch -all [loop_lines d.dat {tt ff_hot} [lrepeat 9 case] 3] "*notitle"]] == 18}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -261,6 +261,10 @@ The figures come from `signoff sim signoff/spuhold.toml clockgen` at each corner
 
 **Extracted kit cells cost a tenth of the macro's CPU.** The extracted kit cells carry 15 to 43 wiring capacitors each, a few tenths of a femtofarad apiece, and with 73 trim drivers and the clock generator's cells they added about 1,700 capacitors to each macro run, which with the other changes of this revision brought the CI run of 9db7d90 close to or over its two hours (macro runs of 949 to 2,950 s, against 889 to 2,111 s before). `scripts/stdcells.tcl` now lumps each signal node's capacitance to the rails into one capacitor to VGND and keeps the couplings between signal nodes, which leaves 3 to 19 capacitors a cell. The clock bench at tt gives the same edges to 0.1 ps as the unlumped cells in the CI run of 9db7d90 (BOT falls at 1.374 ns, TRK at 3.916 ns, LCLK rises at 8.043 ns, separations 2.542, 2.393 and 1.734 ns, `signoff sim signoff/spuhold.toml clockgen --corner tt`). Lumping all of them to VGND, couplings included, had moved TRK's fall by 0.29 ns, so the couplings are kept.
 
+## Datasheet plots
+
+**Supply-rejection curves under the wrong corner's name.** Plotted at three corners from the CI rehearsal of 42fcafa, the supply-rejection plot drew four curves instead of six: the curves named ss_cold were ff_hot's data, and ff_hot's were missing. The script took each corner's data block from the number of curves already drawn, two a corner, instead of the number of corners; with tt alone, the only case plotted before, the two agree. gnuplot warned that it skipped a block, and the script passed that on and went on. Each corner's curves now come from its own block (`psrr_lines`, with a test), and any output of gnuplot fails the plot. The loop-gain plot at three corners had the same kind of key with 27 names, and now names each corner once.
+
 ## Runs outside CI
 
 The records of these runs are in `doc/runs/`, each with the command and commit that made it. What follows is what they showed when they were made, with the circuits of their commit, so a figure here can be older than the design.
