@@ -21,13 +21,13 @@ proc run_key {dir} {
     return nominal
 }
 
-# run one bench at one end of the ranges
-proc simulate_end {config bench end out sample_count} {
+# one bench at one end of the ranges, as a run for simulate_together
+proc end_run {config bench end out sample_count} {
     global corner ends
     lassign [dict get $ends $end] temp vdd
     set total [expr {$sample_count + 1}]
     puts "drift: $bench at $corner, $temp C, $vdd V, $sample_count mismatch samples"
-    return [simulate drift $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
+    return [list "drift $bench" $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
         --samples $sample_count]
 }
 
@@ -54,12 +54,16 @@ set fh [open build/drift/drift.toml a]
 puts $fh "\n\[\[bench\]\]\nname = \"drift_cal\"\ndeck = \"build/drift/drift_cal.sp\"\npost = \"tclsh scripts/held_error.tcl\"\nminutes = 75"
 close $fh
 
-# calibrate at each end with the macro bench
+# calibrate at both ends at once with the macro bench
 set failures {}
 set results [dict create]
+set runs {}
 foreach end {cold hot} {
+    lappend runs [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end $samples]
+}
+foreach end {cold hot} status [simulate_together $runs] {
     set out build/signoff/drift-cal-$end
-    if {[simulate_end build/drift/drift.toml drift_cal $end $out $samples]} {
+    if {$status} {
         lappend failures "signoff sim ended non-zero for the macro bench at the $end end (a missed row or a failed run)"
     }
     set codes {}
@@ -92,11 +96,15 @@ foreach end {cold hot} {
     puts "drift: codes found at the $end end: [join $codes {, }]"
 }
 
-# hold at the other end with the code found, and once at the same end as a check
-foreach {bench end from sample_count} [list drift_hold_hot hot cold $samples drift_hold_cold cold hot $samples \
-                                            drift_check cold cold $check_samples] {
+# hold at the other end with the code found, and once at the same end as a check, all at once
+set holds [list drift_hold_hot hot $samples drift_hold_cold cold $samples drift_check cold $check_samples]
+set runs {}
+foreach {bench end sample_count} $holds {
+    lappend runs [end_run build/drift/drift.toml $bench $end build/signoff/drift-$bench $sample_count]
+}
+foreach {bench end sample_count} $holds status [simulate_together $runs] {
     set out build/signoff/drift-$bench
-    if {[simulate_end build/drift/drift.toml $bench $end $out $sample_count]} {
+    if {$status} {
         lappend failures "signoff sim ended non-zero for $bench (a missed row or a failed run)"
     }
     set dirs [lsort [glob -nocomplain -type d $out/spec/$bench/*]]
@@ -157,7 +165,8 @@ lappend lines "scripts/drift_hold.tcl, which runs the same bench with the walk r
 lappend lines "inverters, so every device keeps its mismatch draw. As a check, the forced deck also runs at the cold"
 lappend lines "end with the code found there (the nominal run and $check_samples mismatch samples), and must match the"
 lappend lines "macro bench within 0.1 mV. The held error is the worst of the sequence, in mV. CPU is the ngspice"
-lappend lines "analysis time of one run, in seconds."
+lappend lines "analysis time of one run, in seconds. The calibrations at the two ends run at once, and so do the"
+lappend lines "three forced-code benches, each signoff sim with the same JOBS, so the runs share the cores."
 lappend lines ""
 lappend lines [format "%-10s | %-36s | %-36s" "" "calibrated cold, held hot" "calibrated hot, held cold"]
 lappend lines [format "%-10s | %4s %8s %8s %8s %5s | %4s %8s %8s %8s %5s" run code "err cal" "err hot" "offset" "cpu" \

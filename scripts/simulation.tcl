@@ -43,41 +43,61 @@ proc simulation_count {out} {
 # Run signoff sim with ARGS and --out OUT, echo its output, and print every minute how many of
 # TOTAL runs have finished. The exit status of signoff sim is returned.
 proc simulate {label out total args} {
-    global simulation_done
+    return [lindex [simulate_together [list [list $label $out $total {*}$args]]] 0]
+}
+
+# Run several signoff sims at once, each given as {label out total args...}, each with -j JOBS
+# (the operating system shares the cores among them). Their output is echoed as it comes, the
+# count of finished runs is printed every minute, and their exit statuses are returned in order.
+proc simulate_together {runs} {
+    global simulation_open
     set jobs [simulation_jobs]
-    puts "$label: signoff sim [join $args { }] -j $jobs --out $out"
     set start [clock seconds]
-    set pipe [open [list | signoff sim {*}$args -j $jobs --out $out 2>@1] r]
-    fconfigure $pipe -blocking 0 -buffering line
-    set simulation_done 0
-    fileevent $pipe readable [list simulation_read $pipe]
-    simulation_tick $label $out $total $start
-    vwait simulation_done
-    after cancel [list simulation_tick $label $out $total $start]
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe}]
-    lassign [simulation_count $out] started finished
-    puts "$label: $finished of $total runs finished in [expr {([clock seconds] - $start) / 60}] min,\
-          signoff sim exit [expr {$status ? "non-zero" : 0}]"
-    return $status
+    set pipes {}
+    foreach run $runs {
+        set args [lassign $run label out total]
+        puts "$label: signoff sim [join $args { }] -j $jobs --out $out"
+        set pipe [open [list | signoff sim {*}$args -j $jobs --out $out 2>@1] r]
+        fconfigure $pipe -blocking 0 -buffering line
+        fileevent $pipe readable [list simulation_read $pipe]
+        lappend pipes $pipe
+    }
+    set simulation_open [llength $pipes]
+    simulation_tick $runs $start
+    while {$simulation_open > 0} { vwait simulation_open }
+    after cancel [list simulation_tick $runs $start]
+    set statuses {}
+    foreach pipe $pipes run $runs {
+        lassign $run label out total
+        fconfigure $pipe -blocking 1
+        set status [catch {close $pipe}]
+        lappend statuses $status
+        lassign [simulation_count $out] started finished
+        puts "$label: $finished of $total runs finished in [expr {([clock seconds] - $start) / 60}] min,\
+              signoff sim exit [expr {$status ? "non-zero" : 0}]"
+    }
+    return $statuses
 }
 
 proc simulation_read {pipe} {
-    global simulation_done
+    global simulation_open
     while {[gets $pipe line] >= 0} { puts $line }
     if {[eof $pipe]} {
         fileevent $pipe readable {}
-        set simulation_done 1
+        incr simulation_open -1
     }
 }
 
-proc simulation_tick {label out total start} {
-    lassign [simulation_count $out] started finished
+proc simulation_tick {runs start} {
     set minutes [expr {([clock seconds] - $start) / 60}]
     if {$minutes > 0} {
-        puts "$label: $finished of $total runs finished, [expr {$started - $finished}] running, $minutes min"
+        foreach run $runs {
+            lassign $run label out total
+            lassign [simulation_count $out] started finished
+            puts "$label: $finished of $total runs finished, [expr {$started - $finished}] running, $minutes min"
+        }
     }
-    after 60000 [list simulation_tick $label $out $total $start]
+    after 60000 [list simulation_tick $runs $start]
 }
 
 # title, command and commit of a result file in doc/runs
