@@ -27,7 +27,7 @@ proc end_run {config bench end out sample_count} {
     lassign [dict get $ends $end] temp vdd
     set total [expr {$sample_count + 1}]
     puts "drift: $bench at $corner, $temp C, $vdd V, $sample_count mismatch samples"
-    return [list "drift $bench" $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
+    return [list "drift $bench $end" $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
         --samples $sample_count]
 }
 

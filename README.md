@@ -143,7 +143,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an empty HOME on this machine (8 cores), which exited 0 after 5,417 s: 3 minutes of build and tests, the macro's spec check 5,152 s and its faults 233 s, with the core's sign-off beside it. For its first half hour one scratch simulation of `make drift` ran beside it, and two more at the lowest priority. Its sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 31 of 33 rows met; the two others, `model_agreement` (at ss_cold) and `drift_dc`, were in `signoff/pending`. The model's transistor run then moved to reltol 1e-4 (see below the table), which meets `model_agreement` at every corner, and that change has not run in a whole CI. Both planted faults of this configuration were caught. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 42fcafa with an empty HOME on this machine (8 cores), with nothing else running, which exited 0 after 4,120 s (69 minutes): the macro's spec check took 3,756 s and its faults 347 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 32 of 33 rows met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 663d1de except the model's agreement, whose transistor run now uses reltol 1e-4; one macro run took 441 to 1,226 s of ngspice analysis with eight runs at once, against 708 to 1,900 s in that rehearsal, which had other simulations beside it. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -169,18 +169,29 @@ The figures below come from `.ci/run` on a fresh clone of commit 663d1de with an
 | Clock separations, smallest (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
 | Logic bench around the model, reset test, walk test (failures, unknown outputs) | 0 | 0, 0, 0 | | | |
 
-The model's agreement is that of its transistor run at reltol 1e-4: at the default tolerance the CI rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The ss_cold and tt figures come from `signoff sim signoff/spuhold.toml model --corner ss_cold` and `--corner tt` on the changed bench (800 and 829 s of CPU), and the ff_hot figure from the rehearsal's own transistor deck run again at reltol 1e-4 and compared with its model samples. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
+The model's agreement is that of its transistor run at reltol 1e-4 (437 to 514 s of CPU a corner in the same run); at the default tolerance the CI rehearsal of 663d1de read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 
 The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hold phases for the residual offset, and a sequence of 7 samples that starts 6 µs after READY: a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, with the converter's DAC and switching logic on VOUT and the shared supply. It integrates with Gear's method, because the trapezoidal rule rang on VIN and H in hold. The held error is computed from each run's log by `scripts/held_error.tcl`, the bench's own post step. The twelve mismatch samples at ss_cold and ff_hot serve only the residual-offset rows, so their runs end six cycles after READY, once the residual offset and the supply current are read, and print no held error. Their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI.
+
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds that copy and runs the row that the fault names, which must then fail while it passes on the project itself. In the CI rehearsal of 42fcafa each of the four failed its row:
+
+| Fault | Patched | Caught by |
+|---|---|---|
+| Two trim units on one select line (`shared_trim_line.patch`) | trim stack schematic and layout script | `trim_step_mismatch`, largest step over six mismatch samples at ff_hot |
+| The Miller capacitor at half its area (`miller_too_small.patch`), which moves the model's slew rate | buffer schematic and layout script | `phase_margin` (37.0, 44.5 and 50.2 degrees at ff_hot, tt and ss_cold on a patched copy, `doc/failures.md`) |
+| SWAP never set (`swap_never_set.patch`) | calibration logic | `walk_downward_kick` |
+| A trim unit tied like a dummy (`tied_trim_unit.patch`) | layout script | the core's LVS, in `signoff/core.toml` |
 
 ## Not met yet
 
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part of this design alone (see Temperature and supply after calibration).
-- The CI fits, but not the plan's aim. The CI rehearsal of 663d1de took 5,417 s of its two hours: each macro run took 708 to 1,900 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
+- The CI fits, but not the plan's aim. The CI rehearsal of 42fcafa took 4,120 s of its two hours: each macro run took 441 to 1,226 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
 
@@ -213,7 +224,7 @@ The make targets are these.
 | `make layout` | draws the core and the bias block, runs DRC, LVS and extraction on both, writes their pictures, then `make cal` on the extracted core |
 | `make rtl` | the calibration walk's test against a behavioural offset, the reset test and the logic bench around the model in Icarus (`tests/rtl_bench.tcl`), and the logic through the kit's stock OpenROAD flow (`flow/run.tcl`), with its slack at the slow and fast corners |
 | `make model` | the model bench at the three corners: block fits, the model's own calibration, the transistors over the macro bench's sequence at the model's code, and each fit printed beside its simulated value |
-| `make plots` | the datasheet's plots in `doc/plots/` from the run folders that `signoff sim` runs of the trim, stability, psrr and macro benches left at tt (`CORNERS=`, `MACRO_CORNERS=` for others; it needs gnuplot, Debian's `gnuplot-nox`) |
+| `make plots` | the datasheet's plots in `doc/plots/` from the run folders that `signoff sim` or `signoff run` left for the trim, stability, psrr and macro benches, at tt unless `CORNERS=` and `MACRO_CORNERS=` name more corners; it needs gnuplot, Debian's `gnuplot-nox`) |
 
 The targets from `make typ` on run outside CI and take an hour or more. They run two simulations at a time, one thread each, and you can raise that with `JOBS=N`. Each prints its progress every minute and writes its result file with the command and commit that made it.
 

@@ -58,7 +58,7 @@ The cycles to READY, the final code and the offset before trim at each corner ar
 
 ## Results
 
-The results below come from the CI rehearsal of commit 663d1de (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 5,417 s). Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
+The results below come from the CI rehearsal of commit 42fcafa (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 4,120 s). Its figures equal those of the rehearsal of 663d1de except the model's agreement, whose transistor run now uses reltol 1e-4. Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The results below come from the CI rehearsal of commit 663d1de (`.ci/run` on a f
 | Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
 
-The trim step at tt reads 0.415 mV because the trim bench solves with KLU, which puts code 61 0.04 mV lower than the default solver does. The model's agreement is that of its transistor run at reltol 1e-4, which came after the rehearsal: the ss_cold and tt figures from `signoff sim` runs of the changed model bench, the ff_hot figure from the rehearsal's own transistor deck run again at that tolerance. At the default tolerance the rehearsal read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold.
+The trim step at tt reads 0.415 mV because the trim bench solves with KLU, which puts code 61 0.04 mV lower than the default solver does. The model's agreement is that of its transistor run at reltol 1e-4, in the same rehearsal. At the default tolerance the rehearsal of 663d1de read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold.
 
 The three logic rows and the walk row do not depend on a transistor corner, so their figures stand in the tt column. The mismatch column covers six fixed-seed mismatch samples at each of the three corners. The held-error sequence contains a full-scale step up and one down, two fixed-seed random levels and a 20 mV ramp, and it starts 6 µs after READY.
 
@@ -135,7 +135,7 @@ The sizes are the bounding boxes of `build/layout/spuhold_core.gds` and `build/l
 
 ![Drawn core](plots/core_layout.png)
 
-The picture is `build/layout/spuhold_core.gds` from `make build` at commit 632cdb8, drawn by `make plots`.
+The picture is `build/layout/spuhold_core.gds` from `make build` in the CI rehearsal of commit 42fcafa, drawn by `scripts/plots.tcl` (the same cell size as at commit 632cdb8).
 
 ## Power
 
@@ -144,27 +144,31 @@ The picture is `build/layout/spuhold_core.gds` from `make build` at commit 632cd
 | Power from VDD after calibration, 10 µA bias current included (µW) | 281 | 263 | 302 |
 | Logic, routed, typical Liberty corner, OpenSTA default activity (µW) | 11.1 | | |
 
-The analog power is the supply current of the results table times the corner's supply. That current comes from the macro bench in the CI rehearsal of 663d1de on the extracted core and bias, averaged over four cycles after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice, so its power from the routed flow in the same run must be added.
+The analog power is the supply current of the results table times the corner's supply. That current comes from the macro bench in the CI rehearsal of 42fcafa on the extracted core and bias, averaged over four cycles after calibration. It counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bias current, but not the converter's stand-in, which hangs on the shared supply outside the macro. The co-simulated logic draws nothing in ngspice, so its power from the routed flow in the same run must be added.
 
 ## Curves
 
-The curves below are drawn by `make plots` (`scripts/plots.tcl` with gnuplot) from `signoff sim signoff/spuhold.toml BENCH --corner tt` runs on branch commit 7f41475, whose circuits and benches are those of commit 632cdb8 with the curves written out. Every run simulated the extracted drawn core and bias block, and none is from a model. Their figures at tt are the same as the rows above except where noted. `make plots` reads the run folders that `signoff sim` leaves in `build/signoff`, and `CORNERS=tt,ss_cold,ff_hot` adds the other corners once they have run.
+The curves below are drawn by `make plots` (`scripts/plots.tcl` with gnuplot) from the run folders of the CI rehearsal of commit 42fcafa, at tt, ss_cold and ff_hot (`tclsh scripts/plots.tcl -corners tt,ss_cold,ff_hot -macro_corners tt,ss_cold,ff_hot` in that clone). Every curve comes from a simulation of the extracted drawn core and bias block, with the comparator and the clock generator as schematics, and none is from the model. Their figures are those of the results table. `make plots` reads the run folders that `signoff sim` or `signoff run` leave in `build/signoff`; `CORNERS=` and `MACRO_CORNERS=` choose the corners.
 
 ![Offset against trim code](plots/trim_offset.png)
 
-Offset against trim code, from the trim bench at tt (one operating point a code, 367 s of wall time on one thread beside other runs). The run printed a largest step of 0.415 mV and a range of -9.39 to +10.80 mV. That step, from code 61 to 62, follows one of 0.332 mV, while the steps beside them are 0.371 and 0.377 mV, so the operating point at code 61 reads about 0.04 mV low. A scratch copy of the same run without `.option klu` read 10.045 mV at code 61 against KLU's 10.005 mV, every other code within 0.1 µV, and a largest step of 0.377 mV (394 s of wall time), as in the CI run of 9db7d90, which was made before the trim bench solved with KLU. The trim_step row at tt therefore reads 0.04 mV high under KLU.
+Offset against trim code, from the trim bench (one operating point a code). The largest step is 0.415, 0.352 and 0.388 mV at tt, ss_cold and ff_hot, and the range -9.39 to +10.80, -8.21 to +10.55 and -10.25 to +10.60 mV. The step at tt, from code 61 to 62, follows one of 0.332 mV, while the steps beside them are 0.371 and 0.377 mV, so the operating point at code 61 reads about 0.04 mV low. A scratch copy of the tt run of an earlier rehearsal without `.option klu` read 10.045 mV at code 61 against KLU's 10.005 mV, every other code within 0.1 µV, and a largest step of 0.377 mV, so the trim_step row at tt reads 0.04 mV high under KLU.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
-Loop gain and phase of the hold buffer into the converter's DAC and the comparator's input, from the stability bench at tt at inputs of 0.3, 0.55 and 0.8 V and codes 0, 32 and 63 (247 s of wall time). The run printed a worst phase margin of 64.2 degrees and a smallest crossover of 7.88 MHz.
+Loop gain and phase of the hold buffer into the converter's DAC and the comparator's input, from the stability bench at inputs of 0.3, 0.55 and 0.8 V and codes 0, 32 and 63, nine curves a corner. The worst phase margin is 64.2, 68.5 and 58.2 degrees at tt, ss_cold and ff_hot, with crossovers of 7.88 to 8.05 MHz. Beyond about 50 MHz the gain rises again through the Miller capacitor's feedforward, about 20 dB below unity.
 
 ![Supply rejection](plots/supply_rejection.png)
 
-Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench at tt (30 s of wall time). The run printed 63.5 dB at VOUT and 57.2 dB at H at 100 kHz, where the limit is 40 dB at VOUT.
+Rejection of a ripple on VDD at VOUT and at the hold node H in hold, from the psrr bench. At 100 kHz, where the limit is 40 dB at VOUT, it is 63.5, 51.6 and 66.2 dB at VOUT and 57.2, 57.3 and 56.4 dB at H at tt, ss_cold and ff_hot. At ss_cold the buffer adds ripple of its own, so VOUT rejects less than H, flat up to about 200 kHz. The rejection at VOUT falls to 40 dB near 1.2 to 1.8 MHz.
 
 ![Held error against input](plots/held_error.png)
 
-Held error of every sample of the macro bench's sequence against its input, from the macro bench at tt after calibration (post step `scripts/held_error.tcl`, 1,423 s of ngspice analysis on one thread, with six mismatch runs of the same bench beside it until they were stopped). The run printed READY after 15 cycles, code 39 and a worst held error of 0.487 mV, as in the CI run of 9db7d90, with a residual offset of 0.453 mV and an offset before trim of -2.00 mV against 0.449 and -1.82 mV in that run. The curve was not run at ss_cold and ff_hot, because a macro run there takes up to 49 minutes of one thread.
+Held error of every sample of the macro bench's sequence against its input, after the part's own calibration, from the macro bench's post step (`scripts/held_error.tcl`). The worst is 0.487, 0.393 and 0.345 mV at tt, ss_cold and ff_hot, with codes 39, 33 and 40.
+
+![Held error over the sequence](plots/held_sequence.png)
+
+The same samples in the order that the sequence applies them, with the input level at each sampling instant (gray, right axis): a full-scale step up and one down, two fixed-seed levels, and a 20 mV ramp down, with the converter's DAC switching in both phases. The two samples at 0.3 V, the first of the sequence and the one after the full-scale step down, differ by 0.033, 0.034 and 0.012 mV at tt, ss_cold and ff_hot, and the offset that calibration leaves (0.45 mV at tt) shifts the whole curve. At ss_cold the ramp's middle sample (425 mV) reads -0.393 mV between +0.065 and -0.043 mV: the macro bench runs at the default tolerance, where the sampled level at ss_cold alternates from cycle to cycle by up to about 0.5 mV (the same alternation that the model bench's transistor run removes at reltol 1e-4), so single samples carry that much numerical noise.
 
 ## Not met and not built
 
@@ -173,7 +177,6 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). `make drift` has run on the nominal part alone (see Drift over temperature and supply).
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
-- The CI rehearsal took 5,417 s of its two hours, against the plan's aim of 30 minutes.
+- The CI rehearsal of 42fcafa took 4,120 s of its two hours, against the plan's aim of 30 minutes.
 - `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.
-- The curves are plotted at tt only. The held-error curve at ss_cold and ff_hot and the other curves at every corner need their `signoff sim` runs first.
