@@ -55,19 +55,31 @@ puts $fh "\n\[\[bench\]\]\nname = \"drift_cal\"\ndeck = \"build/drift/drift_cal.
 close $fh
 
 # calibrate at both ends at once with the macro bench
+# signoff sim runs a deck bench without rows either as the nominal run (--samples 0) or as its
+# mismatch samples alone, so each end has a nominal run and, when asked, a run of the samples.
 set failures {}
 set results [dict create]
 set runs {}
+set run_ends {}
 foreach end {cold hot} {
-    lappend runs [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end $samples]
-}
-foreach end {cold hot} status [simulate_together $runs] {
-    set out build/signoff/drift-cal-$end
-    if {$status} {
-        lappend failures "signoff sim ended non-zero for the macro bench at the $end end (a missed row or a failed run)"
+    file delete -force build/signoff/drift-cal-$end-samples
+    lappend runs [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end 0]
+    lappend run_ends $end build/signoff/drift-cal-$end
+    if {$samples > 0} {
+        set run [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end-samples $samples]
+        lappend runs [lreplace $run 2 2 $samples]
+        lappend run_ends $end build/signoff/drift-cal-$end-samples
     }
+}
+foreach {end out} $run_ends status [simulate_together $runs] {
+    if {$status} {
+        lappend failures "signoff sim ended non-zero for the macro bench in $out (a missed row or a failed run)"
+    }
+}
+foreach end {cold hot} {
     set codes {}
-    set dirs [lsort [glob -nocomplain -type d $out/spec/drift_cal/*]]
+    set dirs [lsort [glob -nocomplain -type d build/signoff/drift-cal-$end/spec/drift_cal/* \
+                         build/signoff/drift-cal-$end-samples/spec/drift_cal/*]]
     if {[llength $dirs] != $samples + 1} {
         lappend failures "the $end end has [llength $dirs] of [expr {$samples + 1}] calibration runs"
     }
