@@ -207,7 +207,7 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - The part calibrates once at power-up and then runs anywhere in -20 to 85 C and 1.71 to 1.89 V. On the extracted core at tt the offset at a fixed code moves from (-20 C, 1.71 V) to (85 C, 1.89 V) by -2.15 mV at code 0, -0.89 mV at code 32 and +0.58 mV at code 63, and the trim slope grows from 0.309 to 0.352 mV a code. Calibrated cold and held hot, ``make drift`` read 1.335 mV at nominal. Over six mismatch draws two parts would miss 1.5 mV, and a part at 3 sigma (near code 5) drifts by about 2 mV. Every locked row calibrates and holds at one corner, so none sees it.
      - serious
      - Remove the drift at the balanced code and the slope's temperature and supply coefficient by design. A DC drift bench judges the worst change of the offset at one code between any two of the four ends of the ranges, over every fourth code that 3 sigma of the offset before trim reach, at most 0.5 mV.
-     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions. Open: the longer NMOS cascodes, the resized stacks and the trim gates on VON (a supply-independent level made in the buffer, in place of VDD) bring ``drift_dc`` to 0.748, 0.776 and 0.898 mV (CI run of 9db7d90) at tt, ss_cold and ff_hot, and what remains is the folded stage's own supply dependence at every code. ``make drift`` over six samples has not run.
+     - The project's ``drift_dc`` row at every corner, and ``make drift`` over six mismatch samples in both directions. Open: the longer NMOS cascodes, the resized stacks and the trim gates on VON (a supply-independent level made in the buffer, in place of VDD) bring ``drift_dc`` to 0.748, 0.776 and 0.898 mV (CI run of 9db7d90 and CI rehearsal of 42fcafa) at tt, ss_cold and ff_hot, and what remains is the folded stage's own supply dependence at every code. ``make drift`` over six mismatch samples at tt, its forced-code holds read at reltol 1e-4, holds 0.239 to 1.444 mV calibrated cold and held hot and 0.688 to 1.654 mV calibrated hot and held cold (``doc/runs/drift_mismatch.txt``), so one of twelve cases misses 1.5 mV.
    * - D2
      - With CMP_EN low the swap switches still joined VIN and VOUT to the preamplifier's gates (pfet_01v8_lvt W 170 L 1.18, n-well on VDD), 284 fF at VIN at 0.3 V and 322 fF at 0.8 V at ff_hot, most of it to VDD. The stand-in's edge at the sampling instant then reached VIN through an input-dependent capacitance behind the 1 kOhm source, which fits the knee of the held error above 0.68 V at ff_hot.
      - moderate

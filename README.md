@@ -91,7 +91,16 @@ A higher code raises V(OUT) - V(INP). The stacks are sized on the trim bench, wi
 
 ## Temperature and supply after calibration
 
-The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias (CI run of 9db7d90), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the signed corners in the same run), that puts the nominal part at up to about 1.4 mV when it is calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. This is an estimate from DC offsets and from held errors at fixed conditions. `make drift`, which calibrates at one end and holds at the other on transistors, has run on the nominal part of this design at tt (`doc/runs/drift.txt`, extracted core and bias). Calibrated at -20 C and 1.71 V and held at 85 C and 1.89 V, the worst held error is 0.619 mV. Calibrated at the hot end (code 40, against code 38 at the cold end) and held cold, the record reads 2.054 mV, but its check at the cold end misses the walked run by 0.51 mV, and single samples there jump by about 1 mV at the default tolerance. The same forced-code hold at reltol 1e-4 (a scratch copy of that run's deck) holds a residual offset of 1.203 mV with a spread of 0.009 mV, and a worst held error of 1.285 mV, so the nominal part stays within 1.5 mV with 0.2 mV to spare, and the drift takes most of the budget. The six mismatch samples have not run (`signoff/pending`).
+The part calibrates once, so its code must serve wherever the temperature and supply go afterwards. The project's `drift_dc` row measures, at each process corner, how far the offset at one code moves between the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. It reads 0.748, 0.776 and 0.898 mV at tt, ss and ff on the extracted core and bias (CI rehearsal of 42fcafa), against the project's 0.5 mV, and the part that remains is the folded stage's own supply dependence, about the same at every code.
+
+`make drift` calibrates at one end of the ranges and holds at the other on transistors (tt, extracted core and bias, the macro bench's whole sequence). Its held figures are read from the forced-code holds at reltol 1e-4, whose held offset spreads by at most 0.03 mV, because at the default tolerance single samples jump by up to about 1 mV at the cold end. These are the worst held errors over the sequence, in mV:
+
+| Part | Calibrated at -20 C, 1.71 V, held at 85 C, 1.89 V | Calibrated at 85 C, 1.89 V, held at -20 C, 1.71 V |
+|---|---|---|
+| nominal | 0.619 (default tolerance) | 1.285 |
+| mismatch samples 1 to 6 | 1.444, 0.239, 0.717, 0.569, 0.456, 1.397 | 1.654, 1.237, 1.251, 1.362, 0.976, 0.688 |
+
+The nominal part comes from `doc/runs/drift.txt` (its hold at the cold end run again at reltol 1e-4 from a scratch copy of its deck), the samples from `doc/runs/drift_mismatch.txt` with its twelve forced-code decks run again at reltol 1e-4 as scratch copies. So after a calibration at either end, the 1.5 mV holds through the whole change to the other end of both ranges at once (105 C and 0.18 V) for the nominal part and for 11 of the 12 mismatched cases, and sample 1, calibrated hot and held cold, misses it by 0.154 mV. The held offset moves by -0.2 to -1.4 mV from cold to hot and by +0.6 to +1.6 mV from hot to cold, so the drift, not the residual offset, takes most of the budget. The two parts of `make mc` with the largest offset before trim of each sign have not run (`signoff/pending`).
 
 ## Changes from the plan
 
@@ -190,7 +199,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
-- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`), so a part calibrated at one end and held at the other can keep more offset than the residual. `make drift` has run on the nominal part of this design alone (see Temperature and supply after calibration).
+- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Temperature and supply after calibration).
 - The CI fits, but not the plan's aim. The CI rehearsal of 42fcafa took 4,120 s of its two hours: each macro run took 441 to 1,226 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.

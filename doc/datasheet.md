@@ -100,14 +100,21 @@ The part calibrates once at power-up, so its code must serve wherever the temper
 
 The `drift_dc` row measures, at the process of each corner, the largest change of the offset at one code between any two of the four ends of the ranges (-20 C and 85 C, 1.71 V and 1.89 V), over every fourth code from 4 to 60. Its figures in the results table exceed the project's own 0.5 mV at every corner. The part that remains is the folded stage's own supply dependence, about the same at every code. Added to the held error of a part calibrated and held at one corner (at most 0.49 mV at the three corners in the same run), this gives an estimate of about 1.4 mV for the nominal part calibrated at one end of the ranges and held at the other, within the specification's 1.5 mV. For the mismatch samples at tt (held error up to 0.76 mV) the same sum reaches about 1.7 mV, so the 1.5 mV is not shown over the whole range for every part. These are estimates from DC offsets and from held errors at fixed conditions.
 
-`make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse. Its record of the present design (commit 891c445, `doc/runs/drift.txt`) covers the nominal part at tt, with the extracted core and bias.
+`make drift` calibrates at -20 C and 1.71 V and holds at 85 C and 1.89 V on transistors, and the reverse, at tt with the extracted core and bias. The held figures below are the worst held error over the macro bench's sequence, read from the forced-code holds at reltol 1e-4 (held offset spread at most 0.03 mV), except the nominal part's hold at the hot end, which is at the default tolerance.
 
-| Calibrated at | Held at | Code | Worst held error (mV) |
-|---|---|---|---|
-| -20 C, 1.71 V | 85 C, 1.89 V | 38 | 0.619 |
-| 85 C, 1.89 V | -20 C, 1.71 V | 40 | 2.054 at the default tolerance, 1.285 at reltol 1e-4 |
+| Part | Calibrated cold (code), held hot (mV) | Calibrated hot (code), held cold (mV) |
+|---|---|---|
+| nominal | 38, 0.619 | 40, 1.285 |
+| sample 1 | 22, 1.444 | 28, 1.654 |
+| sample 2 | 25, 0.239 | 26, 1.237 |
+| sample 3 | 19, 0.717 | 21, 1.251 |
+| sample 4 | 24, 0.569 | 26, 1.362 |
+| sample 5 | 38, 0.456 | 40, 0.976 |
+| sample 6 | 35, 1.397 | 39, 0.688 |
 
-At the cold end the default tolerance is not good enough: the forced-code check missed the walked run by 0.51 mV, and single samples jump by about 1 mV. The same hold at reltol 1e-4 (a scratch copy of the record's deck) holds a residual offset of 1.203 mV with a spread of 0.009 mV, so the drift from the hot code takes most of the 1.5 mV. The run over six mismatch samples is pending.
+The nominal part is the record `doc/runs/drift.txt` (commit 891c445, the same circuits and benches), its hold at the cold end run again at reltol 1e-4 from a scratch copy of its deck. The samples are the record `doc/runs/drift_mismatch.txt` (`make drift` with six samples), whose twelve forced-code decks were run again at reltol 1e-4 as scratch copies (2,458 to 2,710 s of CPU each, twelve at once). At the default tolerance the same holds read up to 2.226 mV, and the check at the cold end missed the walked runs by up to 0.38 mV in the residual offset: the numerical noise of that tolerance at -20 C. An operating point of the walked and the forced deck of sample 1 gave the same bias voltages within 3 µV, so both decks carry the same mismatch draw.
+
+So the 1.5 mV holds after a change from one end of both ranges to the other (105 C and 0.18 V at once) for the nominal part and 11 of the 12 mismatched cases. Sample 1, calibrated hot and held cold, reads 1.654 mV. Parts calibrated hot and held cold drift most: their held offset moves by +0.6 to +1.6 mV.
 
 ## Behaviour on bad inputs
 
@@ -174,7 +181,7 @@ The same samples in the order that the sequence applies them, with the input lev
 
 Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 
-- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). `make drift` has run on the nominal part alone (see Drift over temperature and supply).
+- The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Drift over temperature and supply).
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
 - The CI rehearsal of 42fcafa took 4,120 s of its two hours, against the plan's aim of 30 minutes.

@@ -209,6 +209,8 @@ No code reverses at any corner. Over the six mismatch samples at ff_hot (`trim_h
 
 **make drift's check missed at the cold end.** On the nominal part of commit 891c445 (`doc/runs/drift.txt`), the forced-code hold at -20 C and 1.71 V with the code found there read a worst held error of 0.908 mV against 1.416 mV in the walked run, over the 0.1 mV that the check allows, and single samples of both runs jumped by about 1 mV while their neighbours read 0.04 to 0.5 mV. The hold with the hot end's code read 2.054 mV. That hold run again at reltol 1e-4 (scratch copy of its deck with signoff's ngspice settings) reads 1.156 to 1.285 mV over the seven samples and a residual offset of 1.203 mV with a spread of 0.009 mV, so the jumps are the default tolerance's at the cold end. The scripts of `make drift` still run at the default tolerance, so their check fails there; the drift row in `signoff/pending` quotes the reltol 1e-4 figure.
 
+**Mismatched parts calibrated at one end and held at the other.** `make drift` over six mismatch samples (`JOBS=8`, tt, extracted core and bias, `doc/runs/drift_mismatch.txt`, 55 minutes) found codes of 19 to 38 at the cold end and 21 to 40 at the hot end. At the default tolerance its forced-code holds read up to 2.226 mV, and its check at the cold end missed the walked runs of samples 1 and 2 by 0.33 and 0.38 mV in the residual offset. To rule out a different mismatch draw in the forced deck, an operating point of the walked and the forced deck of sample 1 at the cold end (scratch copies, `op` in place of the transient) gave VBN, VBP and VNW within 0.2, 3.0 and 0.1 µV of each other, so both carry the same draw and the miss is the tolerance's noise. The twelve forced-code decks run again at reltol 1e-4 (scratch copies with `.option reltol=1e-4`, twelve at once, 2,458 to 2,710 s of CPU each) held a residual offset of -0.20 to -1.38 mV calibrated cold and held hot and +0.63 to +1.59 mV calibrated hot and held cold, with spreads of 0.006 to 0.028 mV, and worst held errors of 0.239 to 1.444 and 0.688 to 1.654 mV. Sample 1 calibrated hot (code 28) and held cold misses 1.5 mV by 0.154 mV. Calibrated hot and held cold, the two parts at codes 39 and 40 move least (+0.63 and +0.92 mV), as the DC change of the offset at a fixed code is smaller at the higher codes, but among the parts at codes 21 to 28 the move does not follow the code (+1.02 mV at code 21, +1.59 mV at code 28), so each part's own draw sets much of it. Not mended: it is the `drift_dc` row's drift, and the attempts above stand.
+
 ## Benches that could not fail
 
 **Start-up read a stuck output as settled.** The start-up bench timed the last excursion of OUT and VNW from their own final values, so an output held at a rail, or one still drifting when the window closed, read as settled. With OUT tied to VSS through 1 ohm (`Rstuck out 0 1` beside the load, in a scratch copy), the timing alone gives 2.00 us at tt (the run below), which the 10 us row would have passed. The bench now also judges each case's final state. OUT must lie within 11 mV of VIN, because an offset at code 32 beyond the trim range cannot be calibrated out (the trim bench's range is -10.21 to +11.83 mV at tt, -8.48 to +10.90 mV at ss_cold and -11.98 to +12.79 mV at ff_hot in the CI run of fbb08ca, extracted core and bias). VNW must lie within 0.1 V of the bias bench's VNW at that corner (1.25, 1.44 and 1.04 V at tt, ss_cold and ff_hot, `signoff sim` runs of commit 54c364e, extracted bias), and neither may move in the last tenth of the window. A case that misses counts as the whole window (40 or 140 us). A scratch copy of commit 1bd4dd4 with the same patch then gives 140 us at tt with `signoff sim signoff/spuhold.toml startup --corner tt` (extracted core and bias, 267 s of CPU), and the row fails. On the unpatched bench the figures are unchanged.
