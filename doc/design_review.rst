@@ -89,7 +89,7 @@ A second reading of the plan and the specification raised four more cases. S4 wa
      - Consecutive samples near 0.5 V apart (a sine near 500 kHz) need the buffer to slew for about 0.5 us and then settle at its 1.2 MHz crossover within one hold phase, which the planned buffer cannot do. The ramp moves 20 mV a sample, so no row sees it.
      - serious
      - The case held in the first cut: a scratch copy of the buffer bench (schematic, tt, ideal bias) took about 555 ns to settle a 0.3 to 0.8 V step within 1 mV. The second revision folds the first stage (crossover 8.1 to 8.7 MHz, slew 5.7 to 7.2 V/us, stability bench on the schematic at each corner).
-     - Closed. In schematic runs at each corner, before the core was drawn, the ``settling`` bench (sampler, hold capacitor, buffer and bias with the switched DAC) gave at most 0.001 mV at the sampling instant and at most 0.039 mV at the end of hold after full-scale steps at every corner, against the project's own 0.1 mV rows. The macro bench's sequence includes full-scale alternation. At the crossing of ss, 1.71 V, -20 C with resistors and capacitors low, the settling bench on the extracted core read 1.278 mV after the step down, which the trapezoidal rule at the default tolerance made at the sampling edge (``doc/failures.md``). The same deck at reltol 1e-4 gives 0.043 mV, and the case stays listed until the bench can run at that tolerance within the CI's time.
+     - Closed. In schematic runs at each corner, before the core was drawn, the ``settling`` bench (sampler, hold capacitor, buffer and bias with the switched DAC) gave at most 0.001 mV at the sampling instant and at most 0.039 mV at the end of hold after full-scale steps at every corner, against the project's own 0.1 mV rows. The macro bench's sequence includes full-scale alternation. At the crossing of ss, 1.71 V, -20 C with resistors and capacitors low, the settling bench on the extracted core read 1.278 mV after the step down, which the trapezoidal rule at the default tolerance made at the sampling edge (``doc/failures.md``). The same deck at reltol 1e-4 gives 0.043 mV. The settling bench as repaired since (sampling instant where BOT starts to fall) reads 0.042 mV there at the default tolerance (``make crossings`` on commit 34cc9d7, every row met at all seven crossings).
    * - S2
      - A part calibrated at -20 C and 1.71 V and held at 85 C and 1.89 V: the trim also cancels the constant pedestal, whose correction grows with I/gm, and the supply change shifts the pedestal and the trimmed gates. The total can exceed 1.5 mV, and ``make drift`` as planned changes only temperature.
      - serious

@@ -185,5 +185,5 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
 - The CI rehearsal of 42fcafa took 4,120 s of its two hours, against the plan's aim of 30 minutes.
-- `make badinputs`, `make crossings`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
+- `make badinputs`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.

@@ -352,7 +352,7 @@ Every figure not yet met and every part not yet built stands in `signoff/pending
 - The DC drift row `drift_dc` (`benches/drift_dc.sp`, at most 0.5 mV between any two of the four ends of the temperature and supply ranges at one code, every fourth code from 4 to 60) is missed. On the extracted core and bias of commit c736e77 (the resized stacks and the NMOS cascodes at L 1 um) the offset moves by up to 1.683, 1.523 and 1.969 mV at tt, ss_cold and ff_hot, worst at code 4, and by 0.49 mV at code 32 at tt (`doc/runs/drift_dc.txt`). Before those changes it moved by 2.00, 1.78 and 2.42 mV. What remains grows with the distance from code 32: the switched trim units' gates follow VDD, and VBN rises with temperature (`doc/failures.md`). Until it is met, a part calibrated at one end of the ranges and held at the other can keep up to about 1.7 mV more offset at tt than the residual, so the specification's 1.5 mV is not shown over the whole range for parts that calibrate far from code 32.
 - `make mc` (`doc/runs/mc.txt`, on the 178-unit stacks before the resize, not run since) met every limit of the specification in all 30 samples, but the held-offset spread exceeds the project's 0.1 mV in 16 of them (up to 0.480 mV), a numerical alternation at the default tolerance (see the held-offset spread above), kept as a listed miss.
 - `make badinputs` has run every case on the extracted core at tt. The clock-stopped and reset cases (`doc/runs/badinputs_clock_reset.txt`, commit 931f1fc) keep READY and ERR low and the code (or 32 in reset) during the fault, and afterwards calibrate again within 14 cycles. The three long cases (`doc/runs/badinputs.txt`, commit 1535a47, with the drawn bias extracted in the macro as well) all return to normal operation after the fault and a reset pulse, with READY within 15 cycles, code 37, a residual offset of 0.038 mV and 139 µA. Without bench current the part raises READY and ERR with code 0 and draws 1.2 µA. With the input at 0 V it raises READY and ERR with code 0 and draws 139 µA. With the input at VDD it does not flag the fault: the held output and the input both sit at the rail, the walk still sees its decisions alternate, and READY rises at 14.5 µs with code 35 and ERR low. That case misses its defined state and stays in the record as a listed miss.
-- `make crossings` last ran on commit 91faa07 (`doc/runs/crossings.txt`, extracted core). Its circuits are those before the trim stacks and the VBN diode were resized and the macro's benches took the drawn bias (commits b0b9af1 and 56fadb0), and it has not run since. The record shows the settling bench 1.278 mV off at ss, 1.71 V, -20 C with resistors and capacitors low. That figure is an artefact of the trapezoidal rule at the default tolerance at the sampling edge: the same deck at reltol 1e-4 gives 0.043 mV (`doc/failures.md`). The settling bench keeps the default tolerance because the tighter one makes each run 17 to 19 minutes long. Every other crossing met the settling rows (at most 0.065 mV) and held at least 58.1 degrees of phase margin.
+- `make crossings` ran on commit 34cc9d7 (`doc/runs/crossings.txt`, extracted core and bias, 13 minutes at `JOBS=8`), and every row of its six benches holds at all seven crossings. The settling bench, which now reads the sampling instant where BOT starts to fall (90 % of the supply) and still uses the trapezoidal rule at the default tolerance, reads 0.042 mV after the step down at ss, 1.71 V, -20 C with resistors and capacitors low, where the record of commit 91faa07 read 1.278 mV with the trapezoidal rule. The closest to its limit is the tracking error after the step down at ff, 1.71 V, 85 C with resistors and capacitors low, 0.070 mV against 0.1, at the default tolerance. The worst phase margin at the crossings is 58.3 degrees (ff, 1.71 V, 85 C, low), and the smallest clock separation 0.96 ns (switch open before the bottom plate is grounded again, tt with resistors and capacitors low).
 - The mirror pole is 1.90 times the crossover at ff_hot, 2.29 at tt and 2.20 at ss_cold (stability bench, extracted core and bias, commit 56fadb0), against the plan's 3. With the 178-unit stacks it was 2.93 at tt on the extracted core. The phase margin is not hurt , and the cause of the drop has not been traced.
 
 ### make corners
