@@ -227,7 +227,7 @@ The make targets are these.
 | `make cal` | releases reset at typical and prints READY's cycle, ERR, the code, the offset before trim and the residual offset |
 | `make typ` | calibration at typical, then a 0.3 to 0.8 V ramp with one sample per code (285 codes) and five full-scale pairs at the code found, split into forced-code runs of about 40 samples, with the held error of every sample in `doc/runs/typ.txt` |
 | `make mc` | calibration and the macro bench's own 7-sample sequence (with its full-scale steps, not the 285-code ramp) at typical over 30 fixed-seed mismatch samples (`SAMPLES=N` for more, `CORNERS=ss_cold,ff_hot` for the other corners), then the fixed-code bench over the same samples at typical, with the results in `doc/runs/mc.txt` and `doc/runs/hold_mc.txt` |
-| `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, over six mismatch samples, with the result in `doc/runs/drift.txt` |
+| `make drift` | calibration at -20 C and 1.71 V with the sequence held at 85 C and 1.89 V, and the reverse, for the nominal part and six mismatch samples (`SAMPLES=N`), the two ends at once and then the three forced-code benches at once, each `signoff sim` with `JOBS` runs, with the result in `doc/runs/drift.txt`; about an hour at `JOBS=8` |
 | `make badinputs` | no bench current, a stopped clock, RST_N held low and the input at either rail during calibration, each with the state it must leave and then normal operation, with the result in `doc/runs/badinputs.txt` |
 | `make crossings` | the blocks' shortest benches at the crossings of the ranges, with the result in `doc/runs/crossings.txt` |
 | `make layout` | draws the core and the bias block, runs DRC, LVS and extraction on both, writes their pictures, then `make cal` on the extracted core |
