@@ -21,13 +21,13 @@ proc run_key {dir} {
     return nominal
 }
 
-# one bench at one end of the ranges, as a run for simulate_together
-proc end_run {config bench end out sample_count} {
+# one bench at one end of the ranges, as a run for simulate_together; TOTAL is the number of run
+# folders that signoff sim makes for it
+proc end_run {config bench end out sample_count total} {
     global corner ends
     lassign [dict get $ends $end] temp vdd
-    set total [expr {$sample_count + 1}]
     puts "drift: $bench at $corner, $temp C, $vdd V, $sample_count mismatch samples"
-    return [list "drift $bench $end" $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
+    return [list "drift [file tail $out]" $out $total $config $bench --corner $corner --at temp=$temp --at vdd=$vdd \
         --samples $sample_count]
 }
 
@@ -60,26 +60,24 @@ close $fh
 set failures {}
 set results [dict create]
 set runs {}
-set run_ends {}
+set cal_outs [dict create]
 foreach end {cold hot} {
-    file delete -force build/signoff/drift-cal-$end-samples
-    lappend runs [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end 0]
-    lappend run_ends $end build/signoff/drift-cal-$end
+    set out build/signoff/drift-cal-$end
+    lappend runs [end_run build/drift/drift.toml drift_cal $end $out 0 1]
+    dict lappend cal_outs $end $out
     if {$samples > 0} {
-        set run [end_run build/drift/drift.toml drift_cal $end build/signoff/drift-cal-$end-samples $samples]
-        lappend runs [lreplace $run 2 2 $samples]
-        lappend run_ends $end build/signoff/drift-cal-$end-samples
+        lappend runs [end_run build/drift/drift.toml drift_cal $end $out-samples $samples $samples]
+        dict lappend cal_outs $end $out-samples
     }
 }
-foreach {end out} $run_ends status [simulate_together $runs] {
+foreach out [concat {*}[dict values $cal_outs]] status [simulate_together $runs] {
     if {$status} {
         lappend failures "signoff sim ended non-zero for the macro bench in $out (a missed row or a failed run)"
     }
 }
 foreach end {cold hot} {
     set codes {}
-    set dirs [lsort [glob -nocomplain -type d build/signoff/drift-cal-$end/spec/drift_cal/* \
-                         build/signoff/drift-cal-$end-samples/spec/drift_cal/*]]
+    set dirs [lsort [concat {*}[lmap out [dict get $cal_outs $end] {glob -nocomplain -type d $out/spec/drift_cal/*}]]]
     if {[llength $dirs] != $samples + 1} {
         lappend failures "the $end end has [llength $dirs] of [expr {$samples + 1}] calibration runs"
     }
@@ -112,7 +110,8 @@ foreach end {cold hot} {
 set holds [list drift_hold_hot hot $samples drift_hold_cold cold $samples drift_check cold $check_samples]
 set runs {}
 foreach {bench end sample_count} $holds {
-    lappend runs [end_run build/drift/drift.toml $bench $end build/signoff/drift-$bench $sample_count]
+    lappend runs [end_run build/drift/drift.toml $bench $end build/signoff/drift-$bench $sample_count \
+                      [expr {$sample_count + 1}]]
 }
 foreach {bench end sample_count} $holds status [simulate_together $runs] {
     set out build/signoff/drift-$bench

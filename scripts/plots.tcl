@@ -186,7 +186,9 @@ proc psrr_lines {data corners} {
     return $lines
 }
 
-# the loop curves: nine a corner in one colour, with the corner's name on the first
+# the loop curves of COLUMN (2 gain, 3 phase), one data block a corner and case: at one corner
+# each case in its own colour and named, at more each corner in one colour, named on its first
+# case; phases carry no names
 proc loop_lines {data corners cases column} {
     set colours {#9400d3 #009e73 #e69f00 #56b4e9 #d55e00}
     set lines {}
@@ -196,8 +198,15 @@ proc loop_lines {data corners cases column} {
         set colour [lindex $colours [expr {$number % [llength $colours]}]]
         set first 1
         foreach case $cases {
-            set title [expr {$first && $column == 2 ? "title '$corner'" : "notitle"}]
-            lappend lines "'$data' index $index using 1:$column with lines lc rgb '$colour' $title"
+            if {[llength $corners] == 1} {
+                set style "with lines"
+                set title "title '$case'"
+            } else {
+                set style "with lines lc rgb '$colour'"
+                set title [expr {$first ? "title '$corner'" : "notitle"}]
+            }
+            if {$column != 2} { set title notitle }
+            lappend lines "'$data' index $index using 1:$column $style $title"
             set first 0
             incr index
         }
@@ -325,10 +334,8 @@ plot [join $lines ", "]
             }
             stability {
                 set corners [dict get $options -corners]
-                set gains {}
-                set phases {}
                 set descriptions {}
-                set count 0
+                set cases {}
                 foreach corner $corners {
                     set folder [run_folder $runs stability $corner]
                     lappend descriptions [describe_run $folder]
@@ -339,19 +346,12 @@ plot [join $lines ", "]
                             puts [format "plots: %s, %d points, %.1f dB at %g Hz" $data [llength $rows] \
                                       [lindex $rows 0 1] [lindex $rows 0 0]]
                             lappend blocks_$corner $rows
-                            if {[llength $corners] == 1} {
-                                lappend gains "'$work/loop.dat' index $count using 1:2 with lines title '$level V, code $code'"
-                                lappend phases "'$work/loop.dat' index $count using 1:3 with lines notitle"
-                            }
-                            incr count
+                            if {$corner eq [lindex $corners 0]} { lappend cases "$level V, code $code" }
                         }
                     }
                 }
-                if {[llength $corners] > 1} {
-                    set cases [lrepeat 9 case]
-                    set gains [loop_lines $work/loop.dat $corners $cases 2]
-                    set phases [loop_lines $work/loop.dat $corners $cases 3]
-                }
+                set gains [loop_lines $work/loop.dat $corners $cases 2]
+                set phases [loop_lines $work/loop.dat $corners $cases 3]
                 set blocks {}
                 foreach corner $corners { lappend blocks {*}[set blocks_$corner] }
                 write_data $work/loop.dat $blocks

@@ -90,11 +90,16 @@ set lines [psrr_lines d.dat {tt ss_cold ff_hot}]
 check "psrr: two curves a corner" {[llength $lines] == 6}
 check "psrr: ss_cold reads block 1" {[string match "*index 1 *ss_cold, VOUT*" [lindex $lines 2]] && [string match "*index 1 *ss_cold, H*" [lindex $lines 3]]}
 check "psrr: ff_hot reads block 2" {[string match "*index 2 *ff_hot, H*" [lindex $lines 5]]}
-set lines [loop_lines d.dat {tt ff_hot} [lrepeat 9 case] 2]
+set cases {}
+foreach level {0.3 0.55 0.8} { foreach code {0 32 63} { lappend cases "$level V, code $code" } }
+set lines [loop_lines d.dat {tt ff_hot} $cases 2]
 check "loop: nine curves a corner" {[llength $lines] == 18}
 check "loop: ff_hot starts at block 9 with its name" {[string match "*index 9 *title 'ff_hot'" [lindex $lines 9]]}
 check "loop: one name a corner" {[llength [lsearch -all $lines "*title '*"]] == 2}
-check "loop: phases carry no names" {[llength [lsearch -all [loop_lines d.dat {tt ff_hot} [lrepeat 9 case] 3] "*notitle"]] == 18}
+check "loop: phases carry no names" {[llength [lsearch -all [loop_lines d.dat {tt ff_hot} $cases 3] "*notitle"]] == 18}
+set lines [loop_lines d.dat tt $cases 2]
+check "loop: one corner names each case" {[string match "*index 4 using 1:2 with lines title '0.55 V, code 32'" [lindex $lines 4]]}
+check "loop: one corner's phases carry no names" {[lindex [loop_lines d.dat tt $cases 3] 8] eq "'d.dat' index 8 using 1:3 with lines notitle"}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
