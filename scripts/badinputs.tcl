@@ -303,7 +303,7 @@ foreach {case spec} $cases {
 # record the result
 set lines [record_header "The macro bench's circuit under bad inputs, then back to normal" \
     "tclsh scripts/badinputs.tcl (make badinputs)"]
-lappend lines "Corner tt (1.8 V, 27 C), extracted core with the other blocks as schematics, one run a case."
+lappend lines "Corner tt (1.8 V, 27 C), extracted core and bias block, the comparator and the clock generator as schematics, one run a case."
 lappend lines "Reset is released at 3.3 us. A fault that lasts through a calibration ends at 85 us, and RST_N is"
 lappend lines "then pulsed low for 1 us so that the part calibrates again. The other faults end at about 30 us."
 lappend lines ""

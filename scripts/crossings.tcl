@@ -40,7 +40,7 @@ set status [simulate crossings $out [expr {[llength $benches] * [llength $names]
 
 # figures of each run
 set lines [record_header "Block benches at the crossings of the ranges" "tclsh scripts/crossings.tcl"]
-lappend lines "Extracted core with the other blocks as schematics, nominal runs. Crossings (process, supply, temperature, resistors and capacitors):"
+lappend lines "Extracted core and bias block, the comparator and the clock generator as schematics, nominal runs. Crossings (process, supply, temperature, resistors and capacitors):"
 foreach crossing $crossings {
     lappend lines "  [lindex $crossing 0]: [lrange $crossing 1 end]"
 }

@@ -169,7 +169,7 @@ foreach key [dict keys $results] {
 # record the result
 set lines [record_header "Calibration at one end of the temperature and supply ranges, hold at the other" \
     "tclsh scripts/drift.tcl $samples $corner (make drift SAMPLES=$samples)"]
-lappend lines "Process $corner, extracted core with the other blocks as schematics, the nominal run and mismatch samples 1 to $samples."
+lappend lines "Process $corner, extracted core and bias block, the comparator and the clock generator as schematics, the nominal run and mismatch samples 1 to $samples."
 lappend lines "The cold end is -20 C and 1.71 V, the hot end 85 C and 1.89 V. Each end runs the macro bench"
 lappend lines "(calibration, then its sequence of held samples). The code found is then forced at the other end by"
 lappend lines "scripts/drift_hold.tcl, which runs the same bench with the walk replaced by fixed levels on the same"

@@ -167,9 +167,9 @@ foreach setting {CODE READY_CYCLES CHUNKS TYP_CODES} {
 set lines [record_header $title \
     "tclsh scripts/macro_run.tcl $name $mode $corners $samples ($make_command)"]
 if {$samples == 0} {
-    lappend lines "Extracted core with the other blocks as schematics, the nominal run at each corner."
+    lappend lines "Extracted core and bias block, the comparator and the clock generator as schematics, the nominal run at each corner."
 } else {
-    lappend lines "Extracted core with the other blocks as schematics, fixed-seed mismatch samples 1 to $samples at each corner."
+    lappend lines "Extracted core and bias block, the comparator and the clock generator as schematics, fixed-seed mismatch samples 1 to $samples at each corner."
 }
 if {$mode eq "macro"} {
     lappend lines "Calibration at 0.55 V, then $sequence_samples samples after READY. The held error is the worst of the"

@@ -191,7 +191,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 | Fault | Patched | Caught by |
 |---|---|---|
 | Two trim units on one select line (`shared_trim_line.patch`) | trim stack schematic and layout script | `trim_step_mismatch`, largest step over six mismatch samples at ff_hot |
-| The Miller capacitor at half its area (`miller_too_small.patch`), which moves the model's slew rate | buffer schematic and layout script | `phase_margin` (37.0, 44.5 and 50.2 degrees at ff_hot, tt and ss_cold on a patched copy, `doc/failures.md`) |
+| The Miller capacitor at half its area (`miller_too_small.patch`), which moves the model's slew rate | buffer schematic and layout script | `phase_margin` (37.0, 44.5 and 50.2 degrees at ff_hot, tt and ss_cold on a patched copy, extracted core and bias, `doc/failures.md`) |
 | SWAP never set (`swap_never_set.patch`) | calibration logic | `walk_downward_kick` |
 | A trim unit tied like a dummy (`tied_trim_unit.patch`) | layout script | the core's LVS, in `signoff/core.toml` |
 

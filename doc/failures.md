@@ -140,6 +140,8 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **make drift over mismatch samples left out the nominal part.** The first run of `make drift` with six mismatch samples (`JOBS=8`, tt) calibrated samples 1 to 6 at both ends but not the nominal part: `signoff sim --samples 6` on the calibration deck, a bench without rows, runs its six samples alone, while the forced-code benches run the nominal part as well. The record therefore lists the nominal part's missing calibration and its forced-code runs without a code as failures. Each end now has a nominal run (`--samples 0`) beside the run of its samples, started together; a scratch copy of the script with a stand-in for `signoff sim` that makes the same folders found the nominal part and both samples of `SAMPLES=2`, and the nominal part alone of `SAMPLES=0`. The nominal part's drift on this design is the record of `make drift SAMPLES=0` (`doc/runs/drift.txt`), whose circuits and benches are those of the six-sample run.
 
+**Record headers that called the bias block a schematic.** The records that `make drift`, `make crossings`, `make badinputs`, `make corners` and `make mc` write said "extracted core with the other blocks as schematics", though `signoff/spuhold.toml` gives the bias block its layout and every bench simulates it extracted (its netlist in each run's `cells.spice` is the extraction). The scripts now write "extracted core and bias block, the comparator and the clock generator as schematics". The records `doc/runs/drift_mismatch.txt` (commit f5c787b with local changes) and `doc/runs/drift.txt` and `doc/runs/crossings.txt` (commits 891c445 and 34cc9d7) keep the old line, though their runs simulated the extracted bias.
+
 **Held-offset spread at the ends of the ranges.** At the ends of `make drift` (tt at -20 C and 1.71 V, and at 85 C and 1.89 V, commit 21c90c2, extracted core) the held offset spread over four hold phases by 0.294 and 0.163 mV against the project's 0.1 mV, which is met at the three signed corners. The cause was not looked for at the ends; at tt a spread of this kind in a mismatch sample is numerical (see "Held-offset spread over mismatch samples at the default tolerance"), but that was not checked by a run at the ends. The worst held error at both ends is still within 1.5 mV.
 
 **READY high at the first time point of a bad-input run.** The clock-stopped and reset cases of `make badinputs` (tt, extracted core, the first run of that target) reported READY high during the fault. READY was high only at the initial operating point, where the output inverters start from the bridges' low outputs before the co-simulated logic's first event. The check now skips the first 100 ns, and the rerun passes all three cases (`doc/runs/badinputs.txt`). A stand-in that starts in its reset state would mend this at its source, and was not tried because it changes every macro run.
