@@ -43,6 +43,12 @@ set num_threads=1
 * which doubles the time points. The analog blocks keep the default of 7.
 set xtrtol=7
 save v(vin_src) v(vout) v(ready) v(err) v(since) v(whole) v(run_end) v(xdut.dec) v(xdut.swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vmacro)
+* the 63 trim lines, whose names hold brackets and are saved one at a time
+let unit = 0
+while unit < 63
+  save "xdut.trim_b[$&unit]"
+  let unit = unit + 1
+end
 stop when v(run_end) > 0
 tran 100n $&t_limit
 let t_end = time[length(time) - 1] - 1n
@@ -71,6 +77,40 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 echo "code = $&code"
+
+* trim lines against the thermometer of the code on the CODE pins, 400 ns after READY rises:
+* unit u is selected (its TRIM_B line low) when u < code
+let t_lines = t_ready + 400n
+let code_at_ready = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  unlet code_bit
+  meas tran code_bit find v(code$bit) at = $&t_lines
+  if code_bit > half
+    let code_at_ready = code_at_ready + weight
+  end
+  let weight = weight / 2
+end
+let trim_lines_wrong = 0
+let unit = 0
+while unit < 63
+  unlet line
+  meas tran line find "xdut.trim_b[$&unit]" at = $&t_lines
+  let selected = 0
+  if line < half
+    let selected = 1
+  end
+  let expected = 0
+  if unit < code_at_ready
+    let expected = 1
+  end
+  if selected ne expected
+    echo "trim line $&unit does not match code $&code_at_ready at READY"
+    let trim_lines_wrong = trim_lines_wrong + 1
+  end
+  let unit = unit + 1
+end
+echo "trim_lines_wrong = $&trim_lines_wrong"
 
 * offset before trim: code 32, the two hold phases before the first step
 * Each hold phase is read 1 ns before the rising edge, where the DAC's switch opens.
