@@ -248,6 +248,11 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - moderate
      - The clock generator's cells and the trim drivers are simulated from netlists extracted from the kit's cell layouts, with their junctions.
      - The three clock separation rows, with the kit cells extracted by ``scripts/stdcells.tcl`` at ``make build`` and used wherever those cells appear. The separations fell by up to 1.1 ns (sampling switch to regrounding) and rose elsewhere, and every one stays at least 1.2 ns (``doc/failures.md``).
+   * - D10
+     - The logic view's input bridge had an unknown band, so one LCLK edge could step the walk twice and leave trim lines unselected.
+     - serious
+     - One bridge threshold at half the supply.
+     - The project's ``logic_view`` and ``trim_lines_at_ready`` rows.
 
 Review of the third revision
 ----------------------------

@@ -26,10 +26,12 @@ proc ports {} {
     return ".subckt cal_logic VDD VSS LCLK RST_N DEC [join $outputs { }]"
 }
 
+# One threshold at half the supply, so that the logic never sees an unknown level: Verilog takes both
+# 0 to x and x to 1 as a posedge, so an unknown band would clock the walk twice on one LCLK edge.
 proc input_bridge {fh} {
-    puts $fh "* analog to logic"
+    puts $fh "* analog to logic, one threshold at half the supply and no unknown band"
     puts $fh "Ain \[LCLK RST_N DEC\] \[lclk_d rst_n_d dec_d\] cal_in"
-    puts $fh ".model cal_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-10 fall_delay=1e-10"
+    puts $fh ".model cal_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10"
     puts $fh ""
 }
 
