@@ -152,15 +152,16 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 42fcafa with an empty HOME on this machine (8 cores), with nothing else running, which exited 0 after 4,120 s (69 minutes): the macro's spec check took 3,756 s and its faults 347 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 32 of 33 rows met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 663d1de except the model's agreement, whose transistor run now uses reltol 1e-4; one macro run took 441 to 1,226 s of ngspice analysis with eight runs at once, against 708 to 1,900 s in that rehearsal, which had other simulations beside it. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 07e32d8 with an empty HOME on an 8-core machine of this kind, with one or two other simulations of this session beside it for about 20 of its minutes, which exited 0 after 8,608 s (143 minutes): the macro's spec check took 7,799 s and its faults 771 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 36 of 37 items met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 42fcafa, an earlier session's, except the most cycles to READY over the mismatch samples (32 against 31), and the logic view's and the trim lines' rows are new. That machine was faster: the benches that this commit did not change ran 1.4 to 2 times longer here (the fixed-code bench 1,014 to 1,201 s of ngspice analysis against 654 to 858 s, the model's transistor run 930 to 1,037 s of CPU against 437 to 514 s), and one macro run took 847 to 2,341 s against 441 to 1,226 s, with eight runs at once. The logic view bench's six runs took 217 to 647 s each. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
 | Held error over the 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.393 | 0.345 | 0.756 (tt sample 1; the samples at ss_cold and ff_hot read no sequence) |
 | Residual offset after calibration (mV) | at most 0.8 | 0.453 | 0.009 | 0.240 | 0.416 (ff_hot sample 4) |
 | Offset before trim, at code 32 (mV) | reported | -2.00 | -0.14 | -2.93 | -3.14 to +5.42 |
-| Ready flag after the release of reset (cycles) | at most 80 | 15 | 8 | 15 | 31 (ss_cold sample 3) |
+| Ready flag after the release of reset (cycles) | at most 80 | 15 | 8 | 15 | 32 (ss_cold sample 1) |
 | Final code | | 39 | 33 | 40 | 13 to 41 |
+| Trim lines that differ from the thermometer of the code at READY | 0 (the project's own) | 0 | 0 | 0 | 0 |
 | Held-offset spread, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.013 | 0.002 | 0.013 | |
 | Comparator disturbance, fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.002 | 0.000 | 0.001 | |
 | Supply current after calibration (µA) | at most 200 (tt) | 156.2 | 154.0 | 159.6 | 151.9 to 162.0 |
@@ -177,8 +178,10 @@ The figures below come from `.ci/run` on a fresh clone of commit 42fcafa with an
 | Comparator noise (µV) | at most 300 | 84.6 | 68.9 | 107.1 | |
 | Clock separations, smallest (ns) | at least 0.5 | 1.73 | 1.22 | 1.32 | |
 | Logic bench around the model, reset test, walk test (failures, unknown outputs) | 0 | 0, 0, 0 | | | |
+| Logic view in ngspice: largest code step on one LCLK edge, at the macro bench's settings and at reltol 1e-4 | at most 1 (the project's own) | 1, 1 | 1, 1 | 1, 1 | |
+| Logic view in ngspice: edges after which a trim line differs from the code, both settings | 0 (the project's own) | 0, 0 | 0, 0 | 0, 0 | |
 
-The model's agreement is that of its transistor run at reltol 1e-4 (437 to 514 s of CPU a corner in the same run); at the default tolerance the CI rehearsal of 663d1de read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
+The model's agreement is that of its transistor run at reltol 1e-4 (930 to 1,037 s of CPU a corner in the same run); at the default tolerance the CI rehearsal of 663d1de read 0.191, 0.364 and 0.113 mV, because the sampled level alternated from cycle to cycle by about 0.5 mV at ss_cold, which the tighter tolerance removes. The trim step at tt reads 0.415 mV where the CI run of 9db7d90 read 0.377 mV, because the trim bench now solves with KLU, which puts code 61 0.04 mV lower (`doc/failures.md`). The ss_cold samples and the ff_hot samples serve the residual-offset rows alone, so their runs end after the residual offset, and their held error over the sequence is run by `make mc CORNERS=ss_cold,ff_hot`, outside CI (in the CI run of 9db7d90, ss_cold sample 6 held 1.167 mV).
 
 The supply current counts every transistor of the macro, including the 73 output inverters of the logic and the 10 µA bench current. The co-simulated logic itself draws nothing in ngspice. Its power from the routed flow at the typical Liberty corner, with OpenSTA's default activity, is 11.1 µW, which is to be added. The flow's worst setup slack is 93.6 ns at the slow corner and its worst hold slack 0.31 ns at the fast corner, both with a 5 % derate, with no routing or antenna violation.
 
@@ -186,7 +189,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 ### Planted faults
 
-Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds that copy and runs the row that the fault names, which must then fail while it passes on the project itself. In the CI rehearsal of 42fcafa each of the four failed its row:
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds that copy and runs the row that the fault names, which must then fail while it passes on the project itself. In the CI rehearsal of 07e32d8 each of the four failed its row:
 
 | Fault | Patched | Caught by |
 |---|---|---|
@@ -200,7 +203,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Temperature and supply after calibration).
-- The CI fits, but not the plan's aim. The CI rehearsal of 42fcafa took 4,120 s of its two hours: each macro run took 441 to 1,226 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot now end after the residual offset, which only their rows judge.
+- The CI does not meet the plan's aim, and on a slow machine not its two hours. The CI rehearsal of 42fcafa took 4,120 s, and that of 07e32d8, on a machine on which the unchanged benches ran 1.4 to 2 times longer, 8,608 s: each macro run took 847 to 2,341 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
 

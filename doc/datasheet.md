@@ -58,14 +58,15 @@ The cycles to READY, the final code and the offset before trim at each corner ar
 
 ## Results
 
-The results below come from the CI rehearsal of commit 42fcafa (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 4,120 s). Its figures equal those of the rehearsal of 663d1de except the model's agreement, whose transistor run now uses reltol 1e-4. Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
+The results below come from the CI rehearsal of commit 07e32d8 (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 8,608 s on a slower machine than that of earlier rehearsals). Its figures equal those of the rehearsal of 42fcafa except the most cycles to READY over the mismatch samples (32 against 31), and the logic view's and the trim lines' rows are new. Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
 | Held error over the macro bench's 7-sample sequence (mV) | at most 1.5 | 0.487 | 0.393 | 0.345 | 0.756 (tt sample 1; the samples at ss_cold and ff_hot end after the residual offset) |
 | Residual offset after calibration (mV) | at most 0.8 (stretch 0.3) | 0.453 | 0.009 | 0.240 | 0.416 (ff_hot sample 4) |
-| Cycles to READY | at most 80 | 15 | 8 | 15 | 31 (ss_cold sample 3) |
+| Cycles to READY | at most 80 | 15 | 8 | 15 | 32 (ss_cold sample 1) |
 | Final code | | 39 | 33 | 40 | 13 to 41 |
+| Trim lines that differ from the thermometer of the code at READY | 0 (the project's own) | 0 | 0 | 0 | 0 |
 | Offset before trim, at code 32 (mV) | reported | -2.00 | -0.14 | -2.93 | -3.14 to +5.42 |
 | Held-offset spread over four hold phases at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.013 | 0.002 | 0.013 | |
 | Comparator disturbance at a fixed code, reltol 1e-4 (mV) | at most 0.1 (the project's own) | 0.002 | 0.000 | 0.001 | |
@@ -86,6 +87,8 @@ The results below come from the CI rehearsal of commit 42fcafa (`.ci/run` on a f
 | Logic bench around the model, Icarus (failures of 158 cases) | 0 | 0 | | | |
 | Calibration walk cases that miss their code, Icarus (failures) | 0 | 0 | | | |
 | Logic outputs unknown after reset, Icarus | 0 | 0 | | | |
+| Logic view in ngspice: largest code step on one logic clock edge, at the macro bench's settings and at reltol 1e-4 | at most 1 (the project's own) | 1, 1 | 1, 1 | 1, 1 | |
+| Logic view in ngspice: edges after which a trim line differs from the code, both settings | 0 (the project's own) | 0, 0 | 0, 0 | 0, 0 | |
 | Logic worst setup slack, slow Liberty corner, 5 % derate (ns) | at least 0 | 93.6 | | | |
 | Logic worst hold slack, fast Liberty corner, 5 % derate (ns) | at least 0 | 0.31 | | | |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | |
@@ -184,6 +187,6 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Drift over temperature and supply).
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
-- The CI rehearsal of 42fcafa took 4,120 s of its two hours, against the plan's aim of 30 minutes.
+- The CI rehearsal of 07e32d8 took 8,608 s, over its two hours, on a machine on which the benches that it did not change ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s), against the plan's aim of 30 minutes.
 - `make badinputs`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.
