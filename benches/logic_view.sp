@@ -20,9 +20,7 @@ spuhold calibration logic view: the co-simulated walk clocked by the clock gener
 .param t_release2 = 41.2u
 .param t_stop = 80u
 .csparam fine = {fine}
-.csparam t_release = {t_release}
 .csparam t_reset2 = {t_reset2}
-.csparam t_release2 = {t_release2}
 .csparam t_stop = {t_stop}
 
 * supply, as the macro bench has it
@@ -70,8 +68,18 @@ end
 tran 100n $&t_stop 0 $&t_max
 let half = v(vdd)[0] / 2
 
-* every logic clock edge: the code 50 ns before and 50 ns after it, and the 63 trim lines 400 ns
-* after it against the thermometer of the code read at the same time
+* the code on the CODE pins over the whole run, and the number of trim lines that differ from its
+* thermometer (unit u is selected, its line low, when u < code)
+let code_v = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half)
++ + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+let lines_wrong_v = 0 * time
+let unit = 0
+while unit < 63
+  let lines_wrong_v = lines_wrong_v + ((v(t$&unit) lt half) ne (code_v gt $&unit))
+  let unit = unit + 1
+end
+
+* every logic clock edge: the code 50 ns before and 50 ns after it, and the trim lines 400 ns after it
 * The clock's falling edges lie at 0.5 us + k us, and LCLK follows each by about 8 ns, so the run
 * holds 79 of them. A missing edge fails its measure and voids the run.
 let edges = 79
@@ -82,54 +90,19 @@ let wrong_lines_total = 0
 echo "edge: number, time in ns, code before, code after, lines that differ from the thermometer"
 while edge <= edges
   unlet t_edge
+  unlet code_before
+  unlet code_after
+  unlet wrong_lines
   meas tran t_edge when v(lclk) = half rise = $&edge
   let t_before = t_edge - 50n
   let t_after = t_edge + 50n
   let t_lines = t_edge + 400n
-  let code_before = 0
-  let code_after = 0
-  let code_lines = 0
-  let weight = 32
-  foreach bit 5 4 3 2 1 0
-    unlet level_before
-    unlet level_after
-    unlet level_lines
-    meas tran level_before find v(code$bit) at = $&t_before
-    meas tran level_after find v(code$bit) at = $&t_after
-    meas tran level_lines find v(code$bit) at = $&t_lines
-    if level_before > half
-      let code_before = code_before + weight
-    end
-    if level_after > half
-      let code_after = code_after + weight
-    end
-    if level_lines > half
-      let code_lines = code_lines + weight
-    end
-    let weight = weight / 2
-  end
+  meas tran code_before find code_v at = $&t_before
+  meas tran code_after find code_v at = $&t_after
+  meas tran wrong_lines find lines_wrong_v at = $&t_lines
   let step = abs(code_after - code_before)
   if step > step_max
     let step_max = step
-  end
-  * unit u is selected (line low) when u < code
-  let wrong_lines = 0
-  let unit = 0
-  while unit < 63
-    unlet line
-    meas tran line find v(t$&unit) at = $&t_lines
-    let selected = 0
-    if line < half
-      let selected = 1
-    end
-    let expected = 0
-    if unit < code_lines
-      let expected = 1
-    end
-    if selected ne expected
-      let wrong_lines = wrong_lines + 1
-    end
-    let unit = unit + 1
   end
   if wrong_lines > 0
     let wrong_edges = wrong_edges + 1
@@ -143,25 +116,12 @@ end
 * each walk must end at its rail
 let t_climb_end = t_reset2 - 0.1u
 let t_fall_end = t_stop - 0.1u
-let climb_end_code = 0
-let fall_end_code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  unlet level_climb
-  unlet level_fall
-  meas tran level_climb find v(code$bit) at = $&t_climb_end
-  meas tran level_fall find v(code$bit) at = $&t_fall_end
-  if level_climb > half
-    let climb_end_code = climb_end_code + weight
-  end
-  if level_fall > half
-    let fall_end_code = fall_end_code + weight
-  end
-  let weight = weight / 2
-end
+meas tran climb_end find code_v at = $&t_climb_end
+meas tran fall_end find code_v at = $&t_fall_end
+let climb_end_code = climb_end
+let fall_end_code = fall_end
 echo "climb_end_code = $&climb_end_code"
 echo "fall_end_code = $&fall_end_code"
-echo "edges_read = $&edges"
 echo "wrong_trim_lines_total = $&wrong_lines_total"
 echo "code_step_max = $&step_max"
 echo "trim_mismatch_edges = $&wrong_edges"

@@ -66,50 +66,25 @@ if err_end > half
   let err_flag = 1
 end
 echo "err = $&err_flag"
-let code = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  unlet code_bit
-  meas tran code_bit find v(code$bit) at = $&t_end
-  if code_bit > half
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-echo "code = $&code"
 
-* trim lines against the thermometer of the code on the CODE pins, 400 ns after READY rises:
-* unit u is selected (its TRIM_B line low) when u < code
-let t_lines = t_ready + 400n
-let code_at_ready = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  unlet code_bit
-  meas tran code_bit find v(code$bit) at = $&t_lines
-  if code_bit > half
-    let code_at_ready = code_at_ready + weight
-  end
-  let weight = weight / 2
-end
-let trim_lines_wrong = 0
+* the code on the CODE pins over the whole run, and the number of trim lines that differ from its
+* thermometer (unit u is selected, its TRIM_B line low, when u < code)
+let code_v = 32 * (v(code5) gt half) + 16 * (v(code4) gt half) + 8 * (v(code3) gt half)
++ + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+let lines_wrong_v = 0 * time
 let unit = 0
 while unit < 63
-  unlet line
-  meas tran line find "xdut.trim_b[$&unit]" at = $&t_lines
-  let selected = 0
-  if line < half
-    let selected = 1
-  end
-  let expected = 0
-  if unit < code_at_ready
-    let expected = 1
-  end
-  if selected ne expected
-    echo "trim line $&unit does not match code $&code_at_ready at READY"
-    let trim_lines_wrong = trim_lines_wrong + 1
-  end
+  let lines_wrong_v = lines_wrong_v + ((("xdut.trim_b[$&unit]") lt half) ne (code_v gt $&unit))
   let unit = unit + 1
 end
+meas tran code_read find code_v at = $&t_end
+let code = code_read
+echo "code = $&code"
+
+* trim lines against the code on the CODE pins, 400 ns after READY rises
+let t_lines = t_ready + 400n
+meas tran lines_wrong_read find lines_wrong_v at = $&t_lines
+let trim_lines_wrong = lines_wrong_read
 echo "trim_lines_wrong = $&trim_lines_wrong"
 
 * offset before trim: code 32, the two hold phases before the first step
@@ -133,16 +108,8 @@ while t_walk < t_edge + 2u
   meas tran held find v(vout) at = $&t_held
   meas tran decided find v(xdut.dec) at = $&t_decided
   meas tran swapped find v(xdut.swap) at = $&t_held
-  let walk_code = 0
-  let weight = 32
-  foreach bit 5 4 3 2 1 0
-    unlet code_bit
-    meas tran code_bit find v(code$bit) at = $&t_held
-    if code_bit > half
-      let walk_code = walk_code + weight
-    end
-    let weight = weight / 2
-  end
+  unlet walk_code
+  meas tran walk_code find code_v at = $&t_held
   let walk_mv = (held - 0.55) * 1000
   let walk_swap = 0
   if swapped > half
