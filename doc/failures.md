@@ -96,7 +96,7 @@ At ss_cold, mismatch sample 4, an earlier CI run read a residual offset of 0.711
 
 **Macro bench too slow.** The first macro bench took about 20 s of CPU a simulated microsecond at tt, so a run of 116 us would have taken 40 minutes (a 3 us copy of the macro bench with rusage). ngspice cuts its truncation tolerance to 1 for the whole circuit when XSPICE devices are present, which doubled the time points; `set xtrtol=7` keeps the analog default. KLU cut the matrix time by a quarter, and the bench now follows READY and stops after the last ramp sample instead of waiting for the slowest calibration.
 
-**Walk stepped twice in one logic clock cycle, and trim lines left unselected.** In a 6 µs copy of the CI's tt macro deck at reltol 1e-4 on Magic's extracted core, the co-simulated walk made its first step at the logic clock edge of 4.5 µs and went from code 33 to 35 at the edge of 5.5 µs, where the RTL steps once an edge from the third edge after the release. LCLK, RST_N and DEC were clean at every accepted time point. A rejected time step was first suspected and was not the cause. The input bridge of the logic's view (an adc_bridge with in_low at 0.4 VDD and in_high at 0.6 VDD) put out an unknown level at every time point at which an input lay between the two, and Verilog counts both 0 to x and x to 1 as a posedge. d_cosim cuts the time step where the logic's outputs change after the first of them, so the second reached the logic as an edge of its own, and the walk moved two codes on one decision. The trim line of the code that was passed then stayed high (its unit not selected) for the rest of the run; reading d_cosim's source, the output sent on the first edge is dropped with the time step that the second edge cuts, and Icarus does not send an unchanged bit again (read in the source, not traced in a run). `benches/logic_view.sp` shows it: the view driven by the clock generator as in the macro (its schematic, with its kit cells extracted from their layouts; no core), DEC low for a climb from code 32 to 63 and then high for a fall to 0, at the macro bench's settings (Gear, default tolerance, 100 ns step) and at reltol 1e-4 with a 5 ns largest step. With the band, `signoff sim signoff/spuhold.toml logic_view` at each corner (the bench's first run, on the view with the band) read, at the default settings and at reltol 1e-4: at tt, no double step and then 15 edges of two codes and one of five, with trim lines that differ from the thermometer of the code after 60 of the 79 edges in the finer run; at ss_cold, 2 and 31 edges of two codes; at ff_hot, none and 5. No trim line differed at ss_cold or ff_hot, which shows that a line is lost only in some of the double steps. The bridge now has one threshold at half the supply (in_low = in_high = 0.5 VDD), so the logic never sees an unknown level: at tt both settings step one code on each of the 63 stepping edges, the first at the RTL's third edge after the release, and no trim line differs from the thermometer at any edge. The macro bench also compares the 63 trim lines with the code on the CODE pins 400 ns after READY (`trim_lines_wrong`), and reads 0 in all 21 runs of the CI rehearsal of 07e32d8. In that rehearsal every figure equals that of the rehearsal of 42fcafa but the most cycles to READY over the mismatch samples, 32 (ss_cold sample 1) against 31 (ss_cold sample 3), so at least one walk at ss_cold had taken a double step before; the nominal runs at the three corners walk as before.
+**Walk stepped twice in one logic clock cycle, and trim lines left unselected.** In a 6 µs copy of the CI's tt macro deck at reltol 1e-4 on Magic's extracted core, the co-simulated walk made its first step at the logic clock edge of 4.5 µs and went from code 33 to 35 at the edge of 5.5 µs, where the RTL steps once an edge from the third edge after the release. LCLK, RST_N and DEC were clean at every accepted time point. A rejected time step was first suspected and was not the cause. The input bridge of the logic's view (an adc_bridge with in_low at 0.4 VDD and in_high at 0.6 VDD) put out an unknown level at every time point at which an input lay between the two, and Verilog counts both 0 to x and x to 1 as a posedge. d_cosim cuts the time step where the logic's outputs change after the first of them, so the second reached the logic as an edge of its own, and the walk moved two codes on one decision. The trim line of the code that was passed then stayed high (its unit not selected) for the rest of the run; reading d_cosim's source, the output sent on the first edge is dropped with the time step that the second edge cuts, and Icarus does not send an unchanged bit again (read in the source, not traced in a run). `benches/logic_view.sp` shows it: the view driven by the clock generator as in the macro (its schematic, with its kit cells extracted from their layouts; no core), DEC low for a climb from code 32 to 63 and then high for a fall to 0, at the macro bench's settings (Gear, default tolerance, 100 ns step) and at reltol 1e-4 with a 5 ns largest step. With the band, `signoff sim signoff/spuhold.toml logic_view` at each corner (the bench's first run, on the view with the band) read, at the default settings and at reltol 1e-4: at tt, no double step and then 15 edges of two codes and one of five, with trim lines that differ from the thermometer of the code after 60 of the 79 edges in the finer run; at ss_cold, 2 and 31 edges of two codes; at ff_hot, none and 5. No trim line differed at ss_cold or ff_hot, which shows that a line is lost only in some of the double steps. The bridge now has one threshold at half the supply (in_low = in_high = 0.5 VDD), so the logic never sees an unknown level: at tt both settings step one code on each of the 63 stepping edges, the first at the RTL's third edge after the release, and no trim line differs from the thermometer at any edge. The macro bench also compares the 63 trim lines with the code on the CODE pins 400 ns after READY (`trim_lines_wrong`), and reads 0 in all 21 runs of the CI rehearsal of 07e32d8. In that rehearsal every figure equals that of the rehearsal of 42fcafa but the most cycles to READY over the mismatch samples, 32 (ss_cold sample 1) against 31 (ss_cold sample 3), so at least one walk at ss_cold had taken a double step before; the nominal runs at the three corners walk as before. A pair of 12 µs copies of the CI's tt macro deck at reltol 1e-4, one with each bridge (scratch copies of the deck of a `signoff run`, extracted core and bias, 1,177 and 1,142 s of analysis), held VOUT at the end of each cycle within 3 µV of each other at every code from 32 to 38. With the band the first step came one edge early (code 33 at 5 µs against 6 µs), and the code then stood at 38 over the edge of 10.5 µs, so the bridge moves the walk and not the analog part.
 
 ## Layout
 
