@@ -152,7 +152,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 07e32d8 with an empty HOME on an 8-core machine of this kind, with one or two other simulations of this session beside it for about 20 of its minutes, which exited 0 after 8,608 s (143 minutes): the macro's spec check took 7,799 s and its faults 771 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 36 of 37 items met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 42fcafa, an earlier session's, except the most cycles to READY over the mismatch samples (32 against 31), and the logic view's and the trim lines' rows are new. That machine was faster: the benches that this commit did not change ran 1.4 to 2 times longer here (the fixed-code bench 1,014 to 1,201 s of ngspice analysis against 654 to 858 s, the model's transistor run 930 to 1,037 s of CPU against 437 to 514 s), and one macro run took 847 to 2,341 s against 441 to 1,226 s, with eight runs at once. The logic view bench's six runs took 217 to 647 s each. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 888415e with an empty HOME on an 8-core machine of this kind with nothing else running, which exited 0 after 5,909 s (98 minutes): the macro's spec check took 5,287 s and its faults 590 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 36 of 37 items met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 07e32d8, which ran the same circuits on a slower machine in 8,608 s. One macro run took 530 to 1,896 s of ngspice analysis with eight runs at once (27,493 s for the 21 runs), the fixed-code bench 684 to 819 s, the model's transistor run 623 to 725 s of CPU, and the logic view bench 112 to 329 s. signoff starts the runs eight at once in the order of the rows, the locked rows first, so the project's rows in `signoff/spuhold.toml` stand in the order of their bench's longest run, longest first. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -189,7 +189,7 @@ The macro bench (`benches/macro.sp`) runs reset, calibration at 0.55 V, four hol
 
 ### Planted faults
 
-Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds that copy and runs the row that the fault names, which must then fail while it passes on the project itself. In the CI rehearsal of 07e32d8 each of the four failed its row:
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds that copy and runs the row that the fault names, which must then fail while it passes on the project itself. In the CI rehearsal of 888415e each of the four failed its row:
 
 | Fault | Patched | Caught by |
 |---|---|---|
@@ -203,7 +203,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Temperature and supply after calibration).
-- The CI does not meet the plan's aim, and on a slow machine not its two hours. The CI rehearsal of 42fcafa took 4,120 s, and that of 07e32d8, on a machine on which the unchanged benches ran 1.4 to 2 times longer, 8,608 s: each macro run took 847 to 2,341 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot end after the residual offset, which only their rows judge.
+- The CI does not meet the plan's aim of 30 minutes, and its margin under its two hours depends on the machine. The CI rehearsal of 888415e took 5,909 s, and that of 07e32d8, on a machine on which the same benches ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s), 8,608 s. Each macro run took 530 to 1,896 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
 

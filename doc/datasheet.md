@@ -58,7 +58,7 @@ The cycles to READY, the final code and the offset before trim at each corner ar
 
 ## Results
 
-The results below come from the CI rehearsal of commit 07e32d8 (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 8,608 s on a slower machine than that of earlier rehearsals). Its figures equal those of the rehearsal of 42fcafa except the most cycles to READY over the mismatch samples (32 against 31), and the logic view's and the trim lines' rows are new. Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
+The results below come from the CI rehearsal of commit 888415e (`.ci/run` on a fresh clone with an empty HOME, the whole `signoff run` of both configurations, 5,909 s). Its figures equal those of the rehearsal of 07e32d8, which ran the same circuits on a slower machine, and those of the rehearsal of 42fcafa except the most cycles to READY over the mismatch samples (32 against 31); the logic view's and the trim lines' rows are new since 42fcafa. Every transistor figure comes from the extracted drawn core and the extracted bias block, with the comparator and the clock generator simulated as schematics. Note that signoff's own report calls every simulated figure "on the schematic". The model's rows come from the real-number model, fitted from block simulations at the same corner. A limit marked as the project's own is not a row of the specification.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
@@ -187,6 +187,6 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Drift over temperature and supply).
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
-- The CI rehearsal of 07e32d8 took 8,608 s, over its two hours, on a machine on which the benches that it did not change ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s), against the plan's aim of 30 minutes.
+- The CI rehearsal of 888415e took 5,909 s, against the plan's aim of 30 minutes. That of 07e32d8, with the same circuits, took 8,608 s, over the CI's two hours, on a machine on which the same benches ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s).
 - `make badinputs`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.
