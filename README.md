@@ -152,7 +152,7 @@ The schematic (`cells/bias.sch`) has the drawing's fingers, areas and perimeters
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 888415e with an empty HOME on an 8-core machine of this kind with nothing else running, which exited 0 after 5,909 s (98 minutes): the macro's spec check took 5,287 s and its faults 590 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 36 of 37 items met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 07e32d8, which ran the same circuits on a slower machine in 8,608 s. One macro run took 530 to 1,896 s of ngspice analysis with eight runs at once (27,493 s for the 21 runs), the fixed-code bench 684 to 819 s, the model's transistor run 623 to 725 s of CPU, and the logic view bench 112 to 329 s. signoff starts the runs eight at once in the order of the rows, the locked rows first, so the project's rows in `signoff/spuhold.toml` stand in the order of their bench's longest run, longest first. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
+The figures below come from `.ci/run` on a fresh clone of commit 888415e with an empty HOME on an 8-core machine of this kind with nothing else running, which exited 0 after 5,909 s (98 minutes): the macro's spec check took 5,287 s and its faults 590 s, with the core's sign-off beside it. The sign-off of the drawn core ended SIGNOFF PASS, and the macro's SIGNOFF OPEN with 36 of 37 items met; the other, `drift_dc`, is in `signoff/pending`. All four planted faults were caught (see Planted faults). Every figure of the table equals that of the CI rehearsal of 07e32d8, which ran the same circuits on a slower machine in 8,608 s. A second rehearsal on the same machine, of 0ad198a (the same benches and configuration), gave the same figures and took 6,555 s (spec check 6,045 s, faults 479 s), since its macro runs took 30,777 s in all against 27,493 s, so the CI's margin under its two hours depends on the load of the machine. One macro run took 530 to 1,896 s of ngspice analysis with eight runs at once (27,493 s for the 21 runs), the fixed-code bench 684 to 819 s, the model's transistor run 623 to 725 s of CPU, and the logic view bench 112 to 329 s. signoff starts the runs eight at once in the order of the rows, the locked rows first, so the project's rows in `signoff/spuhold.toml` stand in the order of their bench's longest run, longest first. Every transistor figure is from the extracted core and the extracted bias block, with the comparator and the clock generator as schematics, and signoff's own table calls every simulated figure 'on the schematic'. The model's figures come from the real-number model fitted at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst of 18 mismatch samples |
 |---|---|---|---|---|---|
