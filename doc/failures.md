@@ -130,7 +130,7 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **Planted trim-line fault no longer reaches the circuit.** The fault patched `cells/trim_stack.sch`, which the stack's instance array replaced, so the patch no longer applied (a partial sign-off run of the faults). It was rewritten for the array, but signoff now simulates the stack from the drawn core, so a schematic patch changes nothing that the trim bench runs. The patch now makes the same slip in the select wiring of `layout/buffer.tcl` too, and draws the pin of the unused TRIM_B[21] on a bare pad, since the layout script labels only ports that reach a device and signoff refuses a port without a label. The patched core still matches its schematic, and its largest trim step is 0.531, 0.617 and 0.704 mV at ss_cold, tt and ff_hot, against 0.368, 0.430 and 0.493 mV without the patch (trim bench on the extracted core). With the 260-unit stacks both planted faults still apply without offsets and still fail their rows on a patched copy of commit 56fadb0: the shared trim line gives a step of 0.731 mV between codes 20 and 21 at ff_hot (trim bench, against 0.463 mV unpatched), and the tied unit makes the core's LVS fail with 797 devices in the layout against 805 (`tclsh layout/run.tcl draw lvs`). With the trim gates on VON the shared-line patch was moved onto the new pull-up lines of `cells/trim_stack.sch` and `layout/buffer.tcl`. To shorten the fault's run in CI, the slip was then moved from unit 21 to unit 45, among the codes 40 to 63 that `trim_high` sweeps, and the fault is judged by the project's `trim_step_mismatch` row (six samples at ff_hot) instead of `trim_step` at three corners. On a patched copy (`make reduced`, then `signoff sim signoff/spuhold.toml trim_high --corner ff_hot --samples 2`) the largest step is 0.706 and 0.718 mV, against 0.5 mV.
 
-**CI over its two hours.** The CI run of commit 372107a did not end within the CI's 7,200 s, and the rehearsal of 07e32d8 took 8,608 s on a machine on which the benches that it did not change ran 1.4 to 2 times longer than before. signoff starts the runs eight at once in the order of the rows, the locked rows first, and the project's rows then stood in the order in which they were written, so long runs such as the settling bench's and drift_dc's started last, and in the rehearsal of 07e32d8 the logic view's three runs at reltol 1e-4, then listed last, ran alone at the end. A run of each bench at tt by `signoff sim`, with two to nine other runs beside it, took 904 s of CPU for the fixed-code bench, 599 s for settling, 589 s for the sampler, 394 s for drift_dc, 353 s for the logic view at reltol 1e-4, 126 s for trim_high at ff_hot and at most 63 s for the rest, and the project's rows now stand in that order. The CI rehearsal of 888415e then took 5,909 s (spec check 5,287 s, faults 590 s), on a machine on which one macro run took 530 to 1,896 s; the figures are unchanged. This does not cut the CPU that the runs need, so a machine as slow as that of 07e32d8 would still take about two hours and more, and `macro_cpu_time` stays in `signoff/pending`.
+**CI over its two hours.** The CI run of commit 372107a did not end within the CI's 7,200 s, and the rehearsal of 07e32d8 took 8,608 s on a machine on which the benches that it did not change ran 1.4 to 2 times longer than before. signoff starts the runs eight at once in the order of the rows, the locked rows first, and the project's rows then stood in the order in which they were written, so long runs such as the settling bench's and drift_dc's started last, and in the rehearsal of 07e32d8 the logic view's three runs at reltol 1e-4, then listed last, ran alone at the end. A run of each bench at tt by `signoff sim`, with two to nine other runs beside it, took 904 s of CPU for the fixed-code bench, 599 s for settling, 589 s for the sampler, 394 s for drift_dc, 353 s for the logic view at reltol 1e-4, 126 s for trim_high at ff_hot and at most 63 s for the rest, and the project's rows now stand in that order. The CI rehearsal of 888415e then took 5,909 s (spec check 5,287 s, faults 590 s), on a machine on which one macro run took 530 to 1,896 s, and a second one of 0ad198a on the same machine 6,555 s, its macro runs 12 % slower; the figures are unchanged. This does not cut the CPU that the runs need, so a machine as slow as that of 07e32d8 would still take about two hours and more, and `macro_cpu_time` stays in `signoff/pending`.
 
 **A planted fault that moves a figure of the model.** The second circuit fault (`tests/faults/miller_too_small.patch`) types the hold buffer's Miller capacitor with a side of 17.7 µm instead of 25 µm in both the schematic and the layout script, so about half its area, and the schematic and the drawing still agree. On a patched copy of commit 05223ef (`make build`, then `signoff sim signoff/spuhold.toml stability --corner ff_hot --samples 0`, extracted core and bias) the worst of the nine stability cases read a phase margin of 37.0 degrees, a crossover of 13.7 MHz, a slew rate of 11.98 V/µs and a doublet ratio of 0.92, against 58.2 degrees, 8.05 MHz, 6.72 V/µs and 1.90 from the same command on the unpatched checkout. At tt and ss_cold the patched copy read 44.5 and 50.2 degrees (`signoff run signoff/spuhold.toml --only faults` on the same checkout, stopped before its clean baseline ended). The crossover passes the mirror's pole-zero doublet, so the locked `phase_margin` row (at least 55 degrees) catches it at every signed corner, and the slew rate, one of the model's block fits, nearly doubles. The plan's example, a sampling switch drawn twice as wide, was not tried.
 
