@@ -7,10 +7,6 @@ spuhold macro: reset, calibration at 0.55 V, then a sequence of held samples
 * alternate from cycle to cycle by up to 1.1 mV.
 .option method=gear
 
-* A current tolerance of 100 pA, against the default 1 pA: the first 8 us of the typical corner's
-* run took 9 % less time and held the same output at the end of each hold phase to 0.1 uV.
-.option abstol=1e-10
-
 .include $ROOT/spice/spuhold.spice
 .include $ROOT/spice/cal_logic.spice
 .include $ROOT/benches/converter.spice
@@ -91,12 +87,10 @@ meas tran lines_wrong_read find lines_wrong_v at = $&t_lines
 let trim_lines_wrong = lines_wrong_read
 echo "trim_lines_wrong = $&trim_lines_wrong"
 
-* offset before trim: code 32, the two hold phases that begin after the release, before the first step
+* offset before trim: code 32, the two hold phases before the first step
 * Each hold phase is read 1 ns before the rising edge, where the DAC's switch opens.
-let t_before1 = (ceil(t_release / 1u - 0.5) + 0.5) * 1u + 0.499u
-let t_before2 = t_before1 + 1u
-meas tran before1 find v(vout) at = $&t_before1
-meas tran before2 find v(vout) at = $&t_before2
+meas tran before1 find v(vout) at = 3.999u
+meas tran before2 find v(vout) at = 4.999u
 let offset_before_mv = ((before1 + before2) / 2 - 0.55) * 1000
 echo "offset_before_mv = $&offset_before_mv"
 

@@ -3,8 +3,7 @@
 * sequence timing, in microseconds after READY
 .param sequence_samples = 7
 .param sequence_start = 6
-* Reset is released after the first cycle from the operating point; nothing before it is read.
-.param t_release = 1.3u
+.param t_release = 3.3u
 
 * clock and reset through kit buffers
 Vclock clock_in 0 PULSE(0 {vdd} 0 0.2n 0.2n 0.4998u 1u)

@@ -222,7 +222,7 @@ The folded buffer with its drawn core and bias was read on its netlists, its ben
      - The landing CI runs took 79 to 103 minutes of their 120, which leaves no room for the drift bench, the model and the logic. Of a macro run's CPU time, 78 % of the time points follow the converter stand-in's edges, and the 8,117 extracted capacitors take about 43 %.
      - moderate
      - The extracted couplings among nets that only logic cells drive (TRIM_B lines and the trim units' select nodes) are merged to VSS, with every net keeping its total. Any change to the macro's time points is judged with a pair of runs at reltol 1e-4.
-     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output). The mismatch samples at ss_cold and ff_hot, which only the residual-offset rows judge, end after the residual offset. The CI rehearsal of 42fcafa, with the model, the logic bench, the flow and four planted faults, took 4,120 s. Open: that of 07e32d8, with the logic view bench, took 8,608 s on a slower machine, and those of 888415e and 0ad198a, with the project's rows ordered longest run first, 5,909 and 6,555 s on one machine.
+     - The CI's wall time on a clean clone, recorded in the README, and the recorded pair of the reduced netlist (1.16 times faster at reltol 1e-4 and 1.19 at the default tolerance, at most 0.0017 mV on the held output). The mismatch samples at ss_cold and ff_hot, which only the residual-offset rows judge, end after the residual offset. The CI rehearsal of 42fcafa, with the model, the logic bench, the flow and four planted faults, took 4,120 s. Open: that of 07e32d8, with the logic view bench, took 8,608 s on a slower machine, and those of 888415e and 0ad198a, with the project's rows ordered longest run first, 5,909 and 6,555 s on one machine; the CI run on record of 925b70f did not end within 7,200 s (spec check 6,907 s).
    * - D5
      - The held-offset spread (0.1 mV) was judged on the macro bench at the default tolerance, whose numerical alternation reads up to 0.480 mV in ``make mc`` and 0.413 mV in tt sample 2 of a CI run, against 0.022 mV at reltol 1e-4.
      - moderate

@@ -193,8 +193,7 @@ foreach {case spec} $cases {
     set level 0.55
     if {$case eq "input_0v"} { set level 0 }
     if {$case eq "input_vdd"} { set level "{vdd}" }
-    # the cases release reset at 3.3 us, as their records say
-    set stimulus [list -release 3.3u -clock [clock_pwl $case $t_limit] -reset "Vreset reset_in 0 PWL($reset_pwl)" \
+    set stimulus [list -clock [clock_pwl $case $t_limit] -reset "Vreset reset_in 0 PWL($reset_pwl)" \
         -since "Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} && time > {t_return + 1.4u} ? 1 : 0" \
         -input "Vinput vin_src 0 PWL(0 $level {t_return} $level {t_return + 5n} 0.55)"]
     if {$case eq "no_bias"} {

@@ -159,7 +159,7 @@ proc row_limit {name} {
 proc macro_stimulus {args} {
     set options [dict merge [dict create \
         -levels {0.300 0.800 0.300 0.760 0.445 0.425 0.405} \
-        -release 1.3u \
+        -release 3.3u \
         -clock "Vclock clock_in 0 PULSE(0 {vdd} 0 0.2n 0.2n 0.4998u 1u)" \
         -reset "Vreset reset_in 0 PWL(0 0 {t_release} 0 {t_release + 0.2n} {vdd})" \
         -since "Bsince 0 since I = v(ready) > {vdd / 2} && v(rst_n) > {vdd / 2} ? 1 : 0" \

@@ -203,7 +203,7 @@ Each planted fault is a patch in `tests/faults/` whose first lines say that it i
 Every figure not yet met and every part not yet built is a row of `signoff/pending`, with its best figure and reason. The main ones are these:
 
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Temperature and supply after calibration).
-- The CI does not meet the plan's aim of 30 minutes and leaves little room under its two hours: two rehearsals of the same circuits and benches on one machine took 5,909 and 6,555 s (see Results), and one on a machine on which the same benches ran 1.4 to 2 times longer, 8,608 s. Each macro run took 530 to 1,896 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot end after the residual offset, which only their rows judge.
+- The CI does not meet the plan's aim of 30 minutes and leaves little room under its two hours: two rehearsals of the same circuits and benches on one machine took 5,909 and 6,555 s (see Results), and one on a machine on which the same benches ran 1.4 to 2 times longer, 8,608 s. The CI run on record of 925b70f did not end within its 7,200 s (spec check 6,907 s). A release of reset at 1.3 µs and a current tolerance of 100 pA in the macro bench were tried and taken back, because they moved calibrations past the locked rows (`doc/failures.md`). Each macro run took 530 to 1,896 s of one thread with eight runs at once, against the plan's 6 minutes. The mismatch samples at ss_cold and ff_hot end after the residual offset, which only their rows judge.
 
 The design failures met so far, with their causes and fixes, and the history of the runs outside CI are in `doc/failures.md`. The review's findings and the rows that cover them are in `doc/design_review.rst`.
 

@@ -187,6 +187,6 @@ Every unmet figure and unbuilt part is a row of `signoff/pending`. In short:
 - The offset at a fixed code moves by more than the project's 0.5 mV between the ends of the temperature and supply ranges (`drift_dc`). Calibrated at one end and held at the other, one of twelve mismatched cases at tt (sample 1, calibrated hot and held cold) holds 1.654 mV, over the specification's 1.5 mV (see Drift over temperature and supply).
 - The residual offset meets the stretch goal of 0.3 mV at ss_cold and ff_hot but not at tt (0.453 mV) or over the mismatch samples (up to 0.416 mV).
 - The mirror pole is 1.82 to 2.29 times the crossover, against the design plan's 3.
-- The CI rehearsals of 888415e and 0ad198a (the same circuits and benches, one machine) took 5,909 and 6,555 s, against the plan's aim of 30 minutes and the CI's two hours. That of 07e32d8, with the same circuits, took 8,608 s, over the CI's two hours, on a machine on which the same benches ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s).
+- The CI rehearsals of 888415e and 0ad198a (the same circuits and benches, one machine) took 5,909 and 6,555 s, against the plan's aim of 30 minutes and the CI's two hours. That of 07e32d8, with the same circuits, took 8,608 s, over the CI's two hours, on a machine on which the same benches ran 1.4 to 2 times longer than in the rehearsal of 42fcafa (4,120 s). The CI run on record of 925b70f did not end within its two hours either (spec check 6,907 s).
 - `make badinputs`, `make mc` and `make corners` last ran on an earlier design. With VIN at VDD during calibration that design raised READY without ERR.
 - The comparator and the clock generator are simulated as schematics and are not drawn.

@@ -132,6 +132,13 @@ The time lies in the devices and the time points, which the converter's 23 edges
 
 **CI over its two hours.** The CI run of commit 372107a did not end within the CI's 7,200 s, and the rehearsal of 07e32d8 took 8,608 s on a machine on which the benches that it did not change ran 1.4 to 2 times longer than before. signoff starts the runs eight at once in the order of the rows, the locked rows first, and the project's rows then stood in the order in which they were written, so long runs such as the settling bench's and drift_dc's started last, and in the rehearsal of 07e32d8 the logic view's three runs at reltol 1e-4, then listed last, ran alone at the end. A run of each bench at tt by `signoff sim`, with two to nine other runs beside it, took 904 s of CPU for the fixed-code bench, 599 s for settling, 589 s for the sampler, 394 s for drift_dc, 353 s for the logic view at reltol 1e-4, 126 s for trim_high at ff_hot and at most 63 s for the rest, and the project's rows now stand in that order. The CI rehearsal of 888415e then took 5,909 s (spec check 5,287 s, faults 590 s), on a machine on which one macro run took 530 to 1,896 s, and a second one of 0ad198a on the same machine 6,555 s, its macro runs 12 % slower; the figures are unchanged. This does not cut the CPU that the runs need, so a machine as slow as that of 07e32d8 would still take about two hours and more, and `macro_cpu_time` stays in `signoff/pending`.
 
+**CI over its two hours again, and two cuts of the macro bench that broke calibrations.** The CI run on record of commit 925b70f, with the rows in that order, did not end within its 7,200 s either: its spec check alone took 6,907 s, against 5,287 and 6,045 s in the two rehearsals here, and the faults come after it. Two cuts of the macro bench, the largest consumer (21 runs, about two thirds of the CPU), were tried together in commit 1281ff8 and then taken back:
+
+1. Reset released at 1.3 µs instead of 3.3 µs, with the offset before trim read in the first two hold phases after the release. A 4 µs scratch copy of the CI's tt deck read it at 1.999 and 2.999 µs as intended.
+2. A current tolerance of 100 pA instead of 1 pA (`.option abstol=1e-10`). The first 8 µs of the CI's tt deck took 197 s against 217 s and held the same output at the end of each of five hold phases to the last printed digit (0.1 µV), six scratch copies run at once. In the same set, `itl4=30`, `maxord=3` and `trtol=10` changed neither the time nor the figures, and `chgtol=1e-13` took 176 s but made a different walk decision (the held output at 7.499 µs read 0.056 against 0.694 mV from 0.55 V), so it was not tried further.
+
+The CI rehearsal of 1281ff8 (fresh clone, empty HOME) was stopped after 13 of its 21 macro runs, because they broke locked rows: at tt sample 4 the walk took its first toggle at code 32 within three cycles of the release, the mid-code jump then went from 26 to 29, and the part ended at code 29 with a residual offset of 1.746 mV and a held error of 2.226 mV (code 25, 0.283 and 0.690 mV in the rehearsal of 0ad198a); tt sample 2 ended with 0.916 mV, ss_cold sample 5 with -1.005 mV at code 33 (code 37 before). The held-offset spread at the final code read 0.961 mV at tt sample 4 (0.255 mV before), and within the range of the earlier rehearsal in the other samples (0.005 to 0.854 mV, the macro bench's known numerical noise at the default tolerance). The runs took up to 13 % less time each, or the same or more where the walk hunted longer (tt 1,401 against 1,399 s, tt sample 3 1,809 against 1,782 s). In the walk lines the decisions in the first cycles after the early release alternate although the held output lies 2 to 3 mV from the input, so the start decisions are taken before the part has settled, which a real power-on reset, far longer than 3.3 µs, never asks of it; which of the two changes moved these walks was not found. Scratch reruns of four of those samples, each with one of the two changes, did not end before this note was written (the two at ss_cold stopped at a kit model's parameter check when run outside signoff). Both changes were taken back, the macro bench is again that of 925b70f, and `macro_cpu_time` stays in `signoff/pending`.
+
 **A planted fault that moves a figure of the model.** The second circuit fault (`tests/faults/miller_too_small.patch`) types the hold buffer's Miller capacitor with a side of 17.7 µm instead of 25 µm in both the schematic and the layout script, so about half its area, and the schematic and the drawing still agree. On a patched copy of commit 05223ef (`make build`, then `signoff sim signoff/spuhold.toml stability --corner ff_hot --samples 0`, extracted core and bias) the worst of the nine stability cases read a phase margin of 37.0 degrees, a crossover of 13.7 MHz, a slew rate of 11.98 V/µs and a doublet ratio of 0.92, against 58.2 degrees, 8.05 MHz, 6.72 V/µs and 1.90 from the same command on the unpatched checkout. At tt and ss_cold the patched copy read 44.5 and 50.2 degrees (`signoff run signoff/spuhold.toml --only faults` on the same checkout, stopped before its clean baseline ended). The crossover passes the mirror's pole-zero doublet, so the locked `phase_margin` row (at least 55 degrees) catches it at every signed corner, and the slew rate, one of the model's block fits, nearly doubles. The plan's example, a sampling switch drawn twice as wide, was not tried.
 
 **Settling after a full-scale step down at ss, cold, with low resistors and capacitors.** At ss, 1.71 V and -20 C with resistors and capacitors low, the end of hold after a step from 0.8 to 0.3 V read 1.278 mV below the repeat of the same level, against the project's 0.1 mV row (settling bench on the extracted core, `make crossings`). A rerun of that deck with the hold node, the bottom plate, the switch's boosted gate and the clock lines saved showed that the buffer was not at fault: VOUT followed H within 0.67 mV in both cycles. H itself settled 1.3 mV lower after the step, because H swung 22 mV instead of 11 mV while the bottom plate floated. The bench ran with the trapezoidal rule at the default tolerance, whose time points 0.2 ns apart straddle the 0.3 ns fall of TRK, and TRK and BOT rang point to point by 40 to 60 mV after it, so the switch's turn-off and its charge split fell differently in the two cycles. The same deck at reltol 1e-4 gives held errors of -0.99, -0.96, -0.93 and -0.97 mV in the four judged cycles and settling errors of 0.029 mV up and 0.043 mV down, and Gear's method at the default tolerance gives 0.060 and 0.057 mV. Gear's method is no cure by itself: with it the bench read 0.280 mV after the step up at ff_hot. At reltol 1e-4 the bench gives at most 0.045 mV at tt, ss_cold and ff_hot (0.033/0.028, 0.033/0.031 and 0.038/0.045 mV up/down; both trials were scratch copies of the bench run by `signoff sim` at commit 76057fc), but takes 17 to 19 minutes a run instead of 11, which the CI's two hours cannot carry yet, so the bench keeps the default tolerance, meets its rows at the three signed corners, and the crossing stays listed in `signoff/pending`.
