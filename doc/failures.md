@@ -135,9 +135,9 @@ The time lies in the devices and the time points, which the converter's 23 edges
 **CI over its two hours again, and two cuts of the macro bench that broke calibrations.** The CI run on record of commit 925b70f, with the rows in that order, did not end within its 7,200 s either: its spec check alone took 6,907 s, against 5,287 and 6,045 s in the two rehearsals here, and the faults come after it. Two cuts of the macro bench, the largest consumer (21 runs, about two thirds of the CPU), were tried together in commit 1281ff8 and then taken back:
 
 1. Reset released at 1.3 µs instead of 3.3 µs, with the offset before trim read in the first two hold phases after the release. A 4 µs scratch copy of the CI's tt deck read it at 1.999 and 2.999 µs as intended.
-2. A current tolerance of 100 pA instead of 1 pA (`.option abstol=1e-10`). The first 8 µs of the CI's tt deck took 197 s against 217 s and held the same output at the end of each of five hold phases to the last printed digit (0.1 µV), six scratch copies run at once. In the same set, `itl4=30`, `maxord=3` and `trtol=10` changed neither the time nor the figures, and `chgtol=1e-13` took 176 s but made a different walk decision (the held output at 7.499 µs read 0.056 against 0.694 mV from 0.55 V), so it was not tried further.
+2. A current tolerance of 100 pA instead of 1 pA (`.option abstol=1e-10`). The first 8 µs of the CI's tt deck took 197 s against 217 s and held the same output at the end of each of five hold phases to the last printed digit (0.1 µV), six scratch copies run at once. In the same set, `itl4=30`, `maxord=3` and `trtol=10` changed neither the time nor the figures, and `chgtol=1e-13` took 176 s but moved the held output at 6.499 and 7.499 µs by 0.64 mV (-0.263 against 0.374 mV and 0.056 against 0.694 mV from 0.55 V), more than a step of the walk, so it was not tried further. Neither cut was compared by a pair of runs at reltol 1e-4 before the rehearsal below; both were taken back, so no figure rests on them.
 
-The CI rehearsal of 1281ff8 (fresh clone, empty HOME) was stopped after 13 of its 21 macro runs, because they broke locked rows: at tt sample 4 the walk took its first toggle at code 32 within three cycles of the release, the mid-code jump then went from 26 to 29, and the part ended at code 29 with a residual offset of 1.746 mV and a held error of 2.226 mV (code 25, 0.283 and 0.690 mV in the rehearsal of 0ad198a); tt sample 2 ended with 0.916 mV, ss_cold sample 5 with -1.005 mV at code 33 (code 37 before). The held-offset spread at the final code read 0.961 mV at tt sample 4 (0.255 mV before), and within the range of the earlier rehearsal in the other samples (0.005 to 0.854 mV, the macro bench's known numerical noise at the default tolerance). The runs took up to 13 % less time each, or the same or more where the walk hunted longer (tt 1,401 against 1,399 s, tt sample 3 1,809 against 1,782 s). In the walk lines the decisions in the first cycles after the early release alternate although the held output lies 2 to 3 mV from the input, so the start decisions are taken before the part has settled, which a real power-on reset, far longer than 3.3 µs, never asks of it; which of the two changes moved these walks was not found. Scratch reruns of four of those samples with `ngspice -b` on the rehearsal's own decks, each with one of the two changes, drew other parts than signoff's runs: the two at ss_cold stopped at a kit model's parameter check, and tt sample 4 ended at code 45 with either change alone, where signoff's runs of that sample ended at codes 25 and 29. They cannot tell the two changes apart, and what signoff's runs add to a bare ngspice run was not looked for. Both changes were taken back, the macro bench is again that of 925b70f, and `macro_cpu_time` stays in `signoff/pending`.
+The CI rehearsal of 1281ff8 (fresh clone, empty HOME) was stopped after 13 of its 21 macro runs, because they broke locked rows: at tt sample 4 the walk took its first toggle at code 32 within three cycles of the release, the mid-code jump then went from 26 to 29, and the part ended at code 29 with a residual offset of 1.746 mV and a held error of 2.226 mV (code 25, 0.283 and 0.690 mV in the rehearsal of 0ad198a); tt sample 2 ended with 0.916 mV, ss_cold sample 5 with -1.005 mV at code 33 (code 37 before). The held-offset spread at the final code read 0.961 mV at tt sample 4 (0.255 mV before), and within the range of the earlier rehearsal in the other samples (0.005 to 0.854 mV, the macro bench's known numerical noise at the default tolerance). The run times moved with the walks: the nominal runs took 1,401, 866 and 1,372 s at tt, ss_cold and ff_hot against 1,399, 1,001 and 1,438 s, tt sample 3 took 1,809 against 1,782 s, and ss_cold sample 5, whose walk ended early at the wrong code, 689 against 1,340 s. In the walk lines the decisions in the first cycles after the early release alternate although the held output lies 2 to 3 mV from the input, so the start decisions are taken before the part has settled; which of the two changes moved these walks was not found. Scratch reruns of four of those samples with `ngspice -b` on the rehearsal's own decks, each with one of the two changes, drew other parts than signoff's runs: the two at ss_cold stopped at a kit model's parameter check, and tt sample 4 ended at code 45 with either change alone, where signoff's runs of that sample ended at codes 25 and 29. They cannot tell the two changes apart, and what signoff's runs add to a bare ngspice run was not looked for. Both changes were taken back, the macro bench is again that of 925b70f, and `macro_cpu_time` stays in `signoff/pending`.
 
 **A planted fault that moves a figure of the model.** The second circuit fault (`tests/faults/miller_too_small.patch`) types the hold buffer's Miller capacitor with a side of 17.7 µm instead of 25 µm in both the schematic and the layout script, so about half its area, and the schematic and the drawing still agree. On a patched copy of commit 05223ef (`make build`, then `signoff sim signoff/spuhold.toml stability --corner ff_hot --samples 0`, extracted core and bias) the worst of the nine stability cases read a phase margin of 37.0 degrees, a crossover of 13.7 MHz, a slew rate of 11.98 V/µs and a doublet ratio of 0.92, against 58.2 degrees, 8.05 MHz, 6.72 V/µs and 1.90 from the same command on the unpatched checkout. At tt and ss_cold the patched copy read 44.5 and 50.2 degrees (`signoff run signoff/spuhold.toml --only faults` on the same checkout, stopped before its clean baseline ended). The crossover passes the mirror's pole-zero doublet, so the locked `phase_margin` row (at least 55 degrees) catches it at every signed corner, and the slew rate, one of the model's block fits, nearly doubles. The plan's example, a sampling switch drawn twice as wide, was not tried.
 
